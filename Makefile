@@ -1,0 +1,49 @@
+# mimcol: build, benches and sign-off. Every target runs from the project's root.
+# `make test` is the project's test command (what CI runs): the Python tests of the measurement
+# code, then the sign-off run of every configuration in signoff/.
+SHELL   := /bin/bash
+PYTHON  ?= python3
+export PDK ?= ihp-sg13g2
+COSIM   := build/cosim
+RTL     := rtl/decimator.sv
+
+.PHONY: all cosim gmid dec flow column pytest signoff test clean
+
+all: cosim
+
+# The decimator and the bench controller, compiled for d_cosim: one image per whole-column bench.
+cosim: $(COSIM)/col64.vvp $(COSIM)/col255.vvp
+$(COSIM)/col64.vvp: $(RTL) benches/colctl.sv
+	@mkdir -p $(COSIM)
+	iverilog -g2012 -s colctl -P colctl.M=64 -P colctl.NSIG=3 -P colctl.GAP=20 -o $@ $^
+$(COSIM)/col255.vvp: $(RTL) benches/colctl.sv
+	@mkdir -p $(COSIM)
+	iverilog -g2012 -s colctl -P colctl.M=255 -P colctl.NSIG=1 -P colctl.GAP=258 -P colctl.INJ=0 -o $@ $^
+
+# gm/ID tables (generated; committed with their generator)
+gmid:
+	$(PYTHON) gmid/gmid.py gmid/tables
+
+# The decimator's own bench in Icarus, and its trip through the stock OpenROAD flow.
+dec:
+	benches/dec/run.sh build/dec
+flow:
+	flow/run.sh build/flow
+
+# The main job: the whole column at tt on transistors, one row at ratio 255, printing D_R, D_S
+# and D_R - D_S with the column-line figures that they are judged against.
+column: cosim
+	signoff sim signoff/mimcol.toml col255 --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; signoff run $$config; done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

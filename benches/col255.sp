@@ -1,0 +1,56 @@
+col255: the whole column on transistors at ratio 255, one row with the photocurrent on
+* What it simulates: the pixel, the 599 off pixels, the column wire, colsink, both integrators,
+* the comparator and clkgen as transistors (the leaf cells); the decimator RTL itself and the
+* bench's timing controller and one-word memory run in Icarus through d_cosim
+* (build/cosim/col255.vvp, made by `make cosim` from rtl/decimator.sv and benches/colctl.sv).
+* Sequence (DCMS, one row): pixel reset; the reset conversion (255 cycles, preload 0, add) gives
+* D_R, kept in the memory; a delay of 258 cycles (51.6 us, at least one conversion, standing for
+* the 66 ms of the product); the signal conversion (preload D_R, subtract) gives D_R - D_S.
+* The photocurrent integrates throughout, scaled by the shortened delay (tscale = 66 ms over the
+* 102.6 us between the two conversions' starts), and so is the PD-node leakage of the full 66 ms:
+* idark (0.1 fA) and ileak (0.5 fA, the budget's PD-node currents besides dark), both times tscale.
+* Prints (from the decimator, in the log): d_r, code1 = D_R - D_S, d_s1, sat1.
+* Post (meas/dcms.py --m 255): dcol1_mv (decimator-weighted column-line difference), exp1 (its
+* code), err_pct (code against it). Deck: power_uw, the column's power over the signal
+* conversion: every bench supply (VDD, VRST for the pixel bias, the references, VCM and the clock
+* driver), as the time average of v*i.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include ../cells/pixel.sp
+.include ../cells/colsink.sp
+.include ../cells/ota1.sp
+.include ../cells/sc1.sp
+.include ../cells/ota2.sp
+.include ../cells/sc2.sp
+.include ../cells/comparator.sp
+.include ../cells/clkgen.sp
+.include ../netlist/integ1.sp
+.include ../netlist/integ2.sp
+.include ../netlist/column.sp
+.include column_bench.inc
+.model dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/col255.vvp"]
+
+* defaults for a run by hand; signoff's corner parameters come later and win
+.param vdd=1.2 vrst=1.0 vrefp=0.55 vrefn=0.05
+.param tscale='66m/102.6u'
+* 8 pA takes PD about 80 mV down between the conversions (full scale, 22.7 fA x tscale, is 14.6 pA)
+.param iph=8p idark='0.1f*tscale' ileak='0.5f*tscale'
+ileak pd 0 {ileak}
+* no charge steps in this bench
+bstep pd 0 i='0*v(inj)'
+* 17 + 257 + 258 + 257 cycles of 200 ns, and a little more
+.param tstop=159u t1=107.2u t2=158.6u
+
+.control
+save v(col) v(xcol.p1d) v(rst) v(xcol.x1) v(xcol.y) v(pd) v(vdd) i(vdd) v(vrst_s) i(vrst_s)
++ v(vrefp_s) i(vrefp_s) v(vrefn_s) i(vrefn_s) v(vcm_s) i(vcm_s) v(clk_s) i(vclk)
+tran 1n {tstop} 0 2n
+let ptot = -(v(vdd)*i(vdd) + v(vrst_s)*i(vrst_s) + v(vrefp_s)*i(vrefp_s) + v(vrefn_s)*i(vrefn_s) + v(vcm_s)*i(vcm_s) + v(clk_s)*i(vclk))
+meas tran pavg avg ptot from={t1} to={t2}
+let power_uw = pavg * 1e6
+echo "power_uw = $&power_uw"
+wrdata col.dat v(col) v(xcol.p1d) v(rst)
+.endc
+.end

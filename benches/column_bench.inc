@@ -1,0 +1,53 @@
+* The whole-column bench fixture, shared by dcms64 and col255 (each deck sets its parameters,
+* its d_cosim model `dut` and its run). Everything here is the bench, not the IP:
+* - supply; VRST, VREFP, VREFN and VCM through 1 kohm each (no column-local decoupling);
+* - IREF: 1 uA with 10 Mohm beside it;
+* - CLK: 5 MHz from a CMOS driver model, 1 ns edges behind 200 ohm;
+* - the pixel, 599 off pixels (one instance, m = 599; their photodiodes held at 0.99 V, just
+*   reset, where their select devices leak most), and the column wire as 4 RC sections of
+*   500 ohm and 0.5 pF (2 kohm, 2 pF: a model of the metal line, so plain R and C);
+* - the photodiode model: 10 fF junction, photocurrent {iph}, dark current {idark};
+* - d_cosim: the bench controller and the decimator (benches/colctl.sv, rtl/decimator.sv), fed
+*   from DCLK and q through one-threshold bridges, driving SEL, RST_N and RST through dac bridges
+*   with 1 ns edges and 200 ohm, and the charge-step control inj; q carries 10 fF for the
+*   decimator's input pin.
+vdd vdd 0 {vdd}
+vrst_s vrst_s 0 {vrst}
+rrst_s vrst_s vrst 1k
+vrefp_s vrefp_s 0 {vrefp}
+rrefp_s vrefp_s vrefp 1k
+vrefn_s vrefn_s 0 {vrefn}
+rrefn_s vrefn_s vrefn 1k
+vcm_s vcm_s 0 0.3
+rcm_s vcm_s vcm 1k
+iref vdd iref 1u
+rref vdd iref 10meg
+vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 99n 200n)
+rclk clk_s clk 200
+
+xcol col vdd 0 vrefp vrefn vcm iref clk rst q dclk column
+
+xpix pd vrst rst_n sel colfar vdd 0 pixel
+xoff pdoff vrst vdd 0 colfar vdd 0 pixel m=599
+vpdoff pdoff 0 0.99
+cpd pd 0 10f
+iph pd 0 {iph}
+idark pd 0 {idark}
+rw1 colfar cw1 500
+cw1 cw1 0 0.5p
+rw2 cw1 cw2 500
+cw2 cw2 0 0.5p
+rw3 cw2 cw3 500
+cw3 cw3 0 0.5p
+rw4 cw3 col 500
+cw4 col 0 0.5p
+
+aad [dclk q] [dclk_d q_d] adcb
+.model adcb adc_bridge in_low={vdd/2} in_high={vdd/2}
+adut [dclk_d q_d] [sel_d rstn_d rst_d inj_d] dut
+ada [sel_d rstn_d rst_d inj_d] [sel_a rstn_a rst_a inj] dacb
+.model dacb dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+rsel sel_a sel 200
+rrstn rstn_a rst_n 200
+rrst rst_a rst 200
+cq q 0 10f

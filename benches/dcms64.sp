@@ -1,0 +1,60 @@
+dcms64: the whole column on transistors at ratio 64, one shared reset conversion and three levels
+* What it simulates: the pixel, the 599 off pixels, the column wire, colsink, both integrators,
+* the comparator and clkgen as transistors (the leaf cells); the decimator RTL itself and the
+* bench's timing controller and one-word memory run in Icarus through d_cosim
+* (build/cosim/col64.vvp, made by `make cosim` from rtl/decimator.sv and benches/colctl.sv).
+* Sequence: pixel reset; the reset conversion (preload 0, add) gives D_R; then three times a charge
+* step on the photodiode (photocurrent off, the steps are the bench's charge injection between
+* conversions) and a signal conversion preloaded with D_R and subtracting: code = D_R - D_S.
+* The steps take the column line about 10, 75 and 140 mV below its reset level.
+* Post (meas/dcms.py): the column-line samples at each P1D fall, weighted by the decimator's
+* weights M+1-n, give each level's column difference and its expected code; prints
+* inl_lsb (two-point fit through the outer levels, the middle level's distance, in LSB),
+* err_pct (the 75 mV level's code against its measured column difference), and per level
+* dcolJ_mv, expJ, errJ_pct; the log holds d_r, codeJ, d_sJ, satJ from the decimator.
+* Deck also prints x1_dev_mv and y_dev_mv, the largest |x1 - VCM| and |y - VCM| while converting.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include ../cells/pixel.sp
+.include ../cells/colsink.sp
+.include ../cells/ota1.sp
+.include ../cells/sc1.sp
+.include ../cells/ota2.sp
+.include ../cells/sc2.sp
+.include ../cells/comparator.sp
+.include ../cells/clkgen.sp
+.include ../netlist/integ1.sp
+.include ../netlist/integ2.sp
+.include ../netlist/column.sp
+.include column_bench.inc
+.model dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/col64.vvp"]
+
+* defaults for a run by hand; signoff's corner parameters come later and win
+.param vdd=1.2 vrst=1.0 vrefp=0.55 vrefn=0.05
+* photocurrent off; dark current 0.1 fA; the charge steps: inj is high for 10 cycles (2 us), and
+* gstep (A/V of the inj node) sets the step: 1.2 V x 2 us x gstep / 10 fF on PD
+.param iph=0 idark=0.1f gstep='{0.0125*10f/(1.2*2u)}'
+.param gstep1=1 gstep2=6.5 gstep3=6.5
+* time of the run: 17 + 4 x 66 + 3 x 20 cycles of 200 ns and a little more
+.param tstop=70u
+
+* the charge steps: three gates of the inj pulse train, one per gap (the first at 17.0 us)
+bstep pd 0 i='gstep * v(inj) * (time < 20.5u ? gstep1 : (time < 37.5u ? gstep2 : gstep3))'
+
+.control
+save v(col) v(xcol.p1d) v(rst) v(xcol.x1) v(xcol.y) v(inj) v(pd)
+tran 1n {tstop} 0 2n
+let vcm = 0.3
+meas tran x1max max v(xcol.x1) from=3.6u to={tstop}
+meas tran x1min min v(xcol.x1) from=3.6u to={tstop}
+meas tran ymax max v(xcol.y) from=3.6u to={tstop}
+meas tran ymin min v(xcol.y) from=3.6u to={tstop}
+let x1dev = 1000 * max(abs(x1max - 0.3), abs(x1min - 0.3))
+let ydev = 1000 * max(abs(ymax - 0.3), abs(ymin - 0.3))
+echo "x1_dev_mv = $&x1dev"
+echo "y_dev_mv = $&ydev"
+wrdata col.dat v(col) v(xcol.p1d) v(rst)
+.endc
+.end

@@ -1,0 +1,197 @@
+#!/usr/bin/env python3
+"""DCMS figures of a whole-column transient: codes against decimator-weighted column samples.
+
+The column's ADC samples its input VIN when P1D falls (the bottom-plate switch opens). A
+conversion starts where RST falls; its samples u_1..u_M are VIN at the first M falls of P1D after
+that, and the second-order incremental loop with the decimator's weights M+1-n gives
+
+    D = sum_n (M+1-n) (u_n - VREFN) / S  -  residue / S,     S = VREFP - VREFN,
+
+so with one reset conversion R and a signal conversion j, the expected code is
+
+    E_j = D_R - D_S = sum_n (M+1-n) (uR_n - uS_n) / S        (counts, 1 LSB = S / (M(M+1)/2)).
+
+Input: the bench's wrdata file (columns: time, v(vin), time, v(p1d), time, v(rst)) and its log,
+which holds the decimator's results as "d_r = N" and "codeJ = N" lines. Output, as
+"name = number" lines:
+    dcolJ_mv   decimator-weighted column difference of conversion J, in mV
+    expJ       E_J in counts;  errJ_pct  100 (code_J - E_J) / E_J
+    err_pct    the error at the middle level (three levels) or the only one (one level)
+    inl_lsb    with three levels: the middle code's distance from the line through the outer two
+               (two-point fit, one shared reset conversion), in LSB
+Any missing, garbled or short input is an error: the script exits non-zero and says why.
+
+Usage: dcms.py --m M [--data FILE] [--log FILE] [--vdd V] [--s VOLTS]
+As a bench's post script it takes its defaults from signoff's environment: the run folder's
+col.dat and run.log ($SIGNOFF_DIR), $SIGNOFF_VDD, and S = $SIGNOFF_VREFP - $SIGNOFF_VREFN.
+"""
+import argparse
+import os
+import re
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, columns):
+    """Rows of floats from ngspice's wrdata: pairs (time, value) for each vector, side by side."""
+    times, values = [], [[] for _ in range(columns)]
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error.strerror}")
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 * columns:
+            raise MeasureError(f"{path}:{number}: {len(words)} columns, not {2 * columns}")
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}")
+        times.append(row[0])
+        for k in range(columns):
+            values[k].append(row[2 * k + 1])
+    if len(times) < 10:
+        raise MeasureError(f"{path}: only {len(times)} rows")
+    if any(b < a for a, b in zip(times, times[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    return times, values
+
+
+def crossings(times, values, level, falling):
+    """Times where the waveform crosses level in the given direction, by linear interpolation."""
+    found = []
+    for k in range(1, len(times)):
+        a, b = values[k - 1] - level, values[k] - level
+        if (falling and a > 0 >= b) or (not falling and a < 0 <= b):
+            found.append(times[k - 1] + (times[k] - times[k - 1]) * a / (a - b))
+    return found
+
+
+def value_at(times, values, when):
+    """Linear interpolation of the waveform at one time (times ascending)."""
+    lo, hi = 0, len(times) - 1
+    if not times[0] <= when <= times[-1]:
+        raise MeasureError(f"time {when:g} outside the record")
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if times[mid] <= when:
+            lo = mid
+        else:
+            hi = mid
+    span = times[hi] - times[lo]
+    share = 0.0 if span == 0 else (when - times[lo]) / span
+    return values[lo] + share * (values[hi] - values[lo])
+
+
+def conversion_samples(times, vin, p1d, rst, m, vdd):
+    """For each conversion (each fall of RST), VIN at the first m falls of P1D after it."""
+    starts = crossings(times, rst, vdd / 2, falling=True)
+    falls = crossings(times, p1d, vdd / 2, falling=True)
+    if not starts:
+        raise MeasureError("RST never falls: no conversion in the record")
+    found = []
+    for start in starts:
+        mine = [t for t in falls if t > start][:m]
+        if len(mine) < m:
+            raise MeasureError(f"the conversion starting at {start * 1e6:.3f} us has {len(mine)} samples, not {m}")
+        found.append([value_at(times, vin, t) for t in mine])
+    return found
+
+
+def read_codes(path):
+    """d_r and code1..codeN from the bench's log (the decimator's own printout)."""
+    try:
+        text = open(path, errors="replace").read()
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error.strerror}")
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*(d_r|code\d+)\s*=\s*(\S+)\s*$", text):
+        try:
+            found[name] = int(value)
+        except ValueError:
+            raise MeasureError(f"{path}: {name} = {value} is not a whole number")
+    if "d_r" not in found:
+        raise MeasureError(f"{path}: no d_r line: the reset conversion did not finish")
+    codes = [found[f"code{k}"] for k in range(1, len(found)) if f"code{k}" in found]
+    if not codes or len(codes) != len(found) - 1:
+        raise MeasureError(f"{path}: signal codes missing or out of order: {sorted(found)}")
+    return found["d_r"], codes
+
+
+def weights(m):
+    """The decimator's weights of the samples u_1..u_M: M+1-n."""
+    return [m + 1 - n for n in range(1, m + 1)]
+
+
+def figures(samples, codes, m, s):
+    """The figures of one reset conversion (samples[0]) and its signal conversions."""
+    if len(samples) != len(codes) + 1:
+        raise MeasureError(f"{len(samples)} conversions in the record but {len(codes) + 1} codes in the log")
+    if s <= 0:
+        raise MeasureError(f"reference span {s} V is not positive")
+    w = weights(m)
+    total = sum(w)
+    reset = samples[0]
+    out, dcol, expected = {}, [], []
+    for j, (signal, code) in enumerate(zip(samples[1:], codes), 1):
+        diff = sum(wn * (r - x) for wn, r, x in zip(w, reset, signal))
+        dcol.append(diff / total)
+        expected.append(diff / s)
+        if expected[-1] == 0:
+            raise MeasureError(f"conversion {j}: no column difference to judge a code against")
+        out[f"dcol{j}_mv"] = 1e3 * dcol[-1]
+        out[f"exp{j}"] = expected[-1]
+        out[f"err{j}_pct"] = 100.0 * (code - expected[-1]) / expected[-1]
+    if len(codes) == 3:
+        (x1, x2, x3), (c1, c2, c3) = dcol, codes
+        if x3 == x1:
+            raise MeasureError("the outer levels are equal: no line to fit")
+        line = c1 + (c3 - c1) * (x2 - x1) / (x3 - x1)
+        out["inl_lsb"] = abs(c2 - line)
+        out["err_pct"] = out["err2_pct"]
+    elif len(codes) == 1:
+        out["err_pct"] = out["err1_pct"]
+    else:
+        raise MeasureError(f"{len(codes)} signal conversions: the bench makes one or three")
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--m", type=int, required=True)
+    parser.add_argument("--data")
+    parser.add_argument("--log")
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--s", type=float)
+    args = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR", "")
+    try:
+        args.data = args.data or (folder and os.path.join(folder, "col.dat"))
+        args.log = args.log or (folder and os.path.join(folder, "run.log"))
+        if args.vdd is None:
+            args.vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
+        if args.s is None and "SIGNOFF_VREFP" in os.environ and "SIGNOFF_VREFN" in os.environ:
+            args.s = float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])
+        if not args.data or not args.log or args.vdd is None or args.s is None:
+            raise MeasureError("give --data, --log, --vdd and --s, or run as a post script under signoff")
+        if args.m not in (64, 255):
+            raise MeasureError(f"M = {args.m}: the decimator runs at 64 or 255")
+        times, (vin, p1d, rst) = read_wrdata(args.data, 3)
+        samples = conversion_samples(times, vin, p1d, rst, args.m, args.vdd)
+        d_r, codes = read_codes(args.log)
+        out = figures(samples, codes, args.m, args.s)
+    except MeasureError as error:
+        print(f"dcms: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

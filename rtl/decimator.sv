@@ -1,0 +1,80 @@
+// mimcol decimator: second-order incremental sigma-delta decimation with DCMS preload.
+//
+// One conversion is `start` followed by exactly M captures of `bit` on the rising edge of clk
+// (DCLK = CLK inverted, the edge that starts P2, so capture n registers the decision b[n] of the
+// same cycle: DR2). Two cascaded integrators:
+//     cnt <- cnt + b[n]            (8 bits: at most 255)
+//     acc <- acc +/- cnt(updated)  (17 bits, two's complement)
+// so after M captures  acc = preload +/- sum_{n=1..M} (M+1-n) b[n].
+//
+// Reset conversion:  start with preload = 0, sub = 0 -> code = D_R (to the chip's memory).
+// Signal conversion: start with preload = D_R, sub = 1 -> code = D_R - D_S.
+//
+// `code` is 17-bit two's complement: a dark pixel whose noise takes D_S above D_R reads as a small
+// negative number, never as a large positive one. Full scale is the positive value M(M+1)/2
+// (2080 at M = 64, 32640 at M = 255).
+//
+// `osr_255` and `sub` are latched at `start` (DR8): a toggle during a conversion changes nothing
+// until the next start, so `done` always comes after exactly the M that the conversion began with.
+//
+// `sat` flags, once `done`:
+//   - a signal conversion whose preload (D_R) is below dr_min: the pixel discharged during its
+//     reset conversion (black sun); code is then forced to full scale, the brightest reading;
+//   - a conversion whose ones count is 0 or M: the modulator was overloaded (DR7).
+// Before `done`, sat is 0 and code shows the running accumulator.
+`timescale 1ns / 1ps
+module decimator (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        osr_255,
+    input  logic        start,
+    input  logic        sub,
+    input  logic        bit_in,
+    input  logic [16:0] preload,
+    input  logic [16:0] dr_min,
+    output logic [16:0] code,
+    output logic        done,
+    output logic        sat
+);
+  logic [7:0] cnt;       // first integrator: ones so far
+  logic [7:0] n;         // captures so far
+  logic [16:0] acc;      // second integrator
+  logic m255;            // latched ratio: 1 -> M = 255, 0 -> M = 64
+  logic subtract;        // latched direction
+  logic black;           // latched: signal conversion with preload below dr_min
+  logic busy;            // a conversion is under way (fewer than M captures)
+
+  wire [7:0]  m_last   = m255 ? 8'd255 : 8'd64;
+  wire [7:0]  cnt_next = cnt + {7'd0, bit_in};
+  wire [16:0] step     = {9'd0, cnt_next};
+  wire [16:0] full     = m255 ? 17'd32640 : 17'd2080;   // M(M+1)/2
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cnt      <= '0;
+      n        <= '0;
+      acc      <= '0;
+      m255     <= 1'b0;
+      subtract <= 1'b0;
+      black    <= 1'b0;
+      busy     <= 1'b0;
+    end else if (start) begin
+      cnt      <= '0;
+      n        <= '0;
+      acc      <= preload;
+      m255     <= osr_255;
+      subtract <= sub;
+      black    <= sub && ($signed(preload) < $signed(dr_min));
+      busy     <= 1'b1;
+    end else if (busy) begin
+      cnt  <= cnt_next;
+      n    <= n + 8'd1;
+      acc  <= subtract ? acc - step : acc + step;
+      busy <= (n + 8'd1) != m_last;
+    end
+  end
+
+  assign done = !busy && (n == m_last);
+  assign sat  = done && (black || cnt == 8'd0 || cnt == m_last);
+  assign code = (done && black) ? full : acc;
+endmodule

@@ -1,0 +1,164 @@
+"""Tests of meas/dcms.py on synthetic records with known answers."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from meas import dcms  # noqa: E402
+
+VDD = 1.2
+PERIOD = 200e-9
+
+
+def record(levels, m, gap=3):
+    """A wrdata text of vin, p1d, rst for len(levels) conversions of m cycles.
+
+    levels[j] is a function n -> VIN of sample n (1-based) of conversion j. VIN takes sample n's
+    value at P1D's rise and keeps it until P1D's next rise, so sampling at the rising edge would
+    read the previous sample: a swapped edge is seen. RST falls 5 ns into the first cycle.
+    """
+    rows = []
+    t = 0.0
+    cycle = 0
+
+    def add(time, vin, p1d, rst):
+        rows.append(f"{time:.12e} {vin:.9f} {time:.12e} {p1d:.3f} {time:.12e} {rst:.3f}")
+
+    vin_now = levels[0](1)
+    add(0.0, vin_now, 0.0, VDD)
+    for level in levels:
+        for n in range(0, m + gap):
+            start = cycle * PERIOD
+            running = 1 <= n + 1 <= m
+            rst = 0.0 if running else VDD
+            sample = level(n + 1) if running else level(1)
+            # P1D rises at 2 ns, VIN moves to this sample at 3 ns, RST edge at 5 ns, P1D falls at 95 ns
+            add(start + 2e-9, vin_now, 0.0, VDD if n == 0 else rst)
+            add(start + 2.5e-9, vin_now, VDD, VDD if n == 0 else rst)
+            add(start + 3e-9, sample, VDD, VDD if n == 0 else rst)
+            vin_now = sample
+            add(start + 5e-9, vin_now, VDD, VDD if n == 0 else rst)
+            add(start + 5.5e-9, vin_now, VDD, rst)
+            add(start + 95e-9, vin_now, VDD, rst)
+            add(start + 95.5e-9, vin_now, 0.0, rst)
+            add(start + 199e-9, vin_now, 0.0, rst)
+            cycle += 1
+    return "\n".join(rows) + "\n"
+
+
+def write(tmp_path, levels, m, codes, d_r=1000):
+    data = tmp_path / "col.dat"
+    data.write_text(record(levels, m))
+    log = tmp_path / "run.log"
+    log.write_text("ngspice\n" + f"d_r = {d_r}\n" + "".join(f"code{k} = {c}\n" for k, c in enumerate(codes, 1)))
+    return str(data), str(log)
+
+
+def run(data, log, m):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "meas", "dcms.py"), "--m", str(m), "--data", data,
+                           "--log", log, "--vdd", str(VDD), "--s", "0.5"], capture_output=True, text=True)
+
+
+def parse(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_constant_levels_known_answer(tmp_path):
+    m = 64
+    reset = lambda n: 0.35
+    diffs = [0.010, 0.075, 0.140]
+    levels = [reset] + [lambda n, d=d: 0.35 - d for d in diffs]
+    lsb = 0.5 / (m * (m + 1) / 2)
+    codes = [round(d / lsb) for d in diffs]
+    data, log = write(tmp_path, levels, m, codes)
+    done = run(data, log, m)
+    assert done.returncode == 0, done.stderr
+    out = parse(done.stdout)
+    for j, d in enumerate(diffs, 1):
+        assert out[f"dcol{j}_mv"] == pytest.approx(1e3 * d, abs=1e-6)
+        assert out[f"exp{j}"] == pytest.approx(d / lsb, rel=1e-9)
+    assert abs(out["err_pct"]) < 0.2
+    assert out["inl_lsb"] < 1.0
+
+
+def test_weights_are_m_plus_1_minus_n(tmp_path):
+    """A ramp inside the conversion: the weighted mean differs from the plain mean and from reversed weights."""
+    m = 64
+    levels = [lambda n: 0.35, lambda n: 0.35 - 0.001 * n]
+    w = [m + 1 - n for n in range(1, m + 1)]
+    expected = sum(wn * 0.001 * n for wn, n in zip(w, range(1, m + 1))) / 0.5
+    plain = sum(0.001 * n for n in range(1, m + 1)) * (m + 1) / 2 / 0.5
+    reversed_w = sum(n * 0.001 * n for n in range(1, m + 1)) / 0.5
+    data, log = write(tmp_path, levels, m, [round(expected)])
+    out = parse(run(data, log, m).stdout)
+    assert out["exp1"] == pytest.approx(expected, rel=1e-6)
+    assert abs(out["exp1"] - plain) > 10 and abs(out["exp1"] - reversed_w) > 10
+    assert out["err_pct"] == pytest.approx(100 * (round(expected) - expected) / expected, abs=1e-3)
+
+
+def test_sampling_edge_is_p1d_fall(tmp_path):
+    """VIN steps at P1D's rise: sampling at the rise would read the previous sample (the reset level)."""
+    m = 64
+    levels = [lambda n: 0.35, lambda n: 0.25]
+    lsb = 0.5 / (m * (m + 1) / 2)
+    data, log = write(tmp_path, levels, m, [round(0.1 / lsb)])
+    out = parse(run(data, log, m).stdout)
+    assert out["dcol1_mv"] == pytest.approx(100.0, abs=1e-6)
+
+
+def test_code_error_sign_and_size(tmp_path):
+    m = 64
+    levels = [lambda n: 0.35, lambda n: 0.30]
+    lsb = 0.5 / (m * (m + 1) / 2)
+    ideal = 0.05 / lsb
+    data, log = write(tmp_path, levels, m, [round(ideal * 1.02)])
+    out = parse(run(data, log, m).stdout)
+    assert out["err_pct"] == pytest.approx(2.0, abs=0.3)
+    data, log = write(tmp_path, levels, m, [round(ideal * 0.5)])
+    out = parse(run(data, log, m).stdout)
+    assert out["err_pct"] == pytest.approx(-50.0, abs=0.3)
+
+
+@pytest.mark.parametrize("bump", [+3, -3])
+def test_inl_middle_level_off_line(tmp_path, bump):
+    m = 64
+    diffs = [0.010, 0.075, 0.140]
+    levels = [lambda n: 0.35] + [lambda n, d=d: 0.35 - d for d in diffs]
+    lsb = 0.5 / (m * (m + 1) / 2)
+    codes = [d / lsb for d in diffs]
+    codes = [round(codes[0]), round(codes[1]) + bump, round(codes[2])]
+    data, log = write(tmp_path, levels, m, codes)
+    out = parse(run(data, log, m).stdout)
+    assert out["inl_lsb"] == pytest.approx(3.0, abs=1.0)
+
+
+def test_missing_file_fails(tmp_path):
+    done = run(str(tmp_path / "none.dat"), str(tmp_path / "none.log"), 64)
+    assert done.returncode != 0 and "can't read" in done.stderr
+
+
+def test_garbled_line_fails(tmp_path):
+    m = 64
+    data, log = write(tmp_path, [lambda n: 0.35, lambda n: 0.3], m, [200])
+    with open(data, "a") as f:
+        f.write("1.0 nan-ish 2 3 4 5\n")
+    done = run(data, log, m)
+    assert done.returncode != 0 and "not a number" in done.stderr
+
+
+def test_missing_code_fails(tmp_path):
+    m = 64
+    data, log = write(tmp_path, [lambda n: 0.35, lambda n: 0.3], m, [200])
+    open(log, "w").write("code1 = 200\n")
+    done = run(data, log, m)
+    assert done.returncode != 0 and "no d_r" in done.stderr
+
+
+def test_short_conversion_fails(tmp_path):
+    m = 64
+    data, log = write(tmp_path, [lambda n: 0.35, lambda n: 0.3], m, [200])
+    done = run(data, log, 255)
+    assert done.returncode != 0 and "samples, not 255" in done.stderr
