@@ -30,6 +30,7 @@ col255: the whole column on transistors at ratio 255, one row with the photocurr
 .include ../netlist/integ2.sp
 .include ../netlist/column.sp
 .include column_bench.inc
+.include pixel_bench.inc
 .model dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/col255.vvp"]
 
 * defaults for a run by hand; signoff's corner parameters come later and win
@@ -38,17 +39,20 @@ col255: the whole column on transistors at ratio 255, one row with the photocurr
 * 8 pA takes PD about 80 mV down between the conversions (full scale, 22.7 fA x tscale, is 14.6 pA)
 .param iph=8p idark='0.1f*tscale' ileak='0.5f*tscale'
 ileak pd 0 {ileak}
-* no charge steps in this bench
-bstep pd 0 i='0*v(inj)'
 * 17 + 257 + 258 + 257 cycles of 200 ns, and a little more
 .param tstop=159u t1=107.2u t2=158.6u
 
+* Simulator settings of the whole-column benches: XSPICE's bridges make ngspice cut trtol to 1,
+* which more than doubled the time points of a 5 us trial (10966 against 4199); xtrtol keeps the
+* default 7, and reltol is ngspice's default 1e-3 (the block benches keep the project's 1e-4).
+.options reltol=1e-3
 .control
+set xtrtol=7
 save v(col) v(xcol.p1d) v(rst) v(xcol.x1) v(xcol.y) v(pd) v(vdd) i(vdd) v(vrst_s) i(vrst_s)
 + v(vrefp_s) i(vrefp_s) v(vrefn_s) i(vrefn_s) v(vcm_s) i(vcm_s) v(clk_s) i(vclk)
-tran 1n {tstop} 0 2n
+tran 1n 159u 0 10n uic
 let ptot = -(v(vdd)*i(vdd) + v(vrst_s)*i(vrst_s) + v(vrefp_s)*i(vrefp_s) + v(vrefn_s)*i(vrefn_s) + v(vcm_s)*i(vcm_s) + v(clk_s)*i(vclk))
-meas tran pavg avg ptot from={t1} to={t2}
+meas tran pavg avg ptot from=107.2u to=158.6u
 let power_uw = pavg * 1e6
 echo "power_uw = $&power_uw"
 wrdata col.dat v(col) v(xcol.p1d) v(rst)

@@ -1,12 +1,11 @@
-* The whole-column bench fixture, shared by dcms64 and col255 (each deck sets its parameters,
-* its d_cosim model `dut` and its run). Everything here is the bench, not the IP:
+* The whole-column bench fixture, shared by dcms64, col255 and colfs (each deck sets its parameters,
+* its d_cosim model `dut`, what drives the column line, and its run). Everything here is the bench,
+* not the IP:
 * - supply; VRST, VREFP, VREFN and VCM through 1 kohm each (no column-local decoupling);
 * - IREF: 1 uA with 10 Mohm beside it;
 * - CLK: 5 MHz from a CMOS driver model, 1 ns edges behind 200 ohm;
-* - the pixel, 599 off pixels (one instance, m = 599; their photodiodes held at 0.99 V, just
-*   reset, where their select devices leak most), and the column wire as 4 RC sections of
-*   500 ohm and 0.5 pF (2 kohm, 2 pF: a model of the metal line, so plain R and C);
-* - the photodiode model: 10 fF junction, photocurrent {iph}, dark current {idark};
+* - the column wire as 4 RC sections of 500 ohm and 0.5 pF (2 kohm, 2 pF: a model of the metal
+*   line, so plain R and C) from colfar (the pixel's end) to col (the column's input);
 * - d_cosim: the bench controller and the decimator (benches/colctl.sv, rtl/decimator.sv), fed
 *   from DCLK and q through one-threshold bridges, driving SEL, RST_N and RST through dac bridges
 *   with 1 ns edges and 200 ohm, and the charge-step control inj; q carries 10 fF for the
@@ -27,12 +26,6 @@ rclk clk_s clk 200
 
 xcol col vdd 0 vrefp vrefn vcm iref clk rst q dclk column
 
-xpix pd vrst rst_n sel colfar vdd 0 pixel
-xoff pdoff vrst vdd 0 colfar vdd 0 pixel m=599
-vpdoff pdoff 0 0.99
-cpd pd 0 10f
-iph pd 0 {iph}
-idark pd 0 {idark}
 rw1 colfar cw1 500
 cw1 cw1 0 0.5p
 rw2 cw1 cw2 500
@@ -51,3 +44,4 @@ rsel sel_a sel 200
 rrstn rstn_a rst_n 200
 rrst rst_a rst 200
 cq q 0 10f
+rinj inj 0 1meg

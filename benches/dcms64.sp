@@ -12,7 +12,9 @@ dcms64: the whole column on transistors at ratio 64, one shared reset conversion
 * inl_lsb (two-point fit through the outer levels, the middle level's distance, in LSB),
 * err_pct (the 75 mV level's code against its measured column difference), and per level
 * dcolJ_mv, expJ, errJ_pct; the log holds d_r, codeJ, d_sJ, satJ from the decimator.
-* Deck also prints x1_dev_mv and y_dev_mv, the largest |x1 - VCM| and |y - VCM| while converting.
+* The post also prints x1_dev_mv and y_dev_mv, the largest settled |x1 - VCM| and |y - VCM| (at the
+* P1D falls inside the conversions); the deck prints x1_peak_mv and y_peak_mv, the same over every
+* instant from the first conversion on (the transients of P2 included).
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -29,32 +31,38 @@ dcms64: the whole column on transistors at ratio 64, one shared reset conversion
 .include ../netlist/integ2.sp
 .include ../netlist/column.sp
 .include column_bench.inc
+.include pixel_bench.inc
 .model dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/col64.vvp"]
 
 * defaults for a run by hand; signoff's corner parameters come later and win
 .param vdd=1.2 vrst=1.0 vrefp=0.55 vrefn=0.05
 * photocurrent off; dark current 0.1 fA; the charge steps: inj is high for 10 cycles (2 us), and
 * gstep (A/V of the inj node) sets the step: 1.2 V x 2 us x gstep / 10 fF on PD
-.param iph=0 idark=0.1f gstep='{0.0125*10f/(1.2*2u)}'
-.param gstep1=1 gstep2=6.5 gstep3=6.5
+.param iph=0 idark=0.1f gstep='0.0125*10f/(1.2*2u)'
+.param gstep1=1.5 gstep2=9.7 gstep3=9.7
 * time of the run: 17 + 4 x 66 + 3 x 20 cycles of 200 ns and a little more
 .param tstop=70u
 
 * the charge steps: three gates of the inj pulse train, one per gap (the first at 17.0 us)
 bstep pd 0 i='gstep * v(inj) * (time < 20.5u ? gstep1 : (time < 37.5u ? gstep2 : gstep3))'
 
+* Simulator settings of the whole-column benches: XSPICE's bridges make ngspice cut trtol to 1,
+* which more than doubled the time points of a 5 us trial (10966 against 4199); xtrtol keeps the
+* default 7, and reltol is ngspice's default 1e-3 (the block benches keep the project's 1e-4).
+.options reltol=1e-3
 .control
+set xtrtol=7
 save v(col) v(xcol.p1d) v(rst) v(xcol.x1) v(xcol.y) v(inj) v(pd)
-tran 1n {tstop} 0 2n
+tran 1n 70u 0 10n uic
 let vcm = 0.3
-meas tran x1max max v(xcol.x1) from=3.6u to={tstop}
-meas tran x1min min v(xcol.x1) from=3.6u to={tstop}
-meas tran ymax max v(xcol.y) from=3.6u to={tstop}
-meas tran ymin min v(xcol.y) from=3.6u to={tstop}
+meas tran x1max max v(xcol.x1) from=3.6u to=70u
+meas tran x1min min v(xcol.x1) from=3.6u to=70u
+meas tran ymax max v(xcol.y) from=3.6u to=70u
+meas tran ymin min v(xcol.y) from=3.6u to=70u
 let x1dev = 1000 * max(abs(x1max - 0.3), abs(x1min - 0.3))
 let ydev = 1000 * max(abs(ymax - 0.3), abs(ymin - 0.3))
-echo "x1_dev_mv = $&x1dev"
-echo "y_dev_mv = $&ydev"
-wrdata col.dat v(col) v(xcol.p1d) v(rst)
+echo "x1_peak_mv = $&x1dev"
+echo "y_peak_mv = $&ydev"
+wrdata col.dat v(col) v(xcol.p1d) v(rst) v(xcol.x1) v(xcol.y)
 .endc
 .end

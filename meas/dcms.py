@@ -11,14 +11,22 @@ so with one reset conversion R and a signal conversion j, the expected code is
 
     E_j = D_R - D_S = sum_n (M+1-n) (uR_n - uS_n) / S        (counts, 1 LSB = S / (M(M+1)/2)).
 
-Input: the bench's wrdata file (columns: time, v(vin), time, v(p1d), time, v(rst)) and its log,
+Input: the bench's wrdata file (columns: time, v(vin), time, v(p1d), time, v(rst), and optionally
+time, v(x1), time, v(y)) and its log,
 which holds the decimator's results as "d_r = N" and "codeJ = N" lines. Output, as
 "name = number" lines:
     dcolJ_mv   decimator-weighted column difference of conversion J, in mV
     expJ       E_J in counts;  errJ_pct  100 (code_J - E_J) / E_J
-    err_pct    the error at the middle level (three levels) or the only one (one level)
+    err_pct    |errJ_pct| at the middle level (three levels) or the only one (one level)
     inl_lsb    with three levels: the middle code's distance from the line through the outer two
                (two-point fit, one shared reset conversion), in LSB
+With --absolute J,K (conversions judged, 0 = the first), each conversion is taken on its own:
+    absJ_err_lsb  its code (d_r for the first, d_sJ for the others) minus
+                  sum_n (M+1-n)(u_n - VREFN)/S, in LSB (the identity's residue term)
+    abs_err_lsb   the largest |absJ_err_lsb| over the judged conversions
+With the optional x1 and y columns and --vcm V, it also prints x1_dev_mv and y_dev_mv: the largest
+|x1 - VCM| and |y - VCM| at the P1D falls inside the conversions, where both integrators hold
+their settled states (the loop's x1[n] and y[n]).
 Any missing, garbled or short input is an error: the script exits non-zero and says why.
 
 Usage: dcms.py --m M [--data FILE] [--log FILE] [--vdd V] [--s VOLTS]
@@ -88,8 +96,8 @@ def value_at(times, values, when):
     return values[lo] + share * (values[hi] - values[lo])
 
 
-def conversion_samples(times, vin, p1d, rst, m, vdd):
-    """For each conversion (each fall of RST), VIN at the first m falls of P1D after it."""
+def sample_times(times, p1d, rst, m, vdd):
+    """For each conversion (each fall of RST), the first m falls of P1D after it."""
     starts = crossings(times, rst, vdd / 2, falling=True)
     falls = crossings(times, p1d, vdd / 2, falling=True)
     if not starts:
@@ -99,8 +107,18 @@ def conversion_samples(times, vin, p1d, rst, m, vdd):
         mine = [t for t in falls if t > start][:m]
         if len(mine) < m:
             raise MeasureError(f"the conversion starting at {start * 1e6:.3f} us has {len(mine)} samples, not {m}")
-        found.append([value_at(times, vin, t) for t in mine])
+        found.append(mine)
     return found
+
+
+def conversion_samples(times, vin, p1d, rst, m, vdd):
+    """For each conversion (each fall of RST), VIN at the first m falls of P1D after it."""
+    return [[value_at(times, vin, t) for t in mine] for mine in sample_times(times, p1d, rst, m, vdd)]
+
+
+def settled_swing(times, wave, instants, vcm):
+    """The largest |wave - vcm| at the given instants, in mV."""
+    return 1e3 * max(abs(value_at(times, wave, t) - vcm) for conversion in instants for t in conversion)
 
 
 def read_codes(path):
@@ -121,6 +139,42 @@ def read_codes(path):
     if not codes or len(codes) != len(found) - 1:
         raise MeasureError(f"{path}: signal codes missing or out of order: {sorted(found)}")
     return found["d_r"], codes
+
+
+def read_own_codes(path):
+    """Each conversion's own code: d_r for the first, d_sJ for the others (the decimator's printout)."""
+    try:
+        text = open(path, errors="replace").read()
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error.strerror}")
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*(d_r|d_s\d+)\s*=\s*(\S+)\s*$", text):
+        try:
+            found[name] = int(value)
+        except ValueError:
+            raise MeasureError(f"{path}: {name} = {value} is not a whole number")
+    if "d_r" not in found:
+        raise MeasureError(f"{path}: no d_r line: the first conversion did not finish")
+    codes = [found["d_r"]] + [found[f"d_s{k}"] for k in range(1, len(found)) if f"d_s{k}" in found]
+    if len(codes) != len(found):
+        raise MeasureError(f"{path}: codes missing or out of order: {sorted(found)}")
+    return codes
+
+
+def absolute(samples, codes, m, s, vrefn, judged):
+    """Each conversion's code against the signal term of the identity, in LSB."""
+    if len(samples) != len(codes):
+        raise MeasureError(f"{len(samples)} conversions in the record but {len(codes)} codes in the log")
+    if s <= 0:
+        raise MeasureError(f"reference span {s} V is not positive")
+    if not judged or any(j < 0 or j >= len(codes) for j in judged):
+        raise MeasureError(f"conversions judged {judged}: the record has 0 to {len(codes) - 1}")
+    w = weights(m)
+    out = {}
+    for j, (u, code) in enumerate(zip(samples, codes)):
+        out[f"abs{j}_err_lsb"] = code - sum(wn * (x - vrefn) for wn, x in zip(w, u)) / s
+    out["abs_err_lsb"] = max(abs(out[f"abs{j}_err_lsb"]) for j in judged)
+    return out
 
 
 def weights(m):
@@ -153,9 +207,9 @@ def figures(samples, codes, m, s):
             raise MeasureError("the outer levels are equal: no line to fit")
         line = c1 + (c3 - c1) * (x2 - x1) / (x3 - x1)
         out["inl_lsb"] = abs(c2 - line)
-        out["err_pct"] = out["err2_pct"]
+        out["err_pct"] = abs(out["err2_pct"])
     elif len(codes) == 1:
-        out["err_pct"] = out["err1_pct"]
+        out["err_pct"] = abs(out["err1_pct"])
     else:
         raise MeasureError(f"{len(codes)} signal conversions: the bench makes one or three")
     return out
@@ -168,6 +222,9 @@ def main(argv=None):
     parser.add_argument("--log")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--s", type=float)
+    parser.add_argument("--vrefn", type=float)
+    parser.add_argument("--absolute", help="conversions to judge one by one, as 0,3")
+    parser.add_argument("--vcm", type=float, help="with x1 and y in the record: print their settled swings")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", "")
     try:
@@ -181,10 +238,27 @@ def main(argv=None):
             raise MeasureError("give --data, --log, --vdd and --s, or run as a post script under signoff")
         if args.m not in (64, 255):
             raise MeasureError(f"M = {args.m}: the decimator runs at 64 or 255")
-        times, (vin, p1d, rst) = read_wrdata(args.data, 3)
+        waves = 5 if args.vcm is not None else 3
+        times, columns = read_wrdata(args.data, waves)
+        vin, p1d, rst = columns[:3]
         samples = conversion_samples(times, vin, p1d, rst, args.m, args.vdd)
-        d_r, codes = read_codes(args.log)
-        out = figures(samples, codes, args.m, args.s)
+        if args.absolute:
+            if args.vrefn is None and "SIGNOFF_VREFN" in os.environ:
+                args.vrefn = float(os.environ["SIGNOFF_VREFN"])
+            if args.vrefn is None:
+                raise MeasureError("--absolute needs --vrefn, or $SIGNOFF_VREFN under signoff")
+            try:
+                judged = [int(word) for word in args.absolute.split(",")]
+            except ValueError:
+                raise MeasureError(f"--absolute {args.absolute}: give conversion numbers, as 0,3")
+            out = absolute(samples, read_own_codes(args.log), args.m, args.s, args.vrefn, judged)
+        else:
+            d_r, codes = read_codes(args.log)
+            out = figures(samples, codes, args.m, args.s)
+        if args.vcm is not None:
+            instants = sample_times(times, p1d, rst, args.m, args.vdd)
+            out["x1_dev_mv"] = settled_swing(times, columns[3], instants, args.vcm)
+            out["y_dev_mv"] = settled_swing(times, columns[4], instants, args.vcm)
     except MeasureError as error:
         print(f"dcms: error: {error}", file=sys.stderr)
         return 1

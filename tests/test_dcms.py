@@ -96,7 +96,7 @@ def test_weights_are_m_plus_1_minus_n(tmp_path):
     out = parse(run(data, log, m).stdout)
     assert out["exp1"] == pytest.approx(expected, rel=1e-6)
     assert abs(out["exp1"] - plain) > 10 and abs(out["exp1"] - reversed_w) > 10
-    assert out["err_pct"] == pytest.approx(100 * (round(expected) - expected) / expected, abs=1e-3)
+    assert out["err1_pct"] == pytest.approx(100 * (round(expected) - expected) / expected, abs=1e-3)
 
 
 def test_sampling_edge_is_p1d_fall(tmp_path):
@@ -116,10 +116,12 @@ def test_code_error_sign_and_size(tmp_path):
     ideal = 0.05 / lsb
     data, log = write(tmp_path, levels, m, [round(ideal * 1.02)])
     out = parse(run(data, log, m).stdout)
+    assert out["err1_pct"] == pytest.approx(2.0, abs=0.3)
     assert out["err_pct"] == pytest.approx(2.0, abs=0.3)
     data, log = write(tmp_path, levels, m, [round(ideal * 0.5)])
     out = parse(run(data, log, m).stdout)
-    assert out["err_pct"] == pytest.approx(-50.0, abs=0.3)
+    assert out["err1_pct"] == pytest.approx(-50.0, abs=0.3)
+    assert out["err_pct"] == pytest.approx(50.0, abs=0.3)
 
 
 @pytest.mark.parametrize("bump", [+3, -3])
@@ -162,3 +164,72 @@ def test_short_conversion_fails(tmp_path):
     data, log = write(tmp_path, [lambda n: 0.35, lambda n: 0.3], m, [200])
     done = run(data, log, 255)
     assert done.returncode != 0 and "samples, not 255" in done.stderr
+
+
+def run_absolute(data, log, m, judged="0,1"):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "meas", "dcms.py"), "--m", str(m), "--data", data,
+                           "--log", log, "--vdd", str(VDD), "--s", "0.5", "--vrefn", "0.05", "--absolute", judged],
+                          capture_output=True, text=True)
+
+
+def test_absolute_codes_against_identity(tmp_path):
+    """Conversion 0 at VREFN gives 0; conversion 1 at 0.3 V gives M(M+1)/2 x 0.25/0.5 = 1040 at M = 64."""
+    m = 64
+    data = tmp_path / "col.dat"
+    data.write_text(record([lambda n: 0.05, lambda n: 0.30], m))
+    log = tmp_path / "run.log"
+    log.write_text("d_r = 0\ncode1 = -1043\nd_s1 = 1043\n")
+    out = parse(run_absolute(str(data), str(log), m).stdout)
+    assert out["abs0_err_lsb"] == pytest.approx(0.0, abs=1e-6)
+    assert out["abs1_err_lsb"] == pytest.approx(3.0, abs=1e-6)
+    assert out["abs_err_lsb"] == pytest.approx(3.0, abs=1e-6)
+    # judged alone, conversion 0 is exact; a wrong VREFN sign or a factor of 2 in S would not be
+    out = parse(run_absolute(str(data), str(log), m, "0").stdout)
+    assert out["abs_err_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_absolute_worst_in_both_orders(tmp_path):
+    m = 64
+    data = tmp_path / "col.dat"
+    data.write_text(record([lambda n: 0.30, lambda n: 0.30], m))
+    log = tmp_path / "run.log"
+    for first, second, worst in ((1045, 1038, 5.0), (1038, 1045, 5.0)):
+        log.write_text(f"d_r = {first}\ncode1 = {first - second}\nd_s1 = {second}\n")
+        out = parse(run_absolute(str(data), str(log), m).stdout)
+        assert out["abs_err_lsb"] == pytest.approx(worst, abs=1e-6)
+
+
+def test_absolute_bad_judged_list_fails(tmp_path):
+    m = 64
+    data = tmp_path / "col.dat"
+    data.write_text(record([lambda n: 0.30, lambda n: 0.30], m))
+    log = tmp_path / "run.log"
+    log.write_text("d_r = 1040\ncode1 = 0\nd_s1 = 1040\n")
+    done = run_absolute(str(data), str(log), m, "0,5")
+    assert done.returncode != 0 and "conversions judged" in done.stderr
+
+
+def test_settled_swing_reads_p1d_falls(tmp_path):
+    """x1 and y columns: their values at P1D's falls inside the conversions, not their peaks."""
+    m = 64
+    text = record([lambda n: 0.35, lambda n: 0.30], m)
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        t = float(words[0])
+        # x1 spikes to 0.9 V late in each cycle (a transient of P2), and holds 0.3 + 0.1 around
+        # P1D's fall; y likewise 0.0 and 0.25
+        late = (t % 200e-9) > 150e-9
+        x1 = 0.9 if late else 0.4
+        y = 0.0 if late else 0.25
+        rows.append(line + f" {t:.12e} {x1:.6f} {t:.12e} {y:.6f}")
+    data = tmp_path / "col.dat"
+    data.write_text("\n".join(rows) + "\n")
+    log = tmp_path / "run.log"
+    log.write_text("d_r = 1000\ncode1 = 208\n")
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "meas", "dcms.py"), "--m", str(m), "--data", str(data),
+                           "--log", str(log), "--vdd", str(VDD), "--s", "0.5", "--vcm", "0.3"], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    out = parse(done.stdout)
+    assert out["x1_dev_mv"] == pytest.approx(100.0, abs=0.5)
+    assert out["y_dev_mv"] == pytest.approx(50.0, abs=0.5)

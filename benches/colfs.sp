@@ -1,0 +1,59 @@
+colfs: the whole column on transistors at ratio 64 with its input at the edges of the range (DR1, DR2)
+* What it simulates: colsink, both integrators, the comparator and clkgen as transistors (the leaf
+* cells), the column wire, and the decimator RTL with the bench controller through d_cosim
+* (build/cosim/col64.vvp). No pixel: a bench source drives the column line through 200 ohm, so
+* that its levels reach the ends of the input range, which a pixel never does.
+* Four conversions, each preloaded as the controller does (the first adds from 0, the others
+* subtract from the first's code; the log's d_r and d_sJ are each conversion's own code):
+*   0: VIN at VREFN (DR2: code 0, or M if the first decision, taken on the reset level, is a 1)
+*   1: 0.85 of full scale below VCM, 0.0875 V;  2: 0.85 of full scale above, 0.5125 V (DR1)
+*   3: near VREFP, 0.545 V (DR2: within the residue of M(M+1)/2 x (VIN - VREFN)/S)
+* The source levels are set 2 mV above these for the column sink's 10 uA through 200 ohm; the post
+* uses the column line itself.
+* The post (meas/dcms.py --absolute 0,3 --vcm 0.3) prints x1_dev_mv and y_dev_mv (the largest settled
+* |x1 - VCM| and |y - VCM|, at the P1D falls inside the conversions; DR1 bounds them at 150 mV at 0.85
+* of full scale), and each conversion's code against the identity's signal term
+* sum (M+1-n)(u_n - VREFN)/S: absJ_err_lsb, and abs_err_lsb, the worse of conversions 0 and 3.
+* The deck prints x1_peak_mv and y_peak_mv over conversions 1 and 2, transients of P2 included.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include ../cells/colsink.sp
+.include ../cells/ota1.sp
+.include ../cells/sc1.sp
+.include ../cells/ota2.sp
+.include ../cells/sc2.sp
+.include ../cells/comparator.sp
+.include ../cells/clkgen.sp
+.include ../netlist/integ1.sp
+.include ../netlist/integ2.sp
+.include ../netlist/column.sp
+.include column_bench.inc
+.model dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/col64.vvp"]
+
+* defaults for a run by hand; signoff's corner parameters come later and win
+.param vdd=1.2 vrst=1.0 vrefp=0.55 vrefn=0.05
+* conversions start (RST falls) at 3.61, 20.81, 37.81, 54.81 us and end 12.8 us later
+vfs colsrc 0 pwl(0 {vrefn+2m} 18u {vrefn+2m} 18.1u 0.0895 35u 0.0895 35.1u 0.5145 52u 0.5145 52.1u 0.547)
+rfs colsrc col 200
+
+* Simulator settings of the whole-column benches: XSPICE's bridges make ngspice cut trtol to 1,
+* which more than doubled the time points of a 5 us trial (10966 against 4199); xtrtol keeps the
+* default 7, and reltol is ngspice's default 1e-3 (the block benches keep the project's 1e-4).
+.options reltol=1e-3
+.control
+set xtrtol=7
+save v(col) v(xcol.p1d) v(rst) v(xcol.x1) v(xcol.y)
+tran 1n 70u 0 10n uic
+meas tran x1max max v(xcol.x1) from=20.8u to=50.6u
+meas tran x1min min v(xcol.x1) from=20.8u to=50.6u
+meas tran ymax max v(xcol.y) from=20.8u to=50.6u
+meas tran ymin min v(xcol.y) from=20.8u to=50.6u
+let x1dev = 1000 * max(abs(x1max - 0.3), abs(x1min - 0.3))
+let ydev = 1000 * max(abs(ymax - 0.3), abs(ymin - 0.3))
+echo "x1_peak_mv = $&x1dev"
+echo "y_peak_mv = $&ydev"
+wrdata col.dat v(col) v(xcol.p1d) v(rst) v(xcol.x1) v(xcol.y)
+.endc
+.end

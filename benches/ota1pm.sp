@@ -1,0 +1,82 @@
+* ota1pm: phase margin of ota1 in integrator feedback with its real load (Tian, DR3)
+* Simulates, at the corner, three copies of the first integrator held statically: in P1, in P2
+* (bottom plate on VREFN, q = 0; the same run with VREFP, q = 1, read 0-2 deg more) and in reset
+* (P1 with rst high: Ci1 shorted, feedback factor 1, the lightest load on x1). Each copy is ota1 +
+* sc1 (separate instances) with Tian's two injections at ota1's output port, between ota1.out (xo)
+* and sc1.vo (x1): a voltage source in series and a current source into xo. A 1 Gohm path across
+* Ci1 (vg to x1) gives the held integrator its operating point. x1 carries its real next stage:
+* sc2 (cells/sc2.sp), whose Cs2 = 60 fF samples x1 in P1; sc2's summing node and ota2's virtual
+* ground vg2 (sc1's Cf) go to VCM through 1 kohm, standing for ota2. vbp comes from colsink fed
+* by 1 uA (10 Mohm beside it), its column held at 0.3 V. References (VCM, VREFP, VREFN) and VIN
+* (at VCM) come through 1 kohm. Each copy has its own sources so the injections do not couple.
+* Two AC runs: (1) voltage injection, Tv = -v(xo)/v(x1); (2) current injection,
+* Ti = i_o/i_f = -(1 + i(vinj))/i(vinj). Loop gain T = (Tv Ti - 1)/(Tv + Ti + 2), the return ratio
+* whose -1 point is instability; written with wrdata (frequency, re, im) to tian_p1.dat,
+* tian_p2.dat, tian_rst.dat; meas/tian.py prints pm_deg (worse of P1, P2), pm_reset_deg, ugf_mhz.
+.include ../cells/ota1.sp
+.include ../cells/sc1.sp
+.include ../cells/sc2.sp
+.include ../cells/colsink.sp
+
+.subckt pmcopy vdd p1 p1b p1d p1db p2 p2b p2d p2db p2p p2pb p2n p2nb rst
+* bias: column sink fed by IREF = 1 uA with 10 Mohm beside it, column line held at 0.3 V
+XCS colh iref vbn vbp 0 vdd colsink
+Iref 0 iref dc 1u
+Rref iref 0 10meg
+Vcol colh 0 dc 0.3
+* references and input through 1 kohm
+Vcm vcms 0 dc 0.3
+Rcm vcms vcm 1k
+Vrp vrps 0 dc {vrefp}
+Rrp vrps vrefp 1k
+Vrn vrns 0 dc {vrefn}
+Rrn vrns vrefn 1k
+Vin vins 0 dc 0.3
+Rin vins vin 1k
+* ota2 stand-ins: its virtual ground (vg2, sc2's vg) and its output, each 1 kohm to VCM
+Vcm2 vcm2 0 dc 0.3
+Rg2 vg2 vcm2 1k
+Vcm3 vcm3 0 dc 0.3
+Ro2 vo2 vcm3 1k
+* the integrator: ota1 (inp = VCM, inn = vg, out = xo) and sc1 (vo = x1)
+XOTA vcm vg xo vbp vdd 0 ota1
+XSC vin vrefp vrefn vcm vg x1 vg2 p1 p1b p1d p1db p2 p2b p2d p2db p2p p2pb p2n p2nb rst vdd 0 sc1
+* next stage: sc2 samples x1 in P1
+XSC2 x1 vcm vg2 vo2 p1 p1b p1d p1db p2 p2b p2d p2db rst vdd 0 sc2
+* DC path across Ci1 for the held integrator's operating point
+Rdc vg x1 1G
+* Tian's probe at ota1's output port
+Vinj x1 xo dc 0 ac 1
+Iinj 0 xo dc 0 ac 0
+.ends
+
+Vdd vdd 0 dc {vdd}
+* pins:      vdd p1  p1b p1d p1db p2  p2b p2d p2db p2p p2pb p2n p2nb rst
+XP1 vdd       vdd 0   vdd 0    0   vdd 0   vdd  0   vdd  0   vdd  0   pmcopy
+XP2 vdd       0   vdd 0   vdd  vdd 0   vdd 0    0   vdd  vdd 0    0   pmcopy
+XPR vdd       vdd 0   vdd 0    0   vdd 0   vdd  0   vdd  0   vdd  vdd pmcopy
+
+.control
+op
+ac dec 20 1k 1g
+let tv1 = -v(xp1.xo)/v(xp1.x1)
+let tv2 = -v(xp2.xo)/v(xp2.x1)
+let tvr = -v(xpr.xo)/v(xpr.x1)
+alter @v.xp1.vinj[acmag] = 0
+alter @v.xp2.vinj[acmag] = 0
+alter @v.xpr.vinj[acmag] = 0
+alter @i.xp1.iinj[acmag] = 1
+alter @i.xp2.iinj[acmag] = 1
+alter @i.xpr.iinj[acmag] = 1
+ac dec 20 1k 1g
+let ti1 = -(1 + i(v.xp1.vinj))/i(v.xp1.vinj)
+let ti2 = -(1 + i(v.xp2.vinj))/i(v.xp2.vinj)
+let tir = -(1 + i(v.xpr.vinj))/i(v.xpr.vinj)
+let t = (ac1.tv1*ti1 - 1)/(ac1.tv1 + ti1 + 2)
+wrdata tian_p1.dat t
+let t = (ac1.tv2*ti2 - 1)/(ac1.tv2 + ti2 + 2)
+wrdata tian_p2.dat t
+let t = (ac1.tvr*tir - 1)/(ac1.tvr + tir + 2)
+wrdata tian_rst.dat t
+.endc
+.end

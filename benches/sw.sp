@@ -1,0 +1,57 @@
+* sw: on-resistance of sc1's switches against node voltage (DR6)
+* Simulates two sc1 instances with static phases (one mismatch draw each per run):
+* - XN: P1D high, so the VIN switch (NMOS 3/0.13 um, the NMOS switch with the widest range of
+*   levels, 0.05-0.45 V) joins vin to the shared bottom plate bp;
+* - XT: P2P high (p2p = vdd, p2p_b = 0), so the VREFP transmission gate joins vrefp to bp.
+* Both ends of the switch sit at the node voltage V (vin or vrefp from a source, bp from a source
+* on the inner net); an AC run at 10 Hz (the capacitors on bp are open there) gives the switch
+* conductance, R = 1/|i|. V steps 0.05..0.45 V by 0.05 for the NMOS; 0.55 V (VREFP) for the gate.
+* Prints r_nmos_max_kohm (largest over 0.05-0.45 V), r_nmos_vcm_kohm (at 0.30 V) and
+* r_tg_vrefp_kohm (at 0.55 V).
+.include ../cells/sc1.sp
+
+Vdd vdd 0 dc {vdd}
+* NMOS switch (P1D on): sc1 pins vin vrefp vrefn vcm vg vo vg2, phases, rst, vdd, vss
+XN nvin nrp nrn ncm nvg nvo nvg2 0 vdd vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 sc1
+Vnv nvin 0 dc 0.3
+Vnb xn.bp 0 dc 0.3 ac 1
+* the other pins of XN at quiet levels through 1 kohm
+Rn1 nrp ncms 1k
+Rn2 nrn ncms 1k
+Rn3 ncm ncms 1k
+Rn4 nvg ncms 1k
+Rn5 nvo ncms 1k
+Rn6 nvg2 ncms 1k
+Vncm ncms 0 dc 0.3
+* transmission gate (P2P on)
+XT tvin tvrp tvrn tcm tvg tvo tvg2 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 0 vdd 0 vdd 0 sc1
+Vtr tvrp 0 dc {vrefp}
+Vtb xt.bp 0 dc {vrefp} ac 1
+Rt1 tvin tcms 1k
+Rt2 tvrn tcms 1k
+Rt3 tcm tcms 1k
+Rt4 tvg tcms 1k
+Rt5 tvo tcms 1k
+Rt6 tvg2 tcms 1k
+Vtcm tcms 0 dc 0.3
+
+.control
+set rlist = ( )
+foreach v 0.05 0.10 0.15 0.20 0.25 0.30 0.35 0.40 0.45
+  alter vnv dc = $v
+  alter vnb dc = $v
+  op
+  ac lin 1 10 10
+  let rn = 1/mag(i(vnb))/1k
+  set rlist = ( $rlist $&rn )
+end
+compose rn values $rlist
+let rmax = vecmax(rn)
+let rvcm = rn[5]
+let rt = 1/mag(i(vtb))/1k
+echo r_nmos_max_kohm = $&rmax
+echo r_nmos_vcm_kohm = $&rvcm
+echo r_tg_vrefp_kohm = $&rt
+print rn
+.endc
+.end

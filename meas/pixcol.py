@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+"""Column-line figures of the pixcol bench, from its sampled waveform.
+
+The deck (benches/pixcol.sp) writes pixcol.dat with `wrdata` (wr_singlescale, wr_vecnames): a
+header line naming the vectors, then rows of time and v(col), v(p1d), v(sel), v(pd), v(mark).
+COL is read where the ADC reads it: at each fall of P1D through half its high level (the
+bottom-plate sampling instant), by linear interpolation. Two events are taken from the same file:
+SEL's rise through half its high level, and the PD step (the rise of the marker `mark` through
+0.5). Each event's window runs to the next event (or the end of the file).
+
+Settling: within a window, the samples after the event are compared with a straight line fitted
+to the window's last FIT samples (the line carries the slow drift of PD through the selected SF's
+gate current, which is not settling). The settling time is from the event to the first sample
+from which every later sample of the window stays within TOL_V of that line. A window whose
+last samples are not yet inside TOL_V of each other, or with too few samples, stops the script.
+
+Prints, as "name = number":
+    col_reset_v     COL at the last sample before the PD step (the reset level), V
+    sf_gain         (COL before - COL after) / (PD before - PD after) across the step, the last
+                    sample before the step against the last sample of the run
+    pd_step_mv      PD before - PD after, mV
+    settle_sel_ns   settling after SEL rises, ns
+    settle_pd_ns    settling after the PD step, ns
+    settle_ns       the larger of the two
+    sink_margin_swing_mv  (col_reset_v - 0.15 V - VDSAT) x 1000, the sink's margin at the lowest
+                    COL this corner reaches; VDSAT is the deck's sink_vdsat_mv, read from run.log
+
+The run folder is the first argument, else $SIGNOFF_DIR. Missing or garbled input stops the
+script with a message and a non-zero exit.
+"""
+import math
+import os
+import re
+import sys
+
+TOL_V = 1e-4        # settled: within 0.1 mV
+FIT = 5             # samples in the end-of-window line fit
+SWING_V = 0.15      # guaranteed pixel swing below the reset level
+NAMES = ("v(col)", "v(p1d)", "v(sel)", "v(pd)", "v(mark)")
+
+
+class PixcolError(Exception):
+    """Input that can't give the column figures."""
+
+
+def read_waves(path):
+    """Return a dict name -> list of floats, with 'time', from a wrdata file with a header."""
+    if not os.path.isfile(path):
+        raise PixcolError(f"{path}: no such file (did the deck run its wrdata?)")
+    with open(path) as fh:
+        header = fh.readline().split()
+        if not header or header[0] != "time":
+            raise PixcolError(f"{path}: first line must name the vectors, starting with 'time' "
+                              f"(wr_vecnames); found {' '.join(header)[:80]!r}")
+        missing = [n for n in NAMES if n not in header]
+        if missing:
+            raise PixcolError(f"{path}: vectors missing from the header: {', '.join(missing)}")
+        cols = {name: [] for name in header}
+        for n, line in enumerate(fh, 2):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != len(header):
+                raise PixcolError(f"{path}:{n}: expected {len(header)} columns, found {len(words)}")
+            try:
+                vals = [float(w) for w in words]
+            except ValueError:
+                raise PixcolError(f"{path}:{n}: not a number: {line.strip()[:80]!r}") from None
+            if not all(math.isfinite(v) for v in vals):
+                raise PixcolError(f"{path}:{n}: non-finite value")
+            for name, v in zip(header, vals):
+                cols[name].append(v)
+    t = cols["time"]
+    if len(t) < 10:
+        raise PixcolError(f"{path}: only {len(t)} rows")
+    if any(b < a for a, b in zip(t, t[1:])):
+        raise PixcolError(f"{path}: time is not increasing")
+    return cols
+
+
+def crossings(t, v, level, rising):
+    """Times where v crosses level (rising or falling), by linear interpolation."""
+    out = []
+    for i in range(len(v) - 1):
+        a, b = v[i], v[i + 1]
+        if (rising and a < level <= b) or (not rising and a > level >= b):
+            f = (level - a) / (b - a)
+            out.append(t[i] + f * (t[i + 1] - t[i]))
+    return out
+
+
+def interp(t, v, x):
+    """v at time x (t increasing), linear."""
+    lo, hi = 0, len(t) - 1
+    if not t[0] <= x <= t[-1]:
+        raise PixcolError(f"time {x:g} outside the waveform")
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if t[mid] <= x:
+            lo = mid
+        else:
+            hi = mid
+    if t[hi] == t[lo]:
+        return v[lo]
+    return v[lo] + (v[hi] - v[lo]) * (x - t[lo]) / (t[hi] - t[lo])
+
+
+def settle_time(event, times, values, tol=TOL_V, fit=FIT):
+    """Settling time after event of the samples (times, values) of one window, in seconds."""
+    pts = [(x, y) for x, y in zip(times, values) if x > event]
+    if len(pts) < fit + 2:
+        raise PixcolError(f"only {len(pts)} samples after the event at {event:g} s: "
+                          f"need at least {fit + 2}")
+    tail = pts[-fit:]
+    n = len(tail)
+    mx = sum(x for x, _ in tail) / n
+    my = sum(y for _, y in tail) / n
+    sxx = sum((x - mx) ** 2 for x, _ in tail)
+    slope = sum((x - mx) * (y - my) for x, y in tail) / sxx if sxx > 0 else 0.0
+    line = lambda x: my + slope * (x - mx)
+    if any(abs(y - line(x)) > tol / 2 for x, y in tail):
+        raise PixcolError(f"the window after {event:g} s has not settled: its last {fit} samples "
+                          f"are not within {tol / 2:g} V of a line")
+    first = len(pts) - 1
+    for k in range(len(pts) - 1, -1, -1):
+        x, y = pts[k]
+        if abs(y - line(x)) > tol:
+            break
+        first = k
+    return pts[first][0] - event
+
+
+def figures(cols, vdsat_mv=None):
+    t = cols["time"]
+    col, p1d, sel, pd, mark = (cols[n] for n in NAMES)
+    hi = max(p1d)
+    if hi <= 0.5:
+        raise PixcolError("P1D never goes high: no sampling instants")
+    samples = crossings(t, p1d, 0.5 * hi, rising=False)
+    sel_up = crossings(t, sel, 0.5 * max(sel), rising=True) if max(sel) > 0.5 else []
+    step = crossings(t, mark, 0.5, rising=True)
+    if len(sel_up) != 1:
+        raise PixcolError(f"expected one SEL rise, found {len(sel_up)}")
+    if len(step) != 1:
+        raise PixcolError(f"expected one PD step marker, found {len(step)}")
+    t_sel, t_step = sel_up[0], step[0]
+    if t_step <= t_sel:
+        raise PixcolError("the PD step comes before SEL rises")
+    win1 = [x for x in samples if t_sel < x < t_step]
+    win2 = [x for x in samples if x > t_step]
+    v1 = [interp(t, col, x) for x in win1]
+    v2 = [interp(t, col, x) for x in win2]
+    out = {}
+    out["settle_sel_ns"] = 1e9 * settle_time(t_sel, win1, v1)
+    out["settle_pd_ns"] = 1e9 * settle_time(t_step, win2, v2)
+    out["settle_ns"] = max(out["settle_sel_ns"], out["settle_pd_ns"])
+    before, after = win1[-1], win2[-1]
+    dcol = interp(t, col, before) - interp(t, col, after)
+    dpd = interp(t, pd, before) - interp(t, pd, after)
+    if abs(dpd) < 1e-3:
+        raise PixcolError(f"PD moved only {1e3 * dpd:.3f} mV across the step")
+    out["col_reset_v"] = interp(t, col, before)
+    out["sf_gain"] = dcol / dpd
+    out["pd_step_mv"] = 1e3 * dpd
+    if vdsat_mv is not None:
+        out["sink_margin_swing_mv"] = 1e3 * (out["col_reset_v"] - SWING_V) - vdsat_mv
+    return out
+
+
+def read_vdsat(log):
+    """sink_vdsat_mv from the deck's run.log, or None when the log is absent."""
+    if not os.path.isfile(log):
+        return None
+    m = None
+    with open(log) as fh:
+        for line in fh:
+            r = re.match(r"\s*sink_vdsat_mv\s*=\s*(\S+)", line)
+            if r:
+                m = r.group(1)
+    if m is None:
+        raise PixcolError(f"{log}: no 'sink_vdsat_mv = ' line")
+    try:
+        return float(m)
+    except ValueError:
+        raise PixcolError(f"{log}: sink_vdsat_mv is not a number: {m!r}") from None
+
+
+def main(argv):
+    run = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not run:
+        raise PixcolError("no run folder: give it as the argument or set SIGNOFF_DIR")
+    cols = read_waves(os.path.join(run, "pixcol.dat"))
+    vdsat = read_vdsat(os.path.join(run, "run.log"))
+    for name, value in figures(cols, vdsat).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except PixcolError as err:
+        sys.exit(f"pixcol: {err}")

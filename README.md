@@ -1,0 +1,73 @@
+# mimcol
+
+mimcol is column readout IP for a low-light image sensor on IHP SG13G2 (sg13_lv devices, 1.08 to
+1.32 V, -20 to 85 C). It reads a 3T pixel with a second-order incremental sigma-delta ADC and
+digital correlated multiple sampling (DCMS): the reset level of a pixel is converted and its code
+D_R kept in the chip's frame memory; 66 ms later the signal level is converted by a decimator
+preloaded with D_R that subtracts, so the column outputs D_R - D_S and pixel and column offsets
+cancel. Target: 250 uV rms temporal noise at the column line at an oversampling ratio of 255, on
+1.2 V and 80 uW per column.
+
+```
+ VRST RST_N SEL
+  |    |     |
+ [pixel]--COL--[ column wire, 2 kohm, 2 pF ]--+-- 599 off pixels
+   PD                                          |
+ (bench photodiode)            IREF -->[colsink] 10 uA sink; vbp to the OTAs
+                                               |
+   VIN(=COL) --[sc1 + ota1]--x1--[sc2 + ota2]--y--[comparator]--q
+                 ^ VREFP/VREFN by q    ^ Cf feedforward   ^ VCM  |
+                 |                                               v
+               [clkgen] <-- CLK 5 MHz: P1 P1D P2 P2D P2P P2N CMP DCLK     [decimator RTL]
+                                                 preload D_R, sub --> code = D_R - D_S
+```
+
+Blocks, one hand-written SPICE subcircuit a file under `cells/` (sizes from the gm/ID tables in
+`gmid/tables/`, made by `make gmid`): `pixel`, `colsink`, `ota1`, `sc1`, `ota2`, `sc2`,
+`comparator`, `clkgen`; levels above in `netlist/` (`integ1`, `integ2`, `column`). The decimator
+is `rtl/decimator.sv` (synthesisable SystemVerilog, sg13g2_stdcell through the kit's OpenROAD
+flow). Its `code` is 17-bit two's complement; full scale is the positive value M(M+1)/2.
+
+## Results
+
+RESULTS_TABLE
+
+## Two commands on a fresh machine
+
+The main job, the whole column on transistors at tt (one DCMS row at ratio 255: pixel reset, the
+reset conversion whose code goes to the memory, the signal conversion preloaded with it; prints
+D_R as `d_r`, D_S as `d_s1`, D_R - D_S as `code1`, and the decimator-weighted column-line
+difference `dcol1_mv` with the code `exp1` that it is judged against):
+
+    make column
+
+The tests (what CI runs, `.ci/run`):
+
+    make test
+
+`make test` runs the Python tests of the measurement code (`tests/`) and then `signoff run` on
+every configuration in `signoff/`. The project needs the sign-off command `signoff` (installed on
+this kind of machine at /usr/local/bin/signoff; `signoff help` describes it), ngspice 45 with
+XSPICE's d_cosim, Icarus Verilog, OpenROAD-flow-scripts with the ihp-sg13g2 platform and the IHP
+SG13G2 kit under $PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
+`SIGNOFF OPEN` means that every miss is on the pending list, `signoff/pending`, which CI prints.
+
+Other targets: `make cosim` (compiles the decimator and the bench controller for d_cosim),
+`make dec` (the decimator's Icarus bench), `make flow` (the decimator through the stock OpenROAD
+flow), `make gmid` (the gm/ID tables), `make pytest`, `make signoff`.
+
+## Where things are
+
+| path | what |
+|---|---|
+| `cells/`, `netlist/` | the circuits |
+| `rtl/decimator.sv` | the decimator |
+| `benches/` | ngspice decks of each bench, `colctl.sv` (the bench's timing controller and one-word frame memory around the decimator, run through d_cosim), `dec/` (the decimator's self-checking bench) |
+| `meas/` | measurement code of the benches' post scripts (DCMS codes against weighted column samples, Tian phase margin, pixel and column figures), tested in `tests/` |
+| `flow/` | the decimator's flow configuration, SDC and sign-off timing script |
+| `signoff/` | `mimcol.toml` (the configuration), `mimcol.limits.toml` (the locked limits, an equal copy), `pending` (what is not met or not built) |
+| `docs/` | `datasheet.md`, `design-review.md` (each review finding, its test and result), `failures.md` (design failures, cause, fix), `ci-times.md` |
+| `gmid/` | gm/ID table generator and its generated tables |
+| `tests/` | Python tests; `faults/` holds the planted faults (patches, each a deliberate test bug) |
+
+The first frame after power-up or a change of ratio has no valid D_R: its codes are not valid.

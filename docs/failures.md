@@ -1,0 +1,106 @@
+# Design failures
+
+Each design failure met while building mimcol: what failed, its cause, its fix. Figures are from
+schematic runs (ngspice, kit models) unless a line says otherwise.
+
+## ota2 (second integrator's OTA)
+- **A plain NMOS output stage gave 33-36 dB DC gain.** Cause: an sg13_lv NMOS at 1 uA and VDS = 0.3 V
+  has gds/ID of 0.4-0.6 /V even at L = 4-8 um. Fix: every leg became a self-cascode (a bottom device
+  under a wide cascode, both gates on the diode node).
+- **A resistor-biased NMOS cascode (rhigh) gave 32-33 dB at y = 0.18 V.** Cause: the bottom device's
+  VDS = I R followed rhigh's -2300 ppm/K and its +/-25 % corners (0.16 V at ss/-20 C starved the
+  cascode). Fix: the self-cascode, whose bottom VDS rises with temperature as its saturation needs.
+- **Phase margin 8 deg in P1.** Cause: large self-cascodes (8/1 over 2/2 um) put the diode-node pole
+  near 26 MHz while the light P1 load gave a 40 MHz unity gain. Fix: small units, mirror ratio
+  B = 1/2 and a 150 fF compensation capacitor at the output.
+- **The PMOS mirror node sat at 17 MHz (-30 deg of Gm phase at 10 MHz).** Cause: 1/2 um bottom
+  devices. Fix: 0.5/1 um bottoms with 2/0.25 um cascodes.
+- **Open: DC gain 34 dB at y = 0.18 V at 85 C (ff and ss), against the 40 dB asked over the swing.**
+  Cause: the two stacked output NMOS share 0.18 V while the bottom one alone needs about 4 UT =
+  0.12 V at 85 C; cascode ratio, L and a wider pair moved it by less than 1 dB. Listed in
+  signoff/pending.
+
+## comparator
+- **Offset sigma 7.7 mV at tt and 11.9 mV at ff (limit 10 mV).** Cause: latch mismatch (NMOS
+  1/0.25 um) dominated, with little pair gain before regeneration from a strong 4/0.13 um tail.
+  Fix: latch NMOS 2/0.5, PMOS 2/0.25, pair 8/0.5, tail 2/1 um: 3.35 / 2.52 / 4.42 mV (tt, ss, ff).
+- **Idle current 24 nA at ff/85 C (limit 10 nA); longer logic (L = 0.5 um) made it 48 nA.** Cause: this
+  kit's lv NMOS leaks more when off at longer L (1.9 nA/um at 0.13 um, 13 nA/um at 0.5 um) while the
+  lv PMOS leaks less (4.3 to 0.33 nA/um). Fix: NMOS that stand off against the supply are narrow at
+  L = 0.13 um, such PMOS at L >= 0.5 um: 5.2 nA.
+
+## ota1 (first integrator's OTA)
+- **A plain cascoded current-mirror OTA gave 24-36 dB at 0.15 V output and 47 dB at VCM.** Cause: this
+  kit's NMOS gm/gds is at most about 40 even at L = 4 um and under 10 below 0.1 V (DIBL). Fix: the
+  mirrors are starved by a 3.0 uA bleed per side, and the NMOS output pair runs at about 0.07 V each.
+- **Cross-coupled loads gave the same gain at a negative phase margin (-30 deg).** Cause: the positive
+  feedback and the cascoded diodes put poles near the crossing. Fix: the bleed instead, with plain
+  diodes.
+- **Cascoded input-side diodes cost about 20 deg.** Cause: a pole inside the diode's own loop. Fix:
+  plain diodes; their higher drain voltage moves both output mirrors alike.
+- **The OTA was dead (0.3 MHz crossing at tt, 25 dB at ss).** Cause: the bleed drawn as one 7.7 um
+  device carried more current per um than the 0.55 um bias fingers (narrow-width effect) and took all
+  of the input device's current. Fix: the bleed is drawn with the same finger as its bias device.
+- **The gain bench read 44 dB instead of 59 dB.** Cause: a 10 Mohm servo path loaded the output, and a
+  1 Gohm one let the input pair's gate leakage move the output point by 13-80 mV. Fix: a buffered
+  servo through 1 Mohm and 1 F.
+- **A settling error of 40-90 mV on vg at the end of P2 for a 0.4 V bottom-plate step (tt, ss/-20 C).**
+  Cause: x1 has only about 20 fF to ground in P2, so the charge step kicks vg and x1 together by about
+  0.2 V, and the starved mirrors deliver only 1-2 uA. Fix: a slew booster that senses the difference
+  of the two sides' currents, off at rest; the PMOS mirror's source degeneration was removed (its IR
+  drop hurt slewing), which raised the 1/f noise from 258 to about 377 nV/rtHz at 1 kHz.
+- **Phase margin 8-25 deg in some mismatch samples with the booster's 1.5x dead zone.** Cause:
+  mismatch moves the ratio of the two sides' rest currents by 15-20 % and switched the booster on.
+  Fix: a 2x dead zone and 1x output drive (margin sigma about 3 deg).
+- **Phase margin fell to about 60 deg at tt after widening the d6-side cascode to 6 um.** Cause: drain
+  capacitance at d6. Fix: a 3 um cascode and a tail of 7 units instead of 8.
+- **Open: window gain 39.5 dB at ff/85 C (40 dB asked); end-of-P2 settling error 1-9 mV when x1
+  falls; input noise about 50 uV through the DCMS transfer against the 30 uV budget line; closed-loop
+  crossing in P2 5.7-7.8 MHz (tau 20-28 ns against the plan's 8-12 ns).** Listed in signoff/pending
+  where a row judges them.
+
+## colsink
+- **The vbp branch carried 1.55 uA instead of 1 uA.** Cause: DIBL at L = 1 um, with the branch at
+  VDS 0.7 V against the diode's 0.18 V. Fix: an rhigh resistor (about 180 kohm) from iref to the diode
+  biases a cascode on the vbp branch: 0.97 / 0.92 / 1.08 uA (tt, ss, ff).
+- **The first cascode did nothing.** Cause: a wide-swing cascode on the diode branch (drain on vbn)
+  ran in triode and left the diode's VDS at vbn. Fix: only the output branch is cascoded, its gate
+  from the resistor-shifted iref.
+- **Mirror ratio off by about 2x.** Cause: narrow-width effect; at equal VGS, 1 um fingers give
+  0.2 uA/um and 20 um fingers 0.49 uA/um. Fix: equal 10 um fingers everywhere, ratio by finger count.
+- **The model's saturation voltage can't serve as VDSAT.** Cause: it floors at 107 mV in weak
+  inversion. Fix: VDSAT = 2 ID/gm, measured on a copy of the sink held at COL = 0.10 V.
+- **Sink margin at ff/85 C is 15 mV at COL = 0.10 V.** Cause: 2 ID/gm can't fall below 2 n kT/q = 76 mV
+  at 85 C. Fix: the 0.10 V row is judged at tt and ss, where COL reaches 0.10 V; a second row judges
+  each corner at its own lowest COL (reset level - 0.15 V).
+
+## clkgen
+- **Non-overlap gap too short: 1.59 ns at ff/-20 C.** Cause: a two-inverter delay line at L = 2 um.
+  Fix: L = 3 um, 2.95 ns (four stages overshot: 6 ns at tt, 5.3 uA).
+- **CMP delay 10.4 ns at ss.** Cause: the RC plus slow gates. Fix: a shorter rppd (158 um):
+  5.39-9.39 ns.
+- **CMP fell only 0.07 ns before P1 at ff/-20 C.** Cause: CMP's NOR and P1's path both started at the
+  first clock inverter. Fix: the phase NORs take a clock delayed by two gates: 0.12-0.33 ns.
+
+## pixel
+- **COL at 0.48 V at ff, above the 0.45 V limit.** Cause: the reset switch (then 0.3/4 um) dumped its
+  channel charge on PD when rst_n rose, lifting PD by 0.1 V. Fix: 0.15/2 um (the active-width
+  minimum): COL 0.43 V at ff and 0.29 V at ss.
+- **Open: leakage at ff/85 C/1.08 V is 48 fA (212 % of the swing over 66 ms).** Cause: rst_n's off
+  level of vdd is only 80 mV above VRST; length, a stack of two devices and the bulk on vdd gave
+  little. Proposed fix: a row driver whose rst_n high level is at least VRST + 0.3 V (1.2 fA at
+  1.32 V). Listed in signoff/pending.
+- **Open: at the full-swing level (PD 0.85 V) about 3.5 fA flows into PD at tt (15 % drift over
+  66 ms).** Cause: tunnelling through the source follower's gate-drain overlap; a narrower follower
+  would break the 1/f line. Printed by the stretch row pix_leak_full.
+- **The leakage bench's first PD current had the wrong sign.** Cause: ngspice's source-current
+  convention misread. Fix: the negated source current.
+
+## whole column (benches)
+- **The whole-column operating point failed to converge (gmin and source stepping, then the
+  transient fallback).** Cause: the XSPICE dac bridges that carry the bench controller's outputs;
+  the same circuit without them converged. Fix: the whole-column benches start from `uic`, a
+  power-up from zero with 3.6 us of reset and settling before the first conversion.
+- **A 3 us trial of the whole column took 65 s.** Cause: ngspice cuts trtol to 1 whenever a deck has
+  XSPICE devices, and the project's reltol of 1e-4. Fix: `set xtrtol=7` and reltol = 1e-3 in the
+  whole-column decks (4199 against 10966 time points over 5 us).
