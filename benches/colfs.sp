@@ -5,15 +5,15 @@ colfs: the whole column on transistors at ratio 64 with its input at the edges o
 * that its levels reach the ends of the input range, which a pixel never does.
 * Four conversions, each preloaded as the controller does (the first adds from 0, the others
 * subtract from the first's code; the log's d_r and d_sJ are each conversion's own code):
-*   0: VIN at VREFN (DR2: code 0, or M if the first decision, taken on the reset level, is a 1)
-*   1: 0.85 of full scale below VCM, 0.0875 V;  2: 0.85 of full scale above, 0.5125 V (DR1)
-*   3: near VREFP, 0.545 V (DR2: within the residue of M(M+1)/2 x (VIN - VREFN)/S)
+*   0: VIN at VCM, 0.3 V;  1: 0.85 of full scale below VCM, 0.0875 V;  2: 0.85 of full scale above,
+*   0.5125 V (DR1);  3: VIN at VREFN (DR2: code 0 but for the column's own offset and the first
+*   decision, which is taken on the reset level)
 * The source levels are set 2 mV above these for the column sink's 10 uA through 200 ohm; the post
 * uses the column line itself.
-* The post (meas/dcms.py --absolute 0,3 --vcm 0.3) prints x1_dev_mv and y_dev_mv (the largest settled
-* |x1 - VCM| and |y - VCM|, at the P1D falls inside the conversions; DR1 bounds them at 150 mV at 0.85
-* of full scale), and each conversion's code against the identity's signal term
-* sum (M+1-n)(u_n - VREFN)/S: absJ_err_lsb, and abs_err_lsb, the worse of conversions 0 and 3.
+* The post (meas/dcms.py --absolute 0,1,2,3 --vcm 0.3 --swing 1,2) prints x1_dev_mv and y_dev_mv
+* (the largest settled |x1 - VCM| and |y - VCM| in conversions 1 and 2, at the P1D falls; DR1 bounds
+* them at 150 mV at 0.85 of full scale), and each conversion's code against the identity's signal
+* term sum (M+1-n)(u_n - VREFN)/S: absJ_err_lsb (the column's offset is in every one of them).
 * The deck prints x1_peak_mv and y_peak_mv over conversions 1 and 2, transients of P2 included.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
@@ -35,7 +35,7 @@ colfs: the whole column on transistors at ratio 64 with its input at the edges o
 * defaults for a run by hand; signoff's corner parameters come later and win
 .param vdd=1.2 vrst=1.0 vrefp=0.55 vrefn=0.05
 * conversions start (RST falls) at 3.61, 20.81, 37.81, 54.81 us and end 12.8 us later
-vfs colsrc 0 pwl(0 {vrefn+2m} 18u {vrefn+2m} 18.1u 0.0895 35u 0.0895 35.1u 0.5145 52u 0.5145 52.1u 0.547)
+vfs colsrc 0 pwl(0 0.302 18u 0.302 18.1u 0.0895 35u 0.0895 35.1u 0.5145 52u 0.5145 52.1u {vrefn+2m})
 rfs colsrc col 200
 
 * Simulator settings of the whole-column benches: XSPICE's bridges make ngspice cut trtol to 1,

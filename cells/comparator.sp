@@ -9,17 +9,19 @@
 * since every node coupled to them is back in its reset state when the switches close again,
 * charge conservation returns gp and gn to the sampled levels: y sees only the switches' own
 * channel charge and overlap (about 1 mV).
-* Timing (clk is the only timing input): ckd = clk delayed by two inverters;
-*   trk = nor(clk, ckd): switches closed (tracking) while both are low: opens one gate after clk
-*         rises, closes only after ckd has fallen;
-*   enb = nand(clk, ckd): tail on (and resets off) while both are high: on only after ckd has
-*         risen, off one gate after clk falls.
-* So the switches open before the tail turns on, and close after the tail is off and the reset
-* switches have cleared the latch: the two never overlap, on either edge.
-* Evaluation (enb low): tail on, the latch resolves; reset (enb high): tail off, five NMOS pull the
-* tail t, the pair's drains x1/x2 and the latch outputs o1/o2 to vss. No path from vdd to vss is ever on with
-* clk low: no static current. The inputs sit at 0.18-0.42 V, so the pair is PMOS with |VGS| of
-* 0.6 V or more in evaluation, and the switches are NMOS.
+* Timing (clk is the only timing input):
+*   trk (switch gates, high = tracking) = not clk, falling fast on clk's rise and rising slowly
+*         (about 2 ns) after clk's fall;
+*   ckd = not trk: clk delayed on its rise by two gates;
+*   enb = nand(clk, ckd): tail on (and resets off) while clk and ckd are high: on only after ckd
+*         has risen, off one gate after clk falls.
+* So the switches open about 0.5 ns before the tail turns on, and close about 2 ns after the tail
+* is off and the reset switches have cleared the latch: the two never overlap, on either edge.
+* Evaluation (enb low): tail on, the latch resolves; reset (enb high): tail off, five NMOS pull
+* the tail t, the pair's drains x1/x2 and the latch outputs o1/o2 to vss. No path from vdd to vss
+* is ever on with clk low: no static current. The inputs sit at 0.18-0.42 V, so the pair is PMOS
+* (|VGS| of 0.5 V or more in evaluation, after gp and gn have risen with t) and the switches are
+* NMOS.
 * Polarity: inp > inn gives less current on the inp side (M1), so o2 (inn side) rises first and
 * wins; so2 = not o2 falls and sets q through the NAND latch. The SR latch holds q and qb from one
 * strobe to the next (both o1/o2 low in reset give so1 = so2 = 1: hold).
@@ -43,8 +45,9 @@ XDAN trk clk vss vss sg13_lv_nmos w=0.3u l=0.13u
 XCD trk vss cap_cmim w=1.8u l=1.8u
 XDBP ckd trk vdd vdd sg13_lv_pmos w=1u l=0.5u
 XDBN ckd trk vss vss sg13_lv_nmos w=0.3u l=0.13u
-* enb = nand(clk, ckd): drives the tail gate and the four reset gates (about 25 fF, 1 ns, as the
-* single clock inverter did before); series NMOS 0.6/0.13, parallel PMOS 1/0.5
+* enb = nand(clk, ckd): drives the tail gate and the five reset gates (about 25 fF, 1 ns, as the
+* single clock inverter did before); series NMOS 0.6/0.13 (two in series: fast enough to turn
+* the tail on, and they leak least off), parallel PMOS 1/0.5 (leakage)
 XEN1 enb ckd en vss sg13_lv_nmos w=0.6u l=0.13u
 XEN2 en clk vss vss sg13_lv_nmos w=0.6u l=0.13u
 XEP1 enb clk vdd vdd sg13_lv_pmos w=1u l=0.5u
@@ -88,7 +91,7 @@ XR1 x1 enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XR2 x2 enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XR3 o1 enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XR4 o2 enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-* tail reset: t (the pair's sources and their n-well) to vss with the others, so that every
+* tail reset: t (the pair's sources) to vss with the others, so that every
 * node coupled to gp and gn is in the same state when the switches close as when they opened
 * (left floating, t sat at 0.23 V after a long reset but at 0.6-0.8 V 1 ns after the strobe,
 * and gp came back 22 mV high); it forms an inverter with the tail switch, both on enb

@@ -47,8 +47,8 @@ XM3 d1 d1 vss vss sg13_lv_nmos w=4u l=0.5u
 XM4 d2 d2 vss vss sg13_lv_nmos w=4u l=0.5u
 * output mirrors B = 0.475 (1.9/0.5 um): Gm = B gm1 puts the loop crossing near 11 MHz in P1 with
 * PM >= 64 deg; M5/M6 at VDS ~ 0.07 V (weak inversion)
-XM5 s5 d1 vss vss sg13_lv_nmos w=1.9u l=0.5u
-XM6 s6 d2 vss vss sg13_lv_nmos w=1.9u l=0.5u
+XM5 s5 d1 vss vss sg13_lv_nmos w=2.85u l=0.5u
+XM6 s6 d2 vss vss sg13_lv_nmos w=2.85u l=0.5u
 * NMOS cascodes, gate at vcn, L = 0.5 um (short L is best at VDS < 0.1 V in this kit). M5C 4 um:
 * deep weak inversion at rest (low-edge gain) and a few uA in slewing; M6C 3 um (6 um passed more
 * slewing current but cost 2.6 deg at d6; PO2 covers that direction)

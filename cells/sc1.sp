@@ -43,6 +43,13 @@ XCI14 vg vo cap_cmim w=5.72u l=5.72u
 XCI15 vg vo cap_cmim w=5.72u l=5.72u
 XCI16 vg vo cap_cmim w=5.72u l=5.72u
 XCF tf bp cap_cmim w=5.42u l=5.42u
+* CX1: P1-only load on the OTA output (100 fF: 8.1 x 8.1 um, 98 fF area + 1.3 fF edge), on x1
+* through SX1 in P1 and left floating in P2 (bottom plate on vss). In P1 the feedback factor is
+* higher (Cs1 is away from vg) and x1 has less load, so the loop crosses about 1.4x higher than in
+* P2; CX1 brings the P1 crossing down to the P2 one, so the OTA can have the Gm that P2's charge
+* transfer needs at P1's phase margin. Its charge share at P1's start only moves x1 while vg is
+* isolated (no charge leaves the integrator) and settles within P1, as Cs2's does.
+XCX1 cx vss cap_cmim w=8.1u l=8.1u
 * ---- shared bottom plate bp: VIN in P1D, VREFP in P2P, VREFN in P2N ----
 * VIN switch: VIN reaches 0.45 V, where an NMOS is weakest; 3/0.13 measures 3.7 kohm there at
 * ss/-20 C/1.08 V (5.0 kohm at mean + 3 sigma, bench sw), within the 10 kohm limit
@@ -64,6 +71,8 @@ XSTG ts p2 vg vss sg13_lv_nmos w=1u l=0.13u
 * Cf is 45 fF: 0.5/0.13 (about 6 kohm) gives 0.3 ns
 XSFV tf p1 vcm vss sg13_lv_nmos w=0.5u l=0.13u
 XSFG tf p2 vg2 vss sg13_lv_nmos w=0.5u l=0.13u
+* ---- CX1 to x1 in P1: 1/0.13 (about 14 kohm at 0.45 V, ss/-20 C): 1.4 ns with 100 fF ----
+XSX1 cx p1 vo vss sg13_lv_nmos w=1u l=0.13u
 * ---- reset: short Ci1 (vg to vo), the OTA then in unity feedback at VCM ----
 * 1/0.13: about 3 kohm at 0.3 V, a zero far above the reset loop's crossing
 XSRST vg rst vo vss sg13_lv_nmos w=1u l=0.13u
@@ -73,4 +82,5 @@ XWts ts vss cparasitic c=2f
 XWtf tf vss cparasitic c=1f
 XWvg vg vss cparasitic c=3f
 XWvo vo vss cparasitic c=3f
+XWcx cx vss cparasitic c=1f
 .ends sc1

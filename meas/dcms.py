@@ -25,8 +25,8 @@ With --absolute J,K (conversions judged, 0 = the first), each conversion is take
                   sum_n (M+1-n)(u_n - VREFN)/S, in LSB (the identity's residue term)
     abs_err_lsb   the largest |absJ_err_lsb| over the judged conversions
 With the optional x1 and y columns and --vcm V, it also prints x1_dev_mv and y_dev_mv: the largest
-|x1 - VCM| and |y - VCM| at the P1D falls inside the conversions, where both integrators hold
-their settled states (the loop's x1[n] and y[n]).
+|x1 - VCM| and |y - VCM| at the P1D falls inside the conversions (all, or those that --swing
+lists, as 1,2), where both integrators hold their settled states (the loop's x1[n] and y[n]).
 Any missing, garbled or short input is an error: the script exits non-zero and says why.
 
 Usage: dcms.py --m M [--data FILE] [--log FILE] [--vdd V] [--s VOLTS]
@@ -225,6 +225,7 @@ def main(argv=None):
     parser.add_argument("--vrefn", type=float)
     parser.add_argument("--absolute", help="conversions to judge one by one, as 0,3")
     parser.add_argument("--vcm", type=float, help="with x1 and y in the record: print their settled swings")
+    parser.add_argument("--swing", help="conversions whose settled swings count, as 1,2 (default: all)")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", "")
     try:
@@ -257,6 +258,14 @@ def main(argv=None):
             out = figures(samples, codes, args.m, args.s)
         if args.vcm is not None:
             instants = sample_times(times, p1d, rst, args.m, args.vdd)
+            if args.swing:
+                try:
+                    chosen = [int(word) for word in args.swing.split(",")]
+                except ValueError:
+                    raise MeasureError(f"--swing {args.swing}: give conversion numbers, as 1,2")
+                if any(j < 0 or j >= len(instants) for j in chosen):
+                    raise MeasureError(f"--swing {args.swing}: the record has conversions 0 to {len(instants) - 1}")
+                instants = [instants[j] for j in chosen]
             out["x1_dev_mv"] = settled_swing(times, columns[3], instants, args.vcm)
             out["y_dev_mv"] = settled_swing(times, columns[4], instants, args.vcm)
     except MeasureError as error:

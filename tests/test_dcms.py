@@ -233,3 +233,7 @@ def test_settled_swing_reads_p1d_falls(tmp_path):
     out = parse(done.stdout)
     assert out["x1_dev_mv"] == pytest.approx(100.0, abs=0.5)
     assert out["y_dev_mv"] == pytest.approx(50.0, abs=0.5)
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "meas", "dcms.py"), "--m", str(m), "--data", str(data),
+                           "--log", str(log), "--vdd", str(VDD), "--s", "0.5", "--vcm", "0.3", "--swing", "3"],
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and "conversions 0 to 1" in done.stderr

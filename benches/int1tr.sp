@@ -1,0 +1,78 @@
+* int1tr: charge transfer of the first integrator, cycle by cycle, in a transient with its real load
+* What it simulates (transistors, the leaf cells): integ1 (ota1 + sc1) loaded by the second
+* integrator as in the column (integ2: ota2 + sc2, so Cs2 samples x1 in P1 and sc1's Cf dumps into
+* ota2's summing node vg2 in P2), clocked by clkgen from a CMOS CLK driver (5 MHz, 1 ns edges,
+* 200 ohm), biased by colsink (IREF 1 uA with 10 Mohm beside it, its column line held at 0.3 V).
+* VIN, VREFP, VREFN and VCM come through 1 kohm each. q, clkgen's input that selects VREFP (q = 1)
+* or VREFN (q = 0) in P2, is a fixed bench pattern from a CMOS driver (1 ns edges, 200 ohm) that
+* changes early in each P1, as the comparator's decision does in the column.
+* Sequence: RST high for 3 cycles, released 1 ns after the 4th CLK rise (inside that P1); then
+* 43 conversion cycles: VIN = 0.15 V for 21 cycles (x1 falls 0.1 V on a one, rises 25 mV on a
+* zero), VIN = 0.45 V for 22 cycles (x1 rises 0.1 V on a zero, falls 25 mV on a one), VIN stepped
+* in the P2 between the parts. The pattern mixes single and repeated ones and zeros and keeps
+* the ideal x1 within 0.20-0.40 V; bottom-plate steps are -0.1, +0.4 V (part A) and -0.4, +0.1 V
+* (part B), so large and small steps come in both directions.
+* Output: int1tr.dat (wrdata: time, x1, vin, vrefp, vrefn, p1, p2p, p2n, vg, p1d); meas/int1tr.py
+* reads x1 and VIN 1 ns before each P1 fall (where Cs1's and Cs2's charges are fixed), the
+* applied reference 1 ns before each P2P/P2N fall, and compares x1 with the ideal
+* x1[n] = x1[0] + a1 sum (u_k - V_k).
+.include ../cells/ota1.sp
+.include ../cells/sc1.sp
+.include ../cells/ota2.sp
+.include ../cells/sc2.sp
+.include ../cells/colsink.sp
+.include ../cells/clkgen.sp
+.include ../netlist/integ1.sp
+.include ../netlist/integ2.sp
+
+* defaults for a run by hand; signoff's corner parameters come later and win
+.param vdd=1.2 vrefp=0.55 vrefn=0.05
+
+Vdd vdd 0 dc {vdd}
+* bias: column sink fed by IREF = 1 uA with 10 Mohm beside it, its column line held at 0.3 V
+XCS colh iref vbn vbp 0 vdd colsink
+Iref vdd iref dc 1u
+Rref vdd iref 10meg
+Vcol colh 0 dc 0.3
+* references through 1 kohm
+Vcm vcm_s 0 dc 0.3
+Rcm vcm_s vcm 1k
+Vrp vrp_s 0 dc {vrefp}
+Rrp vrp_s vrefp 1k
+Vrn vrn_s 0 dc {vrefn}
+Rrn vrn_s vrefn 1k
+* VIN through 1 kohm: 0.15 V, then 0.45 V from the P2 of the last cycle of part A (CLK fell at 4710 ns)
+Vin vin_s 0 pwl(0 0.15 4740n 0.15 4750n 0.45)
+Rin vin_s vin 1k
+* CLK: CMOS driver, 5 MHz, 1 ns edges, 200 ohm; P1 while high (first rise at 10 ns)
+Vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 99n 200n)
+Rclk clk_s clk 200
+* RST: high for the first 3 cycles, falls 1 ns after the 4th CLK rise (610 ns), 1 ns edge, 200 ohm
+Vrst rst_s 0 pwl(0 {vdd} 611n {vdd} 612n 0)
+Rrst rst_s rst 200
+* q: 3 reset cycles of 0, part A 000011000010000000010, part B 1111100111101111111101, then 0;
+* each bit from 20 ns after a CLK rise (30 + 200 c ns) to the next, where the comparator's decision
+* comes in the column (CMP 5-10 ns into P1, decision within 20 ns), after P2D has fallen: a q edge
+* while P2D is still high would pulse P2P and P2N both. 1 ns edges, 200 ohm, 10 fF of wire
+Vq q_s 0 pwl(0 0 1430n 0 1431n {vdd} 1830n {vdd} 1831n 0 2630n 0 2631n {vdd} 2830n {vdd} 2831n
++ 0 4430n 0 4431n {vdd} 4630n {vdd} 4631n 0 4830n 0 4831n {vdd} 5830n {vdd} 5831n 0 6230n 0 6231n
++ {vdd} 7030n {vdd} 7031n 0 7230n 0 7231n {vdd} 8830n {vdd} 8831n 0 9030n 0 9031n {vdd} 9230n
++ {vdd} 9231n 0)
+Rq q_s q 200
+Cq q 0 10f
+
+* the clock generator, the first integrator and its load, the second integrator, as in column.sp
+XCLK clk q p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b p2p p2p_b p2n p2n_b cmp cmp_b dclk dclk_b vdd 0
++ clkgen
+XI1 vin vrefp vrefn vcm x1 vg2 vbp p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b p2p p2p_b p2n p2n_b rst
++ vdd 0 integ1
+XI2 x1 vcm y vg2 vbp p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst vdd 0 integ2
+* the comparator's input pin on y (its strobe is not simulated here: q is the bench's pattern)
+Cy y 0 5f
+
+.control
+save v(x1) v(vin) v(vrefp) v(vrefn) v(p1) v(p2p) v(p2n) v(xi1.vg) v(p1d)
+tran 0.5n 9400n 0 10n uic
+wrdata int1tr.dat v(x1) v(vin) v(vrefp) v(vrefn) v(p1) v(p2p) v(p2n) v(xi1.vg) v(p1d)
+.endc
+.end
