@@ -59,6 +59,24 @@ schematic runs (ngspice, kit models) unless a line says otherwise.
   crossing in P2 5.7-7.8 MHz (tau 20-28 ns against the plan's 8-12 ns).** Listed in signoff/pending
   where a row judges them.
 
+- **The comparator's kickback moved y by +142 / -163 mV during a decision (threshold -38 mV on its
+  real source; y ran 0.08-0.42 V in the whole column, 15 of 37 decisions against the sign of
+  y - VCM).** Cause: the StrongARM pair's gate charge on ota2's high-impedance output in P1; the
+  first bench fed the inputs from 1 kohm, so the kick never showed. Fix: an NMOS switch from each
+  input into the pair's gates, each gate with an equal 20 fF hold capacitor, opened just before the
+  tail turns on and closed after the latch is reset; the bench now drives the comparator from the
+  real second integrator held in P1 (kick 1.3 mV, threshold -0.24 mV at tt).
+- **A 28 mV kick on y when the switches reconnected.** Cause: the tail node sat at 0.23 V when the
+  switches opened but 0.6-0.8 V when they closed, so one gate came back 22 mV high. Fix: the tail is
+  reset to vss with the other reset devices, and the switches close about 2 ns after the tail is off.
+- **Decision 40 ns at ss/-20 C/1.08 V with the input switches.** Cause: the pair's bulk on the tail
+  node lifted the floating gates by 0.4-0.5 V with the well. Fix: bulk on vdd: 6.9 ns.
+- **Idle current 9.0 nA at ff/85 C (10 nA limit) with the new clocking.** Cause: more NMOS standing
+  off against the supply. Fix: the switch gate is the slow delay inverter itself, the NOR gate is
+  gone: 6.5 nA.
+- **A 0.5/0.13 um input switch moved y by 2.9 mV at ff.** Cause: its gate overlap and half its
+  channel charge go to y when it opens. Fix: 0.3/0.13 um: 1.7 mV.
+
 ## colsink
 - **The vbp branch carried 1.55 uA instead of 1 uA.** Cause: DIBL at L = 1 um, with the branch at
   VDS 0.7 V against the diode's 0.18 V. Fix: an rhigh resistor (about 180 kohm) from iref to the diode
