@@ -70,6 +70,9 @@ XI2 x1 vcm y vg2 vbp p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst vdd 0 integ2
 * the comparator's input pin on y (its strobe is not simulated here: q is the bench's pattern)
 Cy y 0 5f
 
+* uic: the operating point failed at ss/-20 C (timestep too small); from zero, vg and x1 reach VCM
+* within 0.2 mV by 300 ns at tt (RST holds both integrators at VCM until 611 ns).
+* 10 ns maximum step; the block benches' reltol = 1e-4 and gear come from the configuration.
 .control
 save v(x1) v(vin) v(vrefp) v(vrefn) v(p1) v(p2p) v(p2n) v(xi1.vg) v(p1d)
 tran 0.5n 9400n 0 10n uic

@@ -21,11 +21,19 @@
 *   currents with a 2x dead zone (off at rest, so gain, phase and noise are untouched; 1.5x was
 *   not enough against mismatch: PM fell to 8 deg in some samples) and, in a large step, add to
 *   the tail (MTA1/2, loop gain ~0.7 < 1) and drive the output directly (NO1 sinks, PO2 sources),
-*   past the cascodes whose bias (vcn) limits large currents at ss/-20 C. End-of-P2 error on vg
-*   (0.1-0.45 V steps): under 0.7 mV with x1 rising; 1-9 mV with x1 falling (ss/-20 C worst).
+*   past the cascodes whose bias (vcn) limits large currents at ss/-20 C. Its direct drive is
+*   right at 1x: 2x and 3x NO1 (or a pull-up on d6 from ra) overshot and tripled the cycle error,
+*   0.5x or none left the large falls unsettled (bench int1tr, ss/-20 C).
+* Charge transfer (bench int1tr: integ1 loaded by integ2, clkgen, 43 cycles, errors referred to
+*   VIN): at ss/-20 C the increments' gain error went from 1.97 % to 0.20 %, the level-dependent
+*   offset (the ADC's gain error) from -0.93 % to -0.17 %, and the rms residue from 1.9 mV to
+*   0.36 mV (B 0.475 -> 0.71, M5C 4 -> 6 um, M6C 3 -> 4.5 um, sc1's CX1). What is left is mostly
+*   large falls (x1 kicked to 0.58 V): +0.5 mV still on vg at the end of P2.
+*   Noise was not rerun after these changes (the output mirrors' share referred to the input goes
+*   as gm3/gm1, which B does not change).
 *
-* Budget (tt, 1.2 V): tail 7 uA + output 2 x 0.25 uA + cascode bias 1 uA + rectifier copies ~0.4 uA
-* = 8.9 uA (10.5 uA at ff, 85 C, 1.32 V; bench ota1dc). Input noise at tt: 377 nV/rtHz at 1 kHz,
+* Budget (tt, 1.2 V): tail 7 uA + output 2 x 0.36 uA + cascode bias 1 uA + rectifier copies ~0.4 uA
+* = 9.1 uA (10.9 uA at ff, 85 C, 1.32 V; bench ota1dc). Input noise at tt: 377 nV/rtHz at 1 kHz,
 * 39 nV/rtHz at 1 MHz (.noise; the starved mirrors and the bleed add to the pair's own noise).
 * Sizes from gmid/tables (tt, 27 C) and ngspice sweeps of the output stack at low VDS (build/A).
 .subckt ota1 inp inn out vbp vdd vss
@@ -45,15 +53,19 @@ XMK2 d2 vcn vss vss sg13_lv_nmos w=6.6u l=4u ng=12
 * input-side diodes: 0.5 uA, 4/0.5 um (0.125 uA/um, gm/ID ~ 25); the d1 pole sits near 150 MHz
 XM3 d1 d1 vss vss sg13_lv_nmos w=4u l=0.5u
 XM4 d2 d2 vss vss sg13_lv_nmos w=4u l=0.5u
-* output mirrors B = 0.475 (1.9/0.5 um): Gm = B gm1 puts the loop crossing near 11 MHz in P1 with
-* PM >= 64 deg; M5/M6 at VDS ~ 0.07 V (weak inversion)
+* output mirrors B = 0.71 (2.85/0.5 um, 0.36 uA each): Gm = B gm1 puts the P2 crossing at 10.4-14.7
+* MHz over the corners (tau 11-15 ns; B = 0.475 gave 5.7-7.8 MHz and left 1-9 mV of charge on the
+* summing node at the end of P2). P1 would cross 1.4x higher; sc1's P1-only load CX1 brings it to
+* the P2 crossing (PM >= 60 deg both). A0 ~ gm1/(I3 g') does not depend on B. M5/M6 at VDS ~ 0.07 V
 XM5 s5 d1 vss vss sg13_lv_nmos w=2.85u l=0.5u
 XM6 s6 d2 vss vss sg13_lv_nmos w=2.85u l=0.5u
-* NMOS cascodes, gate at vcn, L = 0.5 um (short L is best at VDS < 0.1 V in this kit). M5C 4 um:
-* deep weak inversion at rest (low-edge gain) and a few uA in slewing; M6C 3 um (6 um passed more
-* slewing current but cost 2.6 deg at d6; PO2 covers that direction)
-XM5C out vcn s5 vss sg13_lv_nmos w=4u l=0.5u
-XM6C d6 vcn s6 vss sg13_lv_nmos w=3u l=0.5u
+* NMOS cascodes, gate at vcn, L = 0.5 um (short L is best at VDS < 0.1 V in this kit). M5C 6 um:
+* it limits the sinking current when x1 must fall after a large kick at ss/-20 C (4 um left a
+* 1-2 mV larger charge error on falling steps, bench int1tr); 8 um cost the low-edge gain at
+* ss/85 C (window gain 39.2 dB in the worst of 30 samples, 40.7 dB at 6 um). M6C 4.5 um: more
+* current for the rising direction; 6 um cost 3.7 deg at ff/-20 C (d6 pole)
+XM5C out vcn s5 vss sg13_lv_nmos w=6u l=0.5u
+XM6C d6 vcn s6 vss sg13_lv_nmos w=4.5u l=0.5u
 * PMOS mirror 1:1, 1/0.5 um: small gates keep the d6 pole high (~150 MHz at 0.3 uA)
 XM7 d6 d6 vdd vdd sg13_lv_pmos w=1u l=0.5u
 XM8 s8 d6 vdd vdd sg13_lv_pmos w=1u l=0.5u

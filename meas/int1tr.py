@@ -26,6 +26,11 @@ and it prints, as "name = number":
     qerr_rms_uv     rms of the same residues
     qerr_up_uv, qerr_dn_uv   mean of the raw per-cycle error (d_n - i_n) / a1 over the cycles
                     where x1 should rise (i_n > 0) and fall (i_n < 0)
+    level_slope_pct 100 x the least-squares slope, against VIN, of the mean raw per-cycle error
+                    (d_n - i_n) / a1 of each VIN level (cycles grouped by u to 1 mV; two levels or
+                    more): the input-referred offset that changes with the input level, i.e. the
+                    gain error that the ADC's code takes from this integrator over the bench's
+                    bit patterns (the DCMS difference removes only the common offset)
     err_max_mv      largest |x1[n] - x1[0] - sum_{k<n} i_k| / a1 in mV: the accumulated
                     difference from the ideal integrator, referred to VIN (offset included)
     x1_min_v, x1_max_v   x1 over the samples
@@ -146,6 +151,10 @@ def figures(x1, u, vref, a1):
     raw = [(y - i) / a1 for i, y in zip(ideal, d)]
     up = [r for r, i in zip(raw, ideal) if i > 0]
     dn = [r for r, i in zip(raw, ideal) if i < 0]
+    groups = {}
+    for k in range(n):
+        groups.setdefault(round(u[k], 3), []).append(raw[k])
+    levels = sorted(groups)
     acc, err = 0.0, [0.0]
     for k in range(n):
         acc += ideal[k]
@@ -160,6 +169,11 @@ def figures(x1, u, vref, a1):
         "x1_min_v": min(x1),
         "x1_max_v": max(x1),
     }
+    if len(levels) >= 2:
+        means = [sum(groups[v]) / len(groups[v]) for v in levels]
+        lv, lm = sum(levels) / len(levels), sum(means) / len(means)
+        out["level_slope_pct"] = 100 * sum((v - lv) * (y - lm) for v, y in zip(levels, means)) \
+            / sum((v - lv) ** 2 for v in levels)
     if up:
         out["qerr_up_uv"] = 1e6 * sum(up) / len(up)
     if dn:

@@ -54,6 +54,23 @@ schematic runs (ngspice, kit models) unless a line says otherwise.
   Fix: a 2x dead zone and 1x output drive (margin sigma about 3 deg).
 - **Phase margin fell to about 60 deg at tt after widening the d6-side cascode to 6 um.** Cause: drain
   capacitance at d6. Fix: a 3 um cascode and a tail of 7 units instead of 8.
+- **The first integrator's increments had a 2.0 % gain error and gave the ADC a -0.93 % code gain
+  error at ss/-20 C (bench int1tr); the whole column's codes at tt were 1.5-3.4 % low.** Cause: the
+  P2 crossing was 5.7-7.8 MHz and the sinking side (M5C) was current-limited; vg still held 1-9 mV at
+  the end of P2, differently for rising and falling steps. Fix: output mirror ratio 0.475 to 0.71 for
+  a 10-15 MHz P2 crossing, M5C 4 to 6 um, M6C 3 to 4.5 um: gain error within +/-0.2 % at every corner.
+- **Phase margin in P1 fell to 54 deg at tt with the higher mirror ratio.** Cause: P1 has a higher
+  feedback factor and less load, so it crossed about 1.4x higher than P2. Fix: a P1-only 100 fF load
+  on x1 in sc1 (CX1), which brings P1's crossing down to P2's.
+- **Tried and dropped:** the booster's drive at 2x or 3x (it overshot and the cycle error tripled);
+  M5C at 8 um (window gain 39.2 dB in the worst of 30 samples at ss/85 C); M6C at 6 um (58.9 deg at
+  ff/-20 C); a mirror ratio of 1.75 (no better at tt).
+- **The int1tr bench's first pattern made P2P and P2N both pulse.** Cause: q changed at the CLK
+  rise, while P2D was still high. Fix: q changes 20 ns into P1. Reading x1 at the P1D fall caught
+  switch kicks of up to 30 mV; it reads 1 ns before P1 falls.
+- **Open: per-cycle charge error 173-360 uV rms referred to VIN (120 uV asked).** Cause: large
+  falling steps kick x1 to 0.58 V, vg undershoots about 16 mV and about 0.5 mV is left at the end of
+  P2; CX1 and Cs2 kick x1 at the start of P1. Listed in signoff/pending.
 - **Open: window gain 39.5 dB at ff/85 C (40 dB asked); end-of-P2 settling error 1-9 mV when x1
   falls; input noise about 50 uV through the DCMS transfer against the 30 uV budget line; closed-loop
   crossing in P2 5.7-7.8 MHz (tau 20-28 ns against the plan's 8-12 ns).** Listed in signoff/pending
