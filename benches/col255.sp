@@ -6,14 +6,15 @@ col255: the whole column on transistors at ratio 255, one row with the photocurr
 * Sequence (DCMS, one row): pixel reset; the reset conversion (255 cycles, preload 0, add) gives
 * D_R, kept in the memory; a delay of 258 cycles (51.6 us, at least one conversion, standing for
 * the 66 ms of the product); the signal conversion (preload D_R, subtract) gives D_R - D_S.
-* The photocurrent integrates throughout, scaled by the shortened delay (tscale = 66 ms over the
-* 102.6 us between the two conversions' starts), and so is the PD-node leakage of the full 66 ms:
-* idark (0.1 fA) and ileak (0.5 fA, the budget's PD-node currents besides dark), both times tscale.
+* The photocurrent integrates throughout, scaled by the shortened delay (tscale = 66 ms over 102.6 us,
+* the planned spacing of the two conversions' starts; at tt they start 102.8 us apart), and so
+* is the PD-node leakage of the full 66 ms: idark (0.1 fA) and ileak (0.5 fA, the budget's PD-node currents besides dark), both times tscale.
 * Prints (from the decimator, in the log): d_r, code1 = D_R - D_S, d_s1, sat1.
 * Post (meas/dcms.py --m 255): dcol1_mv (decimator-weighted column-line difference), exp1 (its
-* code), err_pct (code against it). Deck: power_uw, the column's power over the signal
-* conversion: every bench supply (VDD, VRST for the pixel bias, the references, VCM and the clock
-* driver), as the time average of v*i.
+* code), err_pct (code against it). Deck: power_uw, the column's power from 107.2 to
+* 158.6 us (at tt the signal conversion runs from 106.2 to 157.2 us, so the window holds 50 us of it
+* and 1.4 us of the reset that follows): every bench supply (VDD, VRST for the pixel bias, the
+* references, VCM and the clock driver), as the time average of v*i.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -45,6 +46,8 @@ ileak pd 0 {ileak}
 * Simulator settings of the whole-column benches: XSPICE's bridges make ngspice cut trtol to 1,
 * which more than doubled the time points of a 5 us trial (10966 against 4199); xtrtol keeps the
 * default 7, and reltol is ngspice's default 1e-3 (the block benches keep the project's 1e-4).
+* Gear: with it this row runs at tt; with method=trap it stopped at 'timestep too small' a few ns
+* after a comparator strobe.
 .options reltol=1e-3
 .control
 set xtrtol=7

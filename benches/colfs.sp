@@ -41,6 +41,8 @@ rfs colsrc col 200
 * Simulator settings of the whole-column benches: XSPICE's bridges make ngspice cut trtol to 1,
 * which more than doubled the time points of a 5 us trial (10966 against 4199); xtrtol keeps the
 * default 7, and reltol is ngspice's default 1e-3 (the block benches keep the project's 1e-4).
+* Gear: with it this deck runs at every corner; at reltol 1e-4 it stopped at 'timestep too small'
+* a few ns after a comparator strobe at tt.
 .options reltol=1e-3
 .control
 set xtrtol=7
