@@ -136,6 +136,17 @@ schematic runs (ngspice, kit models) unless a line says otherwise.
   transient fallback).** Cause: the XSPICE dac bridges that carry the bench controller's outputs;
   the same circuit without them converged. Fix: the whole-column benches start from `uic`, a
   power-up from zero with 3.6 us of reset and settling before the first conversion.
+- **Whole-column runs stopped at 'timestep too small' a few ns after a comparator strobe (timestep
+  1.25e-20), at a point fixed by the deck, corner and integration method: dcms64 with gear at tt
+  (reltol 1e-3 and 1e-4) and with trapezoidal integration at ss; colfs with gear at reltol 1e-4 at
+  tt; col255 with trapezoidal integration at tt.** Cause: not found; it came with the old comparator
+  too, so it is not the input switches alone; iteration limits (itl4 = 100), looser vntol and
+  abstol, gmin and hysteresis on the decimator's q bridge did not move it. Fix so far: each deck
+  runs with the method that gets through most corners (dcms64 trapezoidal, colfs and col255 gear,
+  reltol 1e-3); dcms64 at ss is still stopped, listed in signoff/pending.
+- **The planted Cf-phase fault could not be caught.** Cause: on the patched copy colfs stopped at
+  'timestep too small' with gear, and a crash is no catch. Fix: the circuit fault is a top-plate
+  switch on the wrong phase, which int1tr catches (gain error -99.97 %).
 - **A 3 us trial of the whole column took 65 s.** Cause: ngspice cuts trtol to 1 whenever a deck has
   XSPICE devices, and the project's reltol of 1e-4. Fix: `set xtrtol=7` and reltol = 1e-3 in the
   whole-column decks (4199 against 10966 time points over 5 us).
