@@ -7,8 +7,8 @@ Writes, each a generated file (this script says so in its title line):
   ota1_loop.png      ota1pm at tt: |T| and phase of the loop gain in P1, P2 and reset
   column_states.png  dcms64 at tt: the column line, x1 and y through the reset conversion and the
                      first signal conversion
-  dcms_codes.png     dcms64 at each corner: D_R - D_S against the decimator-weighted column-line
-                     difference, with the ideal line M(M+1)/2 / S
+  dcms_codes.png     dcms64 at each corner whose run finished: D_R - D_S against the
+                     decimator-weighted column-line difference, with the ideal line M(M+1)/2 / S
 Exits non-zero, naming the file, when a run folder or file is missing.
 """
 import os
@@ -93,16 +93,23 @@ def column_states(runs, out):
 
 def dcms_codes(runs, out):
     fig, ax = plt.subplots(figsize=(6, 4))
+    shown = 0
     for corner in ("tt", "ss", "ff"):
         folder = os.path.join(runs, "dcms64", corner)
         post, log = os.path.join(folder, "post.log"), os.path.join(folder, "run.log")
-        if not os.path.exists(post) or not os.path.exists(log):
-            sys.exit(f"plots: no {post} or {log}")
+        if not os.path.exists(log):
+            sys.exit(f"plots: no {log}")
+        if not os.path.exists(post) or "dcol1_mv" not in open(post).read():
+            print(f"plots: dcms64 at {corner} gave no codes (its run stopped); left out of dcms_codes.png")
+            continue
+        shown += 1
         dcol = dict(re.findall(r"(?m)^dcol(\d)_mv = (\S+)", open(post).read()))
         codes = dict(re.findall(r"(?m)^code(\d) = (\S+)", open(log).read()))
         x = [float(dcol[k]) for k in sorted(dcol)]
         y = [int(codes[k]) for k in sorted(dcol)]
         ax.plot(x, y, "o", label=corner)
+    if not shown:
+        sys.exit("plots: no dcms64 run gave codes")
     line = np.linspace(0, 150, 10)
     ax.plot(line, line * 1e-3 * 2080 / 0.5, "k-", lw=0.5, label="M(M+1)/2 / S")
     ax.set_xlabel("decimator-weighted column-line difference (mV)")

@@ -38,9 +38,10 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waves import MeasureError, crossings, value_at  # noqa: E402
 
-class MeasureError(Exception):
-    pass
+
 
 
 def read_wrdata(path, columns):
@@ -70,30 +71,8 @@ def read_wrdata(path, columns):
     return times, values
 
 
-def crossings(times, values, level, falling):
-    """Times where the waveform crosses level in the given direction, by linear interpolation."""
-    found = []
-    for k in range(1, len(times)):
-        a, b = values[k - 1] - level, values[k] - level
-        if (falling and a > 0 >= b) or (not falling and a < 0 <= b):
-            found.append(times[k - 1] + (times[k] - times[k - 1]) * a / (a - b))
-    return found
 
 
-def value_at(times, values, when):
-    """Linear interpolation of the waveform at one time (times ascending)."""
-    lo, hi = 0, len(times) - 1
-    if not times[0] <= when <= times[-1]:
-        raise MeasureError(f"time {when:g} outside the record")
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if times[mid] <= when:
-            lo = mid
-        else:
-            hi = mid
-    span = times[hi] - times[lo]
-    share = 0.0 if span == 0 else (when - times[lo]) / span
-    return values[lo] + share * (values[hi] - values[lo])
 
 
 def sample_times(times, p1d, rst, m, vdd):

@@ -47,11 +47,12 @@ import argparse
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waves import MeasureError, crossings, value_at  # noqa: E402
+
 NAMES = ("x1", "vin", "vrefp", "vrefn", "p1", "p2p", "p2n")
 
 
-class MeasureError(Exception):
-    pass
 
 
 def read_wrdata(path, least=len(NAMES)):
@@ -87,29 +88,8 @@ def read_wrdata(path, least=len(NAMES)):
     return times, dict(zip(NAMES, cols))
 
 
-def crossings(times, values, level, falling):
-    """Times where a waveform crosses level in one direction (linear interpolation)."""
-    out = []
-    for k in range(1, len(times)):
-        a, b = values[k - 1] - level, values[k] - level
-        if (falling and a > 0 >= b) or (not falling and a < 0 <= b):
-            out.append(times[k - 1] + (times[k] - times[k - 1]) * a / (a - b))
-    return out
 
 
-def value_at(times, values, t):
-    """Linear interpolation of a waveform at time t (inside the record)."""
-    lo, hi = 0, len(times) - 1
-    if not times[0] <= t <= times[-1]:
-        raise MeasureError(f"time {t:.4g} s outside the record")
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if times[mid] <= t:
-            lo = mid
-        else:
-            hi = mid
-    t0, t1 = times[lo], times[hi]
-    return values[lo] + (values[hi] - values[lo]) * (t - t0) / (t1 - t0)
 
 
 def cycles(times, w, t0, before=1e-9):

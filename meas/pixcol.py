@@ -33,14 +33,17 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waves import MeasureError, value_at  # noqa: E402
+from waves import crossings as waves_crossings  # noqa: E402
+
 TOL_V = 1e-4        # settled: within 0.1 mV
 FIT = 5             # samples in the end-of-window line fit
 SWING_V = 0.15      # guaranteed pixel swing below the reset level
 NAMES = ("v(col)", "v(p1d)", "v(sel)", "v(pd)", "v(mark)")
 
 
-class PixcolError(Exception):
-    """Input that can't give the column figures."""
+PixcolError = MeasureError   # input that can't give the column figures
 
 
 def read_waves(path):
@@ -80,29 +83,10 @@ def read_waves(path):
 
 def crossings(t, v, level, rising):
     """Times where v crosses level (rising or falling), by linear interpolation."""
-    out = []
-    for i in range(len(v) - 1):
-        a, b = v[i], v[i + 1]
-        if (rising and a < level <= b) or (not rising and a > level >= b):
-            f = (level - a) / (b - a)
-            out.append(t[i] + f * (t[i + 1] - t[i]))
-    return out
+    return waves_crossings(t, v, level, falling=not rising)
 
 
-def interp(t, v, x):
-    """v at time x (t increasing), linear."""
-    lo, hi = 0, len(t) - 1
-    if not t[0] <= x <= t[-1]:
-        raise PixcolError(f"time {x:g} outside the waveform")
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if t[mid] <= x:
-            lo = mid
-        else:
-            hi = mid
-    if t[hi] == t[lo]:
-        return v[lo]
-    return v[lo] + (v[hi] - v[lo]) * (x - t[lo]) / (t[hi] - t[lo])
+interp = value_at   # v at a time, linear
 
 
 def settle_time(event, times, values, tol=TOL_V, fit=FIT):

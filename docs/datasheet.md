@@ -34,7 +34,31 @@ captures, with done. sat: a signal conversion whose preload is below dr_min (bla
 
 ## Main figures
 
-DATASHEET_FIGURES
+From `signoff run signoff/mimcol.toml` at commit 33d40ce (schematic; `docs/results.md` has every row).
+
+| figure | tt (1.2 V, 27 C) | ss (1.08 V, -20 C) | ff (1.32 V, 85 C) | bench |
+|---|---|---|---|---|
+| column power (pixel bias, OTAs, comparator, clock generator, references) | 38.0 uW | - | - | col255 |
+| D_R - D_S error against weighted column samples, ratio 255 | 0.49 % | - | - | col255 |
+| DCMS INL, ratio 64, three levels | 0.47 LSB | no value (run stopped) | 2.17 LSB | dcms64 |
+| D_R - D_S error at the 75 mV level, ratio 64 | 0.32 % | no value (run stopped) | 0.007 % | dcms64 |
+| largest settled \|x1 - VCM\| / \|y - VCM\| at 0.85 of full scale | 113 / 136 mV | 114 / 127 mV | 127 / 180 mV | colfs |
+| column line after pixel reset | 0.359 V | 0.285 V | 0.431 V | pixcol |
+| source-follower gain dCOL/dPD | 0.72 | 0.65 | 0.74 | pixcol |
+| column settled to 0.1 mV after SEL or a 75 mV step | 358 ns | 359 ns | 358 ns | pixcol |
+| PD-node current besides dark, 66 ms average at 0.99 V | 0.38 fA | 0.24 fA | -1.54 fA | pixleak |
+| ota1 phase margin in P1 / P2 worst, and in reset | 62.4 / 59.0 deg | 66.2 / 63.0 deg | 64.7 / 60.5 deg | ota1pm |
+| ota1 DC gain at VCM / least over VCM +/- 0.15 V | 62.3 / 48.9 dB | 65.0 / 57.3 dB | 55.3 / 39.1 dB | ota1dc |
+| ota1 supply current | 9.15 uA | 8.15 uA | 10.9 uA | ota1dc |
+| first integrator gain error / code gain error it gives | -0.05 / -0.09 % | 0.20 / -0.17 % | -0.18 / -0.06 % | int1tr |
+| ota2 phase margin, worst phase / reset | 68.6 / 67.6 deg | 69.9 / 68.9 deg | 66.9 / 65.8 deg | ota2pm |
+| comparator decision at 1 mV / kick on y / loaded threshold | 4.3 ns / 1.3 mV / -0.24 mV | 7.0 ns / 0.96 mV / -0.08 mV | 3.4 ns / 1.7 mV / -0.44 mV | cmp |
+| comparator offset sigma, 30 samples | 2.28 mV | - | - | cmp |
+| non-overlap gap / CMP delay after P1 / clock generator current | 4.1 ns / 6.9 ns / 4.66 uA | 4.6 ns / 9.4 ns / 3.73 uA | 4.2 ns / 5.5 ns / 6.94 uA | clk |
+| VREFP transmission gate / VIN switch, mean + 3 sigma, ss/-20 C | - | 7.35 / 5.01 kohm | - | sw, 30 samples |
+| decimator: setup / hold slack (slow and fast, 5 % derate), routing violations | 156.1 ns / 0.21 ns, 0 | | | flow |
+
+A "-" is a figure that the run did not take at that corner (a row judged at one corner).
 
 ## Curves
 
