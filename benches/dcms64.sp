@@ -49,9 +49,9 @@ bstep pd 0 i='gstep * v(inj) * (time < 20.5u ? gstep1 : (time < 37.5u ? gstep2 :
 * Simulator settings of the whole-column benches: XSPICE's bridges make ngspice cut trtol to 1,
 * which more than doubled the time points of a 5 us trial (10966 against 4199); xtrtol keeps the
 * default 7, and reltol is ngspice's default 1e-3 (the block benches keep the project's 1e-4).
-* Trapezoidal integration: with gear (reltol 1e-3 and 1e-4 alike) this deck stopped at 'timestep
-* too small' a few ns after a comparator strobe at tt; with method=trap it runs at tt and ff, and
-* still stops so at ss (signoff/pending).
+* Trapezoidal integration: with gear at reltol 1e-3 this deck stopped at 'timestep too small' a
+* few ns after a comparator strobe at tt (a gear run at 1e-4 was ended unfinished, for time); with
+* method=trap it runs at tt and ff, and still stops so at ss (signoff/pending).
 .options reltol=1e-3 method=trap
 .control
 set xtrtol=7

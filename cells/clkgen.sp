@@ -6,7 +6,7 @@
 * better than gate delays, for the 5-10 ns window; it falls on CLK's fall, two gates before P1.
 * DCLK = three inversions of CLK. Sizes: unit inverter N 0.5/0.13, P 1.0/0.13 (PMOS twice as wide
 * for about equal edges); phase outputs N 1/0.13, P 2/0.13 (loads of a few 2/0.13 switch gates,
-* 20-40 fF); delay-line inverters long channel (L = 1 um) for ns delays at low switched charge.
+* 20-40 fF); delay-line inverters long channel (L = 3 um) for ns delays at low switched charge.
 .subckt clkgen clk q p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b p2p p2p_b p2n p2n_b cmp cmp_b dclk dclk_b vdd vss
 *** input: ckb = not CLK, ck = CLK (unit inverters; CLK comes through 200 ohm)
 XI0P ckb clk vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -100,44 +100,36 @@ def settled_swing(times, wave, instants, vcm):
     return 1e3 * max(abs(value_at(times, wave, t) - vcm) for conversion in instants for t in conversion)
 
 
-def read_codes(path):
-    """d_r and code1..codeN from the bench's log (the decimator's own printout)."""
+def read_log_codes(path, prefix):
+    """d_r and prefix1..prefixN (prefix 'code' or 'd_s') from the bench's log, the decimator's own
+    printout, as (d_r, [the others in order])."""
     try:
         text = open(path, errors="replace").read()
     except OSError as error:
         raise MeasureError(f"can't read {path}: {error.strerror}")
     found = {}
-    for name, value in re.findall(r"(?m)^\s*(d_r|code\d+)\s*=\s*(\S+)\s*$", text):
+    for name, value in re.findall(rf"(?m)^\s*(d_r|{prefix}\d+)\s*=\s*(\S+)\s*$", text):
         try:
             found[name] = int(value)
         except ValueError:
             raise MeasureError(f"{path}: {name} = {value} is not a whole number")
     if "d_r" not in found:
-        raise MeasureError(f"{path}: no d_r line: the reset conversion did not finish")
-    codes = [found[f"code{k}"] for k in range(1, len(found)) if f"code{k}" in found]
-    if not codes or len(codes) != len(found) - 1:
-        raise MeasureError(f"{path}: signal codes missing or out of order: {sorted(found)}")
-    return found["d_r"], codes
+        raise MeasureError(f"{path}: no d_r line: the first (reset) conversion did not finish")
+    others = [found[f"{prefix}{k}"] for k in range(1, len(found)) if f"{prefix}{k}" in found]
+    if not others or len(others) != len(found) - 1:
+        raise MeasureError(f"{path}: codes missing or out of order: {sorted(found)}")
+    return found["d_r"], others
+
+
+def read_codes(path):
+    """d_r and code1..codeN (code J = D_R - D_S of signal conversion J)."""
+    return read_log_codes(path, "code")
 
 
 def read_own_codes(path):
-    """Each conversion's own code: d_r for the first, d_sJ for the others (the decimator's printout)."""
-    try:
-        text = open(path, errors="replace").read()
-    except OSError as error:
-        raise MeasureError(f"can't read {path}: {error.strerror}")
-    found = {}
-    for name, value in re.findall(r"(?m)^\s*(d_r|d_s\d+)\s*=\s*(\S+)\s*$", text):
-        try:
-            found[name] = int(value)
-        except ValueError:
-            raise MeasureError(f"{path}: {name} = {value} is not a whole number")
-    if "d_r" not in found:
-        raise MeasureError(f"{path}: no d_r line: the first conversion did not finish")
-    codes = [found["d_r"]] + [found[f"d_s{k}"] for k in range(1, len(found)) if f"d_s{k}" in found]
-    if len(codes) != len(found):
-        raise MeasureError(f"{path}: codes missing or out of order: {sorted(found)}")
-    return codes
+    """Each conversion's own code: d_r for the first, d_sJ for the others."""
+    d_r, others = read_log_codes(path, "d_s")
+    return [d_r] + others
 
 
 def absolute(samples, codes, m, s, vrefn, judged):

@@ -47,7 +47,7 @@ From `signoff run signoff/mimcol.toml` at commit 33d40ce (schematic; `docs/resul
 | source-follower gain dCOL/dPD | 0.72 | 0.65 | 0.74 | pixcol |
 | column settled to 0.1 mV after SEL or a 75 mV step | 358 ns | 359 ns | 358 ns | pixcol |
 | PD-node current besides dark, 66 ms average at 0.99 V | 0.38 fA | 0.24 fA | -1.54 fA | pixleak |
-| ota1 phase margin in P1 / P2 worst, and in reset | 62.4 / 59.0 deg | 66.2 / 63.0 deg | 64.7 / 60.5 deg | ota1pm |
+| ota1 phase margin, worse of P1 and P2 / in reset | 62.4 / 59.0 deg | 66.2 / 63.0 deg | 64.7 / 60.5 deg | ota1pm |
 | ota1 DC gain at VCM / least over VCM +/- 0.15 V | 62.3 / 48.9 dB | 65.0 / 57.3 dB | 55.3 / 39.1 dB | ota1dc |
 | ota1 supply current | 9.15 uA | 8.15 uA | 10.9 uA | ota1dc |
 | first integrator gain error / code gain error it gives | -0.05 / -0.09 % | 0.20 / -0.17 % | -0.18 / -0.06 % | int1tr |

@@ -6,7 +6,7 @@ that made it and whether it is schematic (transistors, estimated wire loads) or 
 
 | finding | test or run | result |
 |---|---|---|
-| DR1 feedforward sign: y = x2 + (kf/a1) x1 | sc1's Cf is a switched branch on the shared bottom plate dumping into vg2 in P2 (cells/sc1.sp); whole-column runs print the largest \|x1 - VCM\| and \|y - VCM\| while converting (colfs at 0.85 of full scale, both signs: x1_dev_mv, y_dev_mv at the P1D falls; dcms64 prints the same). A planted fault with Cf's top-plate phases swapped was tried: colfs caught it at tt with trapezoidal integration (x1 325 mV, y 877 mV), but with gear, which colfs needs at every corner, ngspice stopped at 'timestep too small' on the patched copy, which is no catch; the circuit fault in the configuration is now `top_plate_phase` (bench int1tr) | colfs (`signoff run` at commit 33d40ce, schematic): largest settled \|x1 - VCM\| 113 / 114 / 127 mV and \|y - VCM\| 136 / 127 / 180 mV at tt / ss / ff against 150 mV: y is missed at ff (signoff/pending: dr1_y_swing); dcms64 keeps x1 within 96 mV at tt. The model's loop against the same equations waits for the model |
+| DR1 feedforward sign: y = x2 + (kf/a1) x1 | sc1's Cf is a switched branch on the shared bottom plate dumping into vg2 in P2 (cells/sc1.sp); whole-column runs print the largest \|x1 - VCM\| and \|y - VCM\| while converting (colfs at 0.85 of full scale, both signs: x1_dev_mv, y_dev_mv at the P1D falls; dcms64 prints the same). A planted fault with Cf's top-plate phases swapped was tried: colfs caught it at tt with trapezoidal integration (x1 325 mV, y 877 mV), but with gear, with which colfs gives values at every corner (with trapezoidal integration its loop ran away at ff), ngspice stopped at 'timestep too small' on the patched copy, which is no catch; the circuit fault in the configuration is now `top_plate_phase` (bench int1tr) | colfs (`signoff run` at commit 33d40ce, schematic): largest settled \|x1 - VCM\| 113 / 114 / 127 mV and \|y - VCM\| 136 / 127 / 180 mV at tt / ss / ff against 150 mV: y is missed at ff (signoff/pending: dr1_y_swing); dcms64 keeps x1 within 96 mV at tt. The model's loop against the same equations waits for the model |
 | DR2 capture edge and count | decimator bench (benches/dec/tb_decimator.sv): a single 1 on the first decision gives M (64 and 255), a single 1 on the last gives 1, all ones give M(M+1)/2; `done` after exactly M captures; planted fault `dec_old_count` (the accumulator adds the old count) | decimator bench, `signoff run signoff/mimcol.toml` (Icarus): 57 checks, failures = 0, unknown_after_reset = 0; the fault `dec_old_count` makes the bench fail (53 of 57 checks; `benches/dec/run.sh` on a patched copy) and the faults check catches it. VIN at VREFN on transistors (colfs, conversion 3, same run) is 59-63 LSB above the identity's signal term at M = 64, where 0 was asked: the column's input-referred offset (10-36 LSB in every colfs conversion, which DCMS cancels) and the overload at the edge of the range; no row judges it |
 | DR3 phase-margin bench breaks the loop at the OTA output port | ota1pm, ota2pm: Tian injections between the OTA's out and the sc cell's vo, 1 Gohm across Ci, P1, P2 and reset held; meas/tian.py tested on synthetic loops of known margin (tests/test_tian.py) | ota1pm (schematic, `signoff run`): worst phase 62.4 / 66.2 / 64.7 deg at tt / ss / ff (P1 the worse), reset 59.0 / 63.0 / 60.5 deg; ota2pm: 68.6 / 69.9 / 66.9 deg, reset 67.6 / 68.9 / 65.8 deg; tests/test_tian.py passes (17 cases, synthetic two-pole loops and the deck's own Tian lines on an ideal loop) |
 | DR4 ideal-code identity with 1/a2 | the post of the whole-column benches (meas/dcms.py) judges codes against sum (M+1-n)(uR_n - uS_n)/S, which is the identity's signal term; tested in tests/test_dcms.py; the model's known-answer test waits for the model | tests/test_dcms.py passes (known answers, weights M+1-n, the P1D sampling edge); the model's identity test waits for the model (signoff/pending: model) |

@@ -138,7 +138,7 @@ schematic runs (ngspice, kit models) unless a line says otherwise.
   power-up from zero with 3.6 us of reset and settling before the first conversion.
 - **Whole-column runs stopped at 'timestep too small' a few ns after a comparator strobe (timestep
   1.25e-20), at a point fixed by the deck, corner and integration method: dcms64 with gear at tt
-  (reltol 1e-3 and 1e-4) and with trapezoidal integration at ss; colfs with gear at reltol 1e-4 at
+  (reltol 1e-3; a run at 1e-4 was ended unfinished) and with trapezoidal integration at ss; colfs with gear at reltol 1e-4 at
   tt; col255 with trapezoidal integration at tt.** Cause: not found; it came with the old comparator
   too, so it is not the input switches alone; iteration limits (itl4 = 100), looser vntol and
   abstol, gmin and hysteresis on the decimator's q bridge did not move it. Fix so far: each deck
