@@ -6,7 +6,7 @@ cmp: the comparator (StrongARM + SR latch): offset, decision time at 1 mV overdr
 *    its own supply (vddc) so that its current is measured alone.
 * B. the comparator on its real source: inp = y, the output of the second integrator (netlist
 *    integ2: cells ota2 and sc2) held in P1 (p1, p1d high; p2, p2d, rst low) and biased by the
-*    column sink (cell colsink, IREF 1 uA with 10 Mohm beside it); inn = vcm, one node fed from
+*    column sink (cell colsink, IREF from iref.inc); inn = vcm, one node fed from
 *    0.3 V through 1 kohm that also feeds ota2's input and sc2, as in netlist/column.sp. sc2's
 *    input x1 (ota1's output) comes from 0.3 V through 1 kohm. y's level is set by a slow DC
 *    path: 1 Gohm across Ci2 (vg2 to y) and 1 Gohm from a bench source vset into vg2, so that
@@ -40,6 +40,7 @@ cmp: the comparator (StrongARM + SR latch): offset, decision time at 1 mV overdr
 .include ../cells/ota2.sp
 .include ../cells/sc2.sp
 .include ../cells/colsink.sp
+.include iref.inc
 .include ../netlist/integ2.sp
 
 vdd vdd 0 {vdd}
@@ -72,8 +73,7 @@ XCQ q 0 cap_cmim w=2.53u l=2.53u
 
 **** B: the comparator on the second integrator held in P1
 * bias: column sink with its 1 uA reference, COL held at 0.3 V
-iref vdd iref 1u
-rref iref 0 10meg
+xiref iref vdd irefsrc
 vcol col 0 0.3
 XBIAS col iref vbn vbp 0 vdd colsink
 * vcm (ota2's input, sc2, the comparator's inn) and x1 (ota1's output) through 1 kohm each

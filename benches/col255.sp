@@ -30,6 +30,7 @@ col255: the whole column on transistors at ratio 255, one row with the photocurr
 .include ../netlist/integ1.sp
 .include ../netlist/integ2.sp
 .include ../netlist/column.sp
+.include iref.inc
 .include column_bench.inc
 .include pixel_bench.inc
 .model dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/col255.vvp"]

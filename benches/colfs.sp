@@ -29,6 +29,7 @@ colfs: the whole column on transistors at ratio 64 with its input at the edges o
 .include ../netlist/integ1.sp
 .include ../netlist/integ2.sp
 .include ../netlist/column.sp
+.include iref.inc
 .include column_bench.inc
 .model dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/col64.vvp"]
 

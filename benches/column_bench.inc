@@ -2,7 +2,7 @@
 * its d_cosim model `dut`, what drives the column line, and its run). Everything here is the bench,
 * not the IP:
 * - supply; VRST, VREFP, VREFN and VCM through 1 kohm each (no column-local decoupling);
-* - IREF: 1 uA with 10 Mohm beside it;
+* - IREF from iref.inc (1 uA, 10 Mohm to vdd);
 * - CLK: 5 MHz from a CMOS driver model, 1 ns edges behind 200 ohm;
 * - the column wire as 4 RC sections of 500 ohm and 0.5 pF (2 kohm, 2 pF: a model of the metal
 *   line, so plain R and C) from colfar (the pixel's end) to col (the column's input);
@@ -19,8 +19,7 @@ vrefn_s vrefn_s 0 {vrefn}
 rrefn_s vrefn_s vrefn 1k
 vcm_s vcm_s 0 0.3
 rcm_s vcm_s vcm 1k
-iref vdd iref 1u
-rref vdd iref 10meg
+xiref iref vdd irefsrc
 vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 99n 200n)
 rclk clk_s clk 200
 

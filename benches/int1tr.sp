@@ -2,7 +2,7 @@
 * What it simulates (transistors, the leaf cells): integ1 (ota1 + sc1) loaded by the second
 * integrator as in the column (integ2: ota2 + sc2, so Cs2 samples x1 in P1 and sc1's Cf dumps into
 * ota2's summing node vg2 in P2), clocked by clkgen from a CMOS CLK driver (5 MHz, 1 ns edges,
-* 200 ohm), biased by colsink (IREF 1 uA with 10 Mohm beside it, its column line held at 0.3 V).
+* 200 ohm), biased by colsink (IREF from iref.inc, its column line held at 0.3 V).
 * VIN, VREFP, VREFN and VCM come through 1 kohm each. q, clkgen's input that selects VREFP (q = 1)
 * or VREFN (q = 0) in P2, is a fixed bench pattern from a CMOS driver (1 ns edges, 200 ohm) that
 * changes early in each P1, as the comparator's decision does in the column.
@@ -21,6 +21,7 @@
 .include ../cells/ota2.sp
 .include ../cells/sc2.sp
 .include ../cells/colsink.sp
+.include iref.inc
 .include ../cells/clkgen.sp
 .include ../netlist/integ1.sp
 .include ../netlist/integ2.sp
@@ -29,10 +30,9 @@
 .param vdd=1.2 vrefp=0.55 vrefn=0.05
 
 Vdd vdd 0 dc {vdd}
-* bias: column sink fed by IREF = 1 uA with 10 Mohm beside it, its column line held at 0.3 V
+* bias: column sink fed by IREF from iref.inc, its column line held at 0.3 V
 XCS colh iref vbn vbp 0 vdd colsink
-Iref vdd iref dc 1u
-Rref vdd iref 10meg
+Xiref iref vdd irefsrc
 Vcol colh 0 dc 0.3
 * references through 1 kohm
 Vcm vcm_s 0 dc 0.3

@@ -13,12 +13,12 @@
 .include ../cells/ota1.sp
 .include ../cells/sc1.sp
 .include ../cells/colsink.sp
+.include iref.inc
 
 Vdd vdd 0 dc {vdd}
-* bias: column sink fed by IREF = 1 uA with 10 Mohm beside it, column held at 0.3 V
+* bias: column sink fed by IREF from iref.inc, column held at 0.3 V
 XCS colh iref vbn vbp 0 vdd colsink
-Iref 0 iref dc 1u
-Rref iref 0 10meg
+Xiref iref vdd irefsrc
 Vcol colh 0 dc 0.3
 * references and input through 1 kohm; the AC test signal rides on ota1's inp reference
 Vcmi vcmis 0 dc 0.3 ac 1

@@ -7,7 +7,7 @@
 * Ci1 (vg to x1) gives the held integrator its operating point. x1 carries its real next stage:
 * sc2 (cells/sc2.sp), whose Cs2 = 60 fF samples x1 in P1; sc2's summing node and ota2's virtual
 * ground vg2 (sc1's Cf) go to VCM through 1 kohm, standing for ota2. vbp comes from colsink fed
-* by 1 uA (10 Mohm beside it), its column held at 0.3 V. References (VCM, VREFP, VREFN) and VIN
+* by IREF (iref.inc), its column held at 0.3 V. References (VCM, VREFP, VREFN) and VIN
 * (at VCM) come through 1 kohm. Each copy has its own sources so the injections do not couple.
 * Two AC runs: (1) voltage injection, Tv = -v(xo)/v(x1); (2) current injection,
 * Ti = i_o/i_f = -(1 + i(vinj))/i(vinj). Loop gain T = (Tv Ti - 1)/(Tv + Ti + 2), the return ratio
@@ -17,12 +17,12 @@
 .include ../cells/sc1.sp
 .include ../cells/sc2.sp
 .include ../cells/colsink.sp
+.include iref.inc
 
 .subckt pmcopy vdd p1 p1b p1d p1db p2 p2b p2d p2db p2p p2pb p2n p2nb rst
-* bias: column sink fed by IREF = 1 uA with 10 Mohm beside it, column line held at 0.3 V
+* bias: column sink fed by IREF from iref.inc, column line held at 0.3 V
 XCS colh iref vbn vbp 0 vdd colsink
-Iref 0 iref dc 1u
-Rref iref 0 10meg
+Xiref iref vdd irefsrc
 Vcol colh 0 dc 0.3
 * references and input through 1 kohm
 Vcm vcms 0 dc 0.3

@@ -17,7 +17,7 @@ ota2pm: loop gain of the second integrator (ota2 + sc2) held in P1, in P2 and in
 * VREFN: q = 0, P2N = P2D; either reference is an AC ground); sc2's vin and sc1's vo (x1) from a
 * source at VCM through 1 kohm standing for ota1's output, and sc1's vg (ota1's summing node)
 * likewise through 1 kohm; sc1's vin (COL) from 0.3 V through 1 kohm. vbp from the column sink
-* (cell colsink, IREF 1 uA with 10 Mohm beside it, COL held at 0.3 V). VCM, VREFP and VREFN
+* (cell colsink, IREF from iref.inc, COL held at 0.3 V). VCM, VREFP and VREFN
 * through 1 kohm each.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -28,6 +28,7 @@ ota2pm: loop gain of the second integrator (ota2 + sc2) held in P1, in P2 and in
 .include ../cells/sc1.sp
 .include ../cells/comparator.sp
 .include ../cells/colsink.sp
+.include iref.inc
 
 * one held integrator with its loads; oo = ota2's output, y = sc2.vo (the two sides of the break)
 .subckt held oo y p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst vcms vrps vrns vbp vdd vss
@@ -51,8 +52,7 @@ vcms vcms 0 0.3
 vrps vrps 0 {vrefp}
 vrns vrns 0 {vrefn}
 * bias: column sink with its 1 uA reference
-iref vdd iref 1u
-rref iref 0 10meg
+xiref iref vdd irefsrc
 vcol col 0 0.3
 XBIAS col iref vbn vbp 0 vdd colsink
 

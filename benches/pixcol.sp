@@ -25,6 +25,7 @@ pixcol: pixel on its column line with the sink, the off pixels, the wire and the
 .lib cornerCAP.lib cap_typ
 .include ../cells/pixel.sp
 .include ../cells/colsink.sp
+.include iref.inc
 .include ../cells/clkgen.sp
 
 * Note: while the sampling load kicks the column, the floating PD drifts down by about 0.2 mV/us
@@ -74,8 +75,7 @@ xc4 col vss cap_cmim w=18.2u l=18.2u
 
 * column sink at the ADC end (0 V source to read its current)
 vmsk col colsk 0
-iref 0 iref 1u
-rref iref 0 10meg
+xiref iref vdd irefsrc
 xsink colsk iref vbn vbp vss vdd colsink
 
 * the ADC's sampling load: bottom plate bp onto COL on P1D, to VREFN on P2N; top plate at VCM
@@ -91,12 +91,10 @@ xclk clk q p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b p2p p2p_b p2n p2n_b cmp cmp_b dcl
 
 * sink margin: two more colsinks with COL held at 0.10 V, IREF 1.00 and 1.05 uA
 vca cola 0 0.1
-ira 0 irefa 1u
-rra irefa 0 10meg
+xira irefa vdd irefsrc
 xska cola irefa vbna vbpa vss vdd colsink
 vcb colb 0 0.1
-irb 0 irefb 1.05u
-rrb irefb 0 10meg
+xirb irefb vdd irefsrc i=1.05u
 xskb colb irefb vbnb vbpb vss vdd colsink
 
 .control

@@ -1,7 +1,7 @@
 pixleak: PD-node current of the pixel, unselected and selected, PD held at 0.99 V and 0.85 V
 * What it simulates: cells/pixel.sp and cells/colsink.sp as transistors, DC operating point. Two
 * columns, one for each PD level; on each, one pixel selected (sel = vdd, its column sunk by the real
-* colsink with IREF = 1 uA beside 10 Mohm) and one unselected (sel = 0) on the same column line.
+* colsink with IREF from iref.inc) and one unselected (sel = 0) on the same column line.
 * rst_n = vdd (reset off) for all. The bench photodiode (10 fF junction, photocurrent and dark
 * current sources) is there with both current sources off: a leakage bench measures the devices.
 * Each PD node is held by a voltage source, and its current is the PD-node current.
@@ -21,6 +21,7 @@ pixleak: PD-node current of the pixel, unselected and selected, PD held at 0.99 
 .lib cornerCAP.lib cap_typ
 .include ../cells/pixel.sp
 .include ../cells/colsink.sp
+.include iref.inc
 
 vsup vdd 0 {vdd}
 vvss vss 0 0
@@ -50,12 +51,10 @@ xpas pdas vrst rstn selon cola vdd vss pixel
 xpau pdau vrst rstn seloff cola vdd vss pixel
 xpbs pdbs vrst rstn selon colb vdd vss pixel
 xpbu pdbu vrst rstn seloff colb vdd vss pixel
-* column sinks with their bias currents (1 uA beside 10 Mohm)
-ira 0 irefa 1u
-rra irefa 0 10meg
+* column sinks with their bias currents (iref.inc)
+xira irefa vdd irefsrc
 xska cola irefa vbna vbpa vss vdd colsink
-irb 0 irefb 1u
-rrb irefb 0 10meg
+xirb irefb vdd irefsrc
 xskb colb irefb vbnb vbpb vss vdd colsink
 
 .control

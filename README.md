@@ -33,7 +33,7 @@ flow). Its `code` is 17-bit two's complement; full scale is the positive value M
 From `signoff run signoff/mimcol.toml` at commit 33d40ce (2026-12-22), on the schematic: kit
 transistors with computed junction areas and estimated wire loads; no layout is extracted yet and
 the model is not built. The worst corner is named; the whole table, every project row included, is
-in `docs/results.md`. Rows not met or not measured are in `signoff/pending` with their reasons.
+in `doc/results.md`. Rows not met or not measured are in `signoff/pending` with their reasons.
 
 | row (specification) | limit | figure (worst) | where | status |
 |---|---|---|---|---|
@@ -84,7 +84,7 @@ flow), `make gmid` (the gm/ID tables), `make pytest`, `make signoff`.
 | `meas/` | measurement code of the benches' post scripts (DCMS codes against weighted column samples, Tian phase margin, pixel and column figures), tested in `tests/` |
 | `flow/` | the decimator's flow configuration, SDC and sign-off timing script |
 | `signoff/` | `mimcol.toml` (the configuration), `mimcol.limits.toml` (the locked limits, an equal copy), `pending` (what is not met or not built) |
-| `docs/` | `datasheet.md`, `design-review.md` (each review finding, its test and result), `failures.md` (design failures, cause, fix), `ci-times.md` |
+| `doc/` | `datasheet.md`, `design-review.md` (each review finding, its test and result), `failures.md` (design failures, cause, fix), `ci-times.md` |
 | `gmid/` | gm/ID table generator and its generated tables |
 | `tests/` | Python tests; `faults/` holds the planted faults (patches, each a deliberate test bug) |
 
