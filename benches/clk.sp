@@ -70,9 +70,22 @@ xl17 vcm cmp_b vcm vss sg13_lv_nmos w=2u l=0.13u
 * the decimator's clock wire (estimate)
 xwd dclk vss cparasitic c=10f
 
+* start state (R3-8): CLK low at t = 0, so P2 and P2D high, P1 and P1D low, q low, the strobe
+* low and the comparator in reset; each loop's nodes and the strobe's RC start there (uic)
+.ic v(xdut.ckb)={vdd} v(xdut.ck)=0 v(xdut.ckd)={vdd} v(xdut.ckd2)=0
+.ic v(xdut.n1)=0 v(xdut.a1)={vdd} v(p1)=0 v(p1_b)={vdd} v(xdut.p1i)=0 v(xdut.d1a)={vdd}
+.ic v(xdut.d1b)=0 v(xdut.e1)={vdd} v(p1d)=0 v(p1d_b)={vdd} v(xdut.f1)=0
+.ic v(xdut.n2)={vdd} v(xdut.a2)=0 v(p2)={vdd} v(p2_b)=0 v(xdut.p2i)={vdd} v(xdut.d2a)=0
+.ic v(xdut.d2b)={vdd} v(xdut.e2)=0 v(p2d)={vdd} v(p2d_b)=0 v(xdut.f2)={vdd}
+.ic v(xdut.qb)={vdd} v(xdut.y5)={vdd} v(p2p)=0 v(p2p_b)={vdd} v(xdut.y6)=0 v(p2n)={vdd} v(p2n_b)=0
+.ic v(xdut.rdrv)={vdd} v(xdut.rc)={vdd} v(xdut.s)=0 v(xdut.sb)={vdd} v(cmp)=0 v(cmp_b)={vdd}
+.ic v(xdut.k1)=0 v(dclk)={vdd} v(dclk_b)=0
+.ic v(xcmp.trk)={vdd} v(xcmp.ckd)=0 v(xcmp.enb)={vdd} v(xcmp.so1)={vdd} v(xcmp.so2)={vdd}
+.ic v(qcmp)=0 v(qbcmp)={vdd}
+
 .control
 save v(vdd) v(clk) v(q) v(p1) v(p1d) v(p2) v(p2d) v(p2p) v(p2n) v(cmp) v(dclk) i(vsup)
-tran 0.05n 1.2u 0 0.1n
+tran 0.05n 1.2u 0 0.1n uic
 let vh = 0.5 * vecmax(v(vdd))
 * non-overlap: P1 fall -> P2 rise, P2 fall -> P1 rise, and the same for P1D/P2D
 meas tran g1 trig v(p1) val=$&vh td=450n fall=1 targ v(p2) val=$&vh td=450n rise=1
@@ -91,6 +104,9 @@ meas tran f4 trig v(p2) val=$&vh td=750n fall=1 targ v(p2d) val=$&vh td=750n fal
 * strobe: P1 rise -> CMP rise; CMP fall ahead of P1 fall
 meas tran c1 trig v(p1) val=$&vh td=550n rise=1 targ v(cmp) val=$&vh td=550n rise=1
 meas tran c2 trig v(p1) val=$&vh td=750n rise=1 targ v(cmp) val=$&vh td=750n rise=1
+* strobe clear of the sampling edges before it: P1D rise -> CMP rise
+meas tran s1 trig v(p1d) val=$&vh td=550n rise=1 targ v(cmp) val=$&vh td=550n rise=1
+meas tran s2 trig v(p1d) val=$&vh td=750n rise=1 targ v(cmp) val=$&vh td=750n rise=1
 meas tran l1 trig v(cmp) val=$&vh td=650n fall=1 targ v(p1) val=$&vh td=650n fall=1
 meas tran l2 trig v(cmp) val=$&vh td=850n fall=1 targ v(p1) val=$&vh td=850n fall=1
 * DCLK rise after CLK fall (CLK at the cell's pin)
@@ -141,6 +157,10 @@ let cmpl = 1e9 * l1
 if l2 lt l1
   let cmpl = 1e9 * l2
 end
+let clear = 1e9 * s1
+if s2 lt s1
+  let clear = 1e9 * s2
+end
 let skew = 1e9 * k1
 if k2 gt k1
   let skew = 1e9 * k2
@@ -150,6 +170,7 @@ echo "gap_ns = $&gapv"
 echo "d_fall_ns = $&dfv"
 echo "both_p2pn = $&both"
 echo "cmp_delay_ns = $&cmpd"
+echo "cmp_clear_ns = $&clear"
 echo "cmp_lead_ns = $&cmpl"
 echo "dclk_skew_ns = $&skew"
 echo "avg_ua = $&avgua"

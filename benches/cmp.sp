@@ -70,6 +70,8 @@ rn sn2 inn 1k
 XDUT inp inn clk q qb vddc 0 comparator
 * load on q: 10 fF kit capacitor (2.53 x 2.53 um cap_cmim)
 XCQ q 0 cap_cmim w=2.53u l=2.53u
+* start state (R3-8): both latches' operating points with q low (the NAND latch holds either)
+.nodeset v(q)=0 v(qb)={vdd} v(ql)=0 v(qbl)={vdd}
 
 **** B: the comparator on the second integrator held in P1
 * bias: column sink with its 1 uA reference, COL held at 0.3 V

@@ -11,7 +11,7 @@ colfs: the whole column on transistors at ratio 64 with its input at the edges o
 * The source levels are set 2 mV above these for the column sink's 10 uA through 200 ohm; the post
 * uses the column line itself.
 * The post (meas/dcms.py --absolute 0,1,2,3 --vcm 0.3 --swing 1,2) prints x1_dev_mv and y_dev_mv
-* (the largest settled |x1 - VCM| and |y - VCM| in conversions 1 and 2, at the P1D falls; DR1 bounds
+* (the largest settled |x1 - VCM| and |y - VCM| in conversions 1 and 2, at the P1 falls; DR1 bounds
 * them at 150 mV at 0.85 of full scale), and each conversion's code against the identity's signal
 * term sum (M+1-n)(u_n - VREFN)/S: absJ_err_lsb (the column's offset is in every one of them).
 * The deck prints x1_peak_mv and y_peak_mv over conversions 1 and 2, transients of P2 included.
@@ -34,20 +34,21 @@ colfs: the whole column on transistors at ratio 64 with its input at the edges o
 .model dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/col64.vvp"]
 
 * defaults for a run by hand; signoff's corner parameters come later and win
-.param vdd=1.2 vrst=1.0 vrefp=0.55 vrefn=0.05
+.param vdd=1.2 vrst=1.0 vrefp=0.55 vrefn=0.05 vrow=1.5
 * conversions start (RST falls) at 3.61, 20.81, 37.81, 54.81 us and end 12.8 us later
 vfs colsrc 0 pwl(0 0.302 18u 0.302 18.1u 0.0895 35u 0.0895 35.1u 0.5145 52u 0.5145 52.1u {vrefn+2m})
 rfs colsrc col 200
 
-* Simulator settings of the whole-column benches: XSPICE's bridges make ngspice cut trtol to 1,
-* which more than doubled the time points of a 5 us trial (10966 against 4199); xtrtol keeps the
-* default 7, and reltol is ngspice's default 1e-3 (the block benches keep the project's 1e-4).
-* Gear: with it this deck runs at every corner; at reltol 1e-4 it stopped at 'timestep too small'
-* a few ns after a comparator strobe at tt.
-.options reltol=1e-3
+* Simulator settings, one for the three whole-column decks (dcms64, col255, colfs): trapezoidal
+* integration, reltol 1e-3, chgtol 1e-16 C, abstol 1e-15 A. ngspice's truncation-error control counts charge
+* against chgtol; the clock generator's 1-3 fF logic nets swing only 1-4 fC, below the default
+* 1e-14 C, which let the steps jump over clock edges (R3-1). xtrtol keeps the default 7 (XSPICE's
+* bridges would cut trtol to 1). abstol: PD's currents are 0.1-8 pA, below the default 1 pA
+* (R3-14). Halved tolerances move no code by 0.5 LSB: doc/convergence.md.
+.options reltol=1e-3 chgtol=1e-16 abstol=1e-15 method=trap
 .control
 set xtrtol=7
-save v(col) v(xcol.p1d) v(rst) v(xcol.x1) v(xcol.y)
+save v(col) v(xcol.p1) v(rst) v(xcol.x1) v(xcol.y) v(q) v(xcol.cmp)
 tran 1n 70u 0 10n uic
 meas tran x1max max v(xcol.x1) from=20.8u to=50.6u
 meas tran x1min min v(xcol.x1) from=20.8u to=50.6u
@@ -57,6 +58,6 @@ let x1dev = 1000 * max(abs(x1max - 0.3), abs(x1min - 0.3))
 let ydev = 1000 * max(abs(ymax - 0.3), abs(ymin - 0.3))
 echo "x1_peak_mv = $&x1dev"
 echo "y_peak_mv = $&ydev"
-wrdata col.dat v(col) v(xcol.p1d) v(rst) v(xcol.x1) v(xcol.y)
+wrdata col.dat v(col) v(xcol.p1) v(rst) v(xcol.x1) v(xcol.y) v(q) v(xcol.cmp)
 .endc
 .end

@@ -1,15 +1,16 @@
 * The whole-column bench fixture, shared by dcms64, col255 and colfs (each deck sets its parameters,
 * its d_cosim model `dut`, what drives the column line, and its run). Everything here is the bench,
 * not the IP:
-* - supply; VRST, VREFP, VREFN and VCM through 1 kohm each (no column-local decoupling);
+* - supply; VRST, VREFP, VREFN and VCM through 1 kohm each (no column-local decoupling); VCM
+*   twice, the switched line vcm and the comparator's own line vcmc, each through its own 1 kohm;
 * - IREF from iref.inc (1 uA, 10 Mohm to vdd);
 * - CLK: 5 MHz from a CMOS driver model, 1 ns edges behind 200 ohm;
 * - the column wire as 4 RC sections of 500 ohm and 0.5 pF (2 kohm, 2 pF: a model of the metal
 *   line, so plain R and C) from colfar (the pixel's end) to col (the column's input);
 * - d_cosim: the bench controller and the decimator (benches/colctl.sv, rtl/decimator.sv), fed
 *   from DCLK and q through one-threshold bridges, driving SEL, RST_N and RST through dac bridges
-*   with 1 ns edges and 200 ohm, and the charge-step control inj; q carries 10 fF for the
-*   decimator's input pin.
+*   with 1 ns edges and 200 ohm (RST_N swings to the row driver's supply vrow, the others to
+*   vdd), and the charge-step control inj; q carries 10 fF for the decimator's input pin.
 vdd vdd 0 {vdd}
 vrst_s vrst_s 0 {vrst}
 rrst_s vrst_s vrst 1k
@@ -19,11 +20,12 @@ vrefn_s vrefn_s 0 {vrefn}
 rrefn_s vrefn_s vrefn 1k
 vcm_s vcm_s 0 0.3
 rcm_s vcm_s vcm 1k
+rcmc_s vcm_s vcmc 1k
 xiref iref vdd irefsrc
 vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 99n 200n)
 rclk clk_s clk 200
 
-xcol col vdd 0 vrefp vrefn vcm iref clk rst q dclk column
+xcol col vdd 0 vrefp vrefn vcm vcmc iref clk rst q dclk column
 
 rw1 colfar cw1 500
 cw1 cw1 0 0.5p
@@ -37,10 +39,26 @@ cw4 col 0 0.5p
 aad [dclk q] [dclk_d q_d] adcb
 .model adcb adc_bridge in_low={vdd/2} in_high={vdd/2}
 adut [dclk_d q_d] [sel_d rstn_d rst_d inj_d] dut
-ada [sel_d rstn_d rst_d inj_d] [sel_a rstn_a rst_a inj] dacb
+ada [sel_d rst_d inj_d] [sel_a rst_a inj] dacb
 .model dacb dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+adr [rstn_d] [rstn_a] dacr
+.model dacr dac_bridge out_low=0 out_high={vrow} t_rise=1n t_fall=1n
 rsel sel_a sel 200
 rrstn rstn_a rst_n 200
 rrst rst_a rst 200
 cq q 0 10f
 rinj inj 0 1meg
+* start state (R3-8): CLK low at t = 0, so P2 and P2D high, P1 and P1D low, q low, the strobe
+* low and the comparator in reset; each loop's nodes and the strobe's RC start there (tran uic)
+.ic v(xcol.xclk.ckb)={vdd} v(xcol.xclk.ck)=0 v(xcol.xclk.ckd)={vdd} v(xcol.xclk.ckd2)=0
+.ic v(xcol.xclk.n1)=0 v(xcol.xclk.a1)={vdd} v(xcol.p1)=0 v(xcol.p1_b)={vdd} v(xcol.xclk.p1i)=0
+.ic v(xcol.xclk.d1a)={vdd} v(xcol.xclk.d1b)=0 v(xcol.xclk.e1)={vdd} v(xcol.p1d)=0
+.ic v(xcol.p1d_b)={vdd} v(xcol.xclk.f1)=0
+.ic v(xcol.xclk.n2)={vdd} v(xcol.xclk.a2)=0 v(xcol.p2)={vdd} v(xcol.p2_b)=0 v(xcol.xclk.p2i)={vdd}
+.ic v(xcol.xclk.d2a)=0 v(xcol.xclk.d2b)={vdd} v(xcol.xclk.e2)=0 v(xcol.p2d)={vdd} v(xcol.p2d_b)=0
+.ic v(xcol.xclk.f2)={vdd} v(xcol.xclk.qb)={vdd} v(xcol.xclk.y5)={vdd} v(xcol.p2p)=0
+.ic v(xcol.p2p_b)={vdd} v(xcol.xclk.y6)=0 v(xcol.p2n)={vdd} v(xcol.p2n_b)=0
+.ic v(xcol.xclk.rdrv)={vdd} v(xcol.xclk.rc)={vdd} v(xcol.xclk.s)=0 v(xcol.xclk.sb)={vdd}
+.ic v(xcol.cmp)=0 v(xcol.cmp_b)={vdd} v(xcol.xclk.k1)=0 v(dclk)={vdd} v(xcol.dclk_b)=0
+.ic v(xcol.xcmp.trk)={vdd} v(xcol.xcmp.ckd)=0 v(xcol.xcmp.enb)={vdd} v(xcol.xcmp.so1)={vdd}
+.ic v(xcol.xcmp.so2)={vdd} v(q)=0 v(xcol.qb)={vdd}

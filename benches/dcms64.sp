@@ -7,13 +7,13 @@ dcms64: the whole column on transistors at ratio 64, one shared reset conversion
 * step on the photodiode (photocurrent off, the steps are the bench's charge injection between
 * conversions) and a signal conversion preloaded with D_R and subtracting: code = D_R - D_S.
 * The steps take the column line about 10, 75 and 140 mV below its reset level.
-* Post (meas/dcms.py): the column-line samples at each P1D fall, weighted by the decimator's
+* Post (meas/dcms.py): the column-line samples at each P1 fall, weighted by the decimator's
 * weights M+1-n, give each level's column difference and its expected code; prints
 * inl_lsb (two-point fit through the outer levels, the middle level's distance, in LSB),
 * err_pct (the 75 mV level's code against its measured column difference), and per level
 * dcolJ_mv, expJ, errJ_pct; the log holds d_r, codeJ, d_sJ, satJ from the decimator.
 * The post also prints x1_dev_mv and y_dev_mv, the largest settled |x1 - VCM| and |y - VCM| (at the
-* P1D falls inside the conversions); the deck prints x1_peak_mv and y_peak_mv, the same over every
+* P1 falls inside the conversions); the deck prints x1_peak_mv and y_peak_mv, the same over every
 * instant from the first conversion on (the transients of P2 included).
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
@@ -36,7 +36,7 @@ dcms64: the whole column on transistors at ratio 64, one shared reset conversion
 .model dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/col64.vvp"]
 
 * defaults for a run by hand; signoff's corner parameters come later and win
-.param vdd=1.2 vrst=1.0 vrefp=0.55 vrefn=0.05
+.param vdd=1.2 vrst=1.0 vrefp=0.55 vrefn=0.05 vrow=1.5
 * photocurrent off; dark current 0.1 fA; the charge steps: inj is high for 10 cycles (2 us), and
 * gstep (A/V of the inj node) sets the step: 1.2 V x 2 us x gstep / 10 fF on PD
 .param iph=0 idark=0.1f gstep='0.0125*10f/(1.2*2u)'
@@ -47,16 +47,16 @@ dcms64: the whole column on transistors at ratio 64, one shared reset conversion
 * the charge steps: three gates of the inj pulse train, one per gap (the first at 17.0 us)
 bstep pd 0 i='gstep * v(inj) * (time < 20.5u ? gstep1 : (time < 37.5u ? gstep2 : gstep3))'
 
-* Simulator settings of the whole-column benches: XSPICE's bridges make ngspice cut trtol to 1,
-* which more than doubled the time points of a 5 us trial (10966 against 4199); xtrtol keeps the
-* default 7, and reltol is ngspice's default 1e-3 (the block benches keep the project's 1e-4).
-* Trapezoidal integration: with gear at reltol 1e-3 this deck stopped at 'timestep too small' a
-* few ns after a comparator strobe at tt (a gear run at 1e-4 was ended unfinished, for time); with
-* method=trap it runs at tt and ff, and still stops so at ss (signoff/pending).
-.options reltol=1e-3 method=trap
+* Simulator settings, one for the three whole-column decks (dcms64, col255, colfs): trapezoidal
+* integration, reltol 1e-3, chgtol 1e-16 C, abstol 1e-15 A. ngspice's truncation-error control counts charge
+* against chgtol; the clock generator's 1-3 fF logic nets swing only 1-4 fC, below the default
+* 1e-14 C, which let the steps jump over clock edges (R3-1). xtrtol keeps the default 7 (XSPICE's
+* bridges would cut trtol to 1). abstol: PD's currents are 0.1-8 pA, below the default 1 pA
+* (R3-14). Halved tolerances move no code by 0.5 LSB: doc/convergence.md.
+.options reltol=1e-3 chgtol=1e-16 abstol=1e-15 method=trap
 .control
 set xtrtol=7
-save v(col) v(xcol.p1d) v(rst) v(xcol.x1) v(xcol.y) v(inj) v(pd)
+save v(col) v(xcol.p1) v(rst) v(xcol.x1) v(xcol.y) v(q) v(xcol.cmp) v(inj) v(pd)
 tran 1n 70u 0 10n uic
 let vcm = 0.3
 meas tran x1max max v(xcol.x1) from=3.6u to=70u
@@ -67,6 +67,6 @@ let x1dev = 1000 * max(abs(x1max - 0.3), abs(x1min - 0.3))
 let ydev = 1000 * max(abs(ymax - 0.3), abs(ymin - 0.3))
 echo "x1_peak_mv = $&x1dev"
 echo "y_peak_mv = $&ydev"
-wrdata col.dat v(col) v(xcol.p1d) v(rst) v(xcol.x1) v(xcol.y)
+wrdata col.dat v(col) v(xcol.p1) v(rst) v(xcol.x1) v(xcol.y) v(q) v(xcol.cmp)
 .endc
 .end

@@ -34,6 +34,8 @@ Rt4 tvg tcms 1k
 Rt5 tvo tcms 1k
 Rt6 tvg2 tcms 1k
 Vtcm tcms 0 dc 0.3
+* start state (R3-8): the top plates and CX1, isolated by open switches in both instances
+.nodeset v(xn.ts)=0.3 v(xn.tf)=0.3 v(xn.cx)=0.3 v(xt.ts)=0.3 v(xt.tf)=0.3 v(xt.cx)=0.3
 
 .control
 set rlist = ( )

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """DCMS figures of a whole-column transient: codes against decimator-weighted column samples.
 
-The column's ADC samples its input VIN when P1D falls (the bottom-plate switch opens). A
-conversion starts where RST falls; its samples u_1..u_M are VIN at the first M falls of P1D after
+The column's ADC samples its input VIN when P1 falls: the top-plate switch opens and fixes the
+charge on Cs1 (bottom-plate sampling; P1D's later fall only frees the bottom plate, R3-13). A
+conversion starts where RST falls; its samples u_1..u_M are VIN at the first M falls of P1 after
 that, and the second-order incremental loop with the decimator's weights M+1-n gives
 
     D = sum_n (M+1-n) (u_n - VREFN) / S  -  residue / S,     S = VREFP - VREFN,
@@ -11,7 +12,7 @@ so with one reset conversion R and a signal conversion j, the expected code is
 
     E_j = D_R - D_S = sum_n (M+1-n) (uR_n - uS_n) / S        (counts, 1 LSB = S / (M(M+1)/2)).
 
-Input: the bench's wrdata file (columns: time, v(vin), time, v(p1d), time, v(rst), and optionally
+Input: the bench's wrdata file (columns: time, v(vin), time, v(p1), time, v(rst), and optionally
 time, v(x1), time, v(y)) and its log,
 which holds the decimator's results as "d_r = N" and "codeJ = N" lines. Output, as
 "name = number" lines:
@@ -25,8 +26,15 @@ With --absolute J,K (conversions judged, 0 = the first), each conversion is take
                   sum_n (M+1-n)(u_n - VREFN)/S, in LSB (the identity's residue term)
     abs_err_lsb   the largest |absJ_err_lsb| over the judged conversions
 With the optional x1 and y columns and --vcm V, it also prints x1_dev_mv and y_dev_mv: the largest
-|x1 - VCM| and |y - VCM| at the P1D falls inside the conversions (all, or those that --swing
+|x1 - VCM| and |y - VCM| at the P1 falls inside the conversions (all, or those that --swing
 lists, as 1,2), where both integrators hold their settled states (the loop's x1[n] and y[n]).
+With --recover J,K,... (conversions, the first the reference): recover_lsb, the largest
+|code K - code J| over the others, each conversion's own code (d_r, d_sK), in LSB (counts).
+With --decisions (and --vcm) the record has q and CMP as sixth and seventh columns, and it
+prints dec_wrong: the decisions against sign(y - VCM) where |y - VCM| > 5 mV, y taken at the strobe
+(CMP's rise in each sampling P1) and q at that P1's fall, over every sample instant of every
+conversion; dec_judged, how many decisions had |y - VCM| > 5 mV; and y_late_mv, the largest
+|y at P1's fall - y at the strobe| (how far y still moved after the comparator took it).
 Any missing, garbled or short input is an error: the script exits non-zero and says why.
 
 Usage: dcms.py --m M [--data FILE] [--log FILE] [--vdd V] [--s VOLTS]
@@ -75,10 +83,10 @@ def read_wrdata(path, columns):
 
 
 
-def sample_times(times, p1d, rst, m, vdd):
-    """For each conversion (each fall of RST), the first m falls of P1D after it."""
+def sample_times(times, p1, rst, m, vdd):
+    """For each conversion (each fall of RST), the first m falls of P1 after it."""
     starts = crossings(times, rst, vdd / 2, falling=True)
-    falls = crossings(times, p1d, vdd / 2, falling=True)
+    falls = crossings(times, p1, vdd / 2, falling=True)
     if not starts:
         raise MeasureError("RST never falls: no conversion in the record")
     found = []
@@ -90,14 +98,36 @@ def sample_times(times, p1d, rst, m, vdd):
     return found
 
 
-def conversion_samples(times, vin, p1d, rst, m, vdd):
-    """For each conversion (each fall of RST), VIN at the first m falls of P1D after it."""
-    return [[value_at(times, vin, t) for t in mine] for mine in sample_times(times, p1d, rst, m, vdd)]
+def conversion_samples(times, vin, p1, rst, m, vdd):
+    """For each conversion (each fall of RST), VIN at the first m falls of P1 after it."""
+    return [[value_at(times, vin, t) for t in mine] for mine in sample_times(times, p1, rst, m, vdd)]
 
 
 def settled_swing(times, wave, instants, vcm):
     """The largest |wave - vcm| at the given instants, in mV."""
     return 1e3 * max(abs(value_at(times, wave, t) - vcm) for conversion in instants for t in conversion)
+
+
+def wrong_decisions(times, y, q, cmp, instants, vcm, vdd, margin=5e-3):
+    """Decisions against sign(y - vcm) at the strobe where |y - vcm| > margin, how many were
+    judged, and the largest move of y from the strobe to the sample instant (V)."""
+    strobes = crossings(times, cmp, vdd / 2, falling=False)
+    wrong = judged = 0
+    late = 0.0
+    for conversion in instants:
+        for t in conversion:
+            before = [s for s in strobes if s < t]
+            if not before or t - before[-1] > 150e-9:
+                raise MeasureError(f"no strobe in the P1 that ends at {t * 1e6:.3f} us")
+            at_strobe = value_at(times, y, before[-1])
+            late = max(late, abs(value_at(times, y, t) - at_strobe))
+            dy = at_strobe - vcm
+            if abs(dy) <= margin:
+                continue
+            judged += 1
+            if (value_at(times, q, t) > vdd / 2) != (dy > 0):
+                wrong += 1
+    return wrong, judged, late
 
 
 def read_log_codes(path, prefix):
@@ -146,6 +176,16 @@ def absolute(samples, codes, m, s, vrefn, judged):
         out[f"abs{j}_err_lsb"] = code - sum(wn * (x - vrefn) for wn, x in zip(w, u)) / s
     out["abs_err_lsb"] = max(abs(out[f"abs{j}_err_lsb"]) for j in judged)
     return out
+
+
+def recovery(codes, chosen, conversions):
+    """The largest |code K - code J| (J the first of chosen, K the others), in counts."""
+    if len(codes) != conversions:
+        raise MeasureError(f"{conversions} conversions in the record but {len(codes)} codes in the log")
+    if len(chosen) < 2 or any(j < 0 or j >= len(codes) for j in chosen):
+        raise MeasureError(f"conversions {chosen}: give a reference and at least one other, of 0 to {len(codes) - 1}")
+    reference = codes[chosen[0]]
+    return {"recover_lsb": max(abs(codes[k] - reference) for k in chosen[1:])}
 
 
 def weights(m):
@@ -197,6 +237,8 @@ def main(argv=None):
     parser.add_argument("--absolute", help="conversions to judge one by one, as 0,3")
     parser.add_argument("--vcm", type=float, help="with x1 and y in the record: print their settled swings")
     parser.add_argument("--swing", help="conversions whose settled swings count, as 1,2 (default: all)")
+    parser.add_argument("--recover", help="reference conversion, then those judged against it, as 0,2,3")
+    parser.add_argument("--decisions", action="store_true", help="with q in the record: count decisions against sign(y - VCM)")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", "")
     try:
@@ -210,11 +252,19 @@ def main(argv=None):
             raise MeasureError("give --data, --log, --vdd and --s, or run as a post script under signoff")
         if args.m not in (64, 255):
             raise MeasureError(f"M = {args.m}: the decimator runs at 64 or 255")
-        waves = 5 if args.vcm is not None else 3
+        if args.decisions and args.vcm is None:
+            raise MeasureError("--decisions needs --vcm")
+        waves = 7 if args.decisions else 5 if args.vcm is not None else 3
         times, columns = read_wrdata(args.data, waves)
-        vin, p1d, rst = columns[:3]
-        samples = conversion_samples(times, vin, p1d, rst, args.m, args.vdd)
-        if args.absolute:
+        vin, p1, rst = columns[:3]
+        samples = conversion_samples(times, vin, p1, rst, args.m, args.vdd)
+        if args.recover:
+            try:
+                chosen = [int(word) for word in args.recover.split(",")]
+            except ValueError:
+                raise MeasureError(f"--recover {args.recover}: give conversion numbers, as 0,2,3")
+            out = recovery(read_own_codes(args.log), chosen, len(samples))
+        elif args.absolute:
             if args.vrefn is None and "SIGNOFF_VREFN" in os.environ:
                 args.vrefn = float(os.environ["SIGNOFF_VREFN"])
             if args.vrefn is None:
@@ -228,7 +278,7 @@ def main(argv=None):
             d_r, codes = read_codes(args.log)
             out = figures(samples, codes, args.m, args.s)
         if args.vcm is not None:
-            instants = sample_times(times, p1d, rst, args.m, args.vdd)
+            instants = sample_times(times, p1, rst, args.m, args.vdd)
             if args.swing:
                 try:
                     chosen = [int(word) for word in args.swing.split(",")]
@@ -239,6 +289,10 @@ def main(argv=None):
                 instants = [instants[j] for j in chosen]
             out["x1_dev_mv"] = settled_swing(times, columns[3], instants, args.vcm)
             out["y_dev_mv"] = settled_swing(times, columns[4], instants, args.vcm)
+        if args.decisions:
+            every = sample_times(times, p1, rst, args.m, args.vdd)
+            wrong, judged, late = wrong_decisions(times, columns[4], columns[5], columns[6], every, args.vcm, args.vdd)
+            out["dec_wrong"], out["dec_judged"], out["y_late_mv"] = wrong, judged, 1e3 * late
     except MeasureError as error:
         print(f"dcms: error: {error}", file=sys.stderr)
         return 1

@@ -14,18 +14,18 @@ PERIOD = 200e-9
 
 
 def record(levels, m, gap=3):
-    """A wrdata text of vin, p1d, rst for len(levels) conversions of m cycles.
+    """A wrdata text of vin, p1, rst for len(levels) conversions of m cycles.
 
     levels[j] is a function n -> VIN of sample n (1-based) of conversion j. VIN takes sample n's
-    value at P1D's rise and keeps it until P1D's next rise, so sampling at the rising edge would
+    value at P1's rise and keeps it until P1's next rise, so sampling at the rising edge would
     read the previous sample: a swapped edge is seen. RST falls 5 ns into the first cycle.
     """
     rows = []
     t = 0.0
     cycle = 0
 
-    def add(time, vin, p1d, rst):
-        rows.append(f"{time:.12e} {vin:.9f} {time:.12e} {p1d:.3f} {time:.12e} {rst:.3f}")
+    def add(time, vin, p1, rst):
+        rows.append(f"{time:.12e} {vin:.9f} {time:.12e} {p1:.3f} {time:.12e} {rst:.3f}")
 
     vin_now = levels[0](1)
     add(0.0, vin_now, 0.0, VDD)
@@ -35,7 +35,7 @@ def record(levels, m, gap=3):
             running = 1 <= n + 1 <= m
             rst = 0.0 if running else VDD
             sample = level(n + 1) if running else level(1)
-            # P1D rises at 2 ns, VIN moves to this sample at 3 ns, RST edge at 5 ns, P1D falls at 95 ns
+            # P1 rises at 2 ns, VIN moves to this sample at 3 ns, RST edge at 5 ns, P1 falls at 95 ns
             add(start + 2e-9, vin_now, 0.0, VDD if n == 0 else rst)
             add(start + 2.5e-9, vin_now, VDD, VDD if n == 0 else rst)
             add(start + 3e-9, sample, VDD, VDD if n == 0 else rst)
@@ -99,8 +99,8 @@ def test_weights_are_m_plus_1_minus_n(tmp_path):
     assert out["err1_pct"] == pytest.approx(100 * (round(expected) - expected) / expected, abs=1e-3)
 
 
-def test_sampling_edge_is_p1d_fall(tmp_path):
-    """VIN steps at P1D's rise: sampling at the rise would read the previous sample (the reset level)."""
+def test_sampling_edge_is_p1_fall(tmp_path):
+    """VIN steps at P1's rise: sampling at the rise would read the previous sample (the reset level)."""
     m = 64
     levels = [lambda n: 0.35, lambda n: 0.25]
     lsb = 0.5 / (m * (m + 1) / 2)
@@ -209,8 +209,8 @@ def test_absolute_bad_judged_list_fails(tmp_path):
     assert done.returncode != 0 and "conversions judged" in done.stderr
 
 
-def test_settled_swing_reads_p1d_falls(tmp_path):
-    """x1 and y columns: their values at P1D's falls inside the conversions, not their peaks."""
+def test_settled_swing_reads_p1_falls(tmp_path):
+    """x1 and y columns: their values at P1's falls inside the conversions, not their peaks."""
     m = 64
     text = record([lambda n: 0.35, lambda n: 0.30], m)
     rows = []
@@ -218,7 +218,7 @@ def test_settled_swing_reads_p1d_falls(tmp_path):
         words = line.split()
         t = float(words[0])
         # x1 spikes to 0.9 V late in each cycle (a transient of P2), and holds 0.3 + 0.1 around
-        # P1D's fall; y likewise 0.0 and 0.25
+        # P1's fall; y likewise 0.0 and 0.25
         late = (t % 200e-9) > 150e-9
         x1 = 0.9 if late else 0.4
         y = 0.0 if late else 0.25
@@ -237,3 +237,64 @@ def test_settled_swing_reads_p1d_falls(tmp_path):
                            "--log", str(log), "--vdd", str(VDD), "--s", "0.5", "--vcm", "0.3", "--swing", "3"],
                           capture_output=True, text=True)
     assert done.returncode != 0 and "conversions 0 to 1" in done.stderr
+
+
+def decision_record(cases):
+    """times, y, q, cmp and the sample instants of one conversion: each case (y at the strobe,
+    y at P1's fall, q) is one 200 ns cycle with P1 from 0 to 95 ns and the strobe at 10 ns."""
+    times, y, q, cmp, instants = [], [], [], [], []
+    y_prev, q_prev = 0.3, 0.0
+    for k, (y_strobe, y_end, decided) in enumerate(cases):
+        t0 = k * PERIOD
+        for dt, yv, qv, cv in [(0.0, y_prev, q_prev, 0.0), (9e-9, y_strobe, q_prev, 0.0),
+                               (11e-9, y_strobe, q_prev, VDD), (30e-9, y_strobe, VDD * decided, VDD),
+                               (80e-9, y_end, VDD * decided, VDD), (95e-9, y_end, VDD * decided, 0.0),
+                               (199e-9, y_end, VDD * decided, 0.0)]:
+            times.append(t0 + dt)
+            y.append(yv)
+            q.append(qv)
+            cmp.append(cv)
+        instants.append(t0 + 95e-9)
+        y_prev, q_prev = y_end, VDD * decided
+    return times, y, q, cmp, [instants]
+
+
+def test_decisions_judged_at_the_strobe():
+    """y moves after the strobe: judging it at P1's fall would count the first two as wrong."""
+    cases = [(0.308, 0.292, 1), (0.292, 0.308, 0), (0.308, 0.308, 0), (0.280, 0.280, 1), (0.303, 0.297, 0)]
+    times, y, q, cmp, instants = decision_record(cases)
+    wrong, judged, late = dcms.wrong_decisions(times, y, q, cmp, instants, 0.3, VDD)
+    assert (wrong, judged) == (2, 4)
+    assert late == pytest.approx(0.016, abs=1e-9)
+
+
+def test_decisions_sign_both_ways():
+    """A decision of 1 on y below VCM and of 0 on y above are both wrong; the margin is 5 mV."""
+    times, y, q, cmp, instants = decision_record([(0.290, 0.290, 1)])
+    assert dcms.wrong_decisions(times, y, q, cmp, instants, 0.3, VDD)[:2] == (1, 1)
+    times, y, q, cmp, instants = decision_record([(0.310, 0.310, 0)])
+    assert dcms.wrong_decisions(times, y, q, cmp, instants, 0.3, VDD)[:2] == (1, 1)
+    times, y, q, cmp, instants = decision_record([(0.296, 0.296, 1)])
+    assert dcms.wrong_decisions(times, y, q, cmp, instants, 0.3, VDD)[:2] == (0, 0)
+
+
+def test_decisions_without_strobe_fail():
+    times, y, q, cmp, instants = decision_record([(0.31, 0.31, 1), (0.31, 0.31, 1)])
+    cmp = [0.0] * len(cmp)
+    with pytest.raises(dcms.MeasureError):
+        dcms.wrong_decisions(times, y, q, cmp, instants, 0.3, VDD)
+
+
+def test_recovery_largest_difference_both_orders():
+    assert dcms.recovery([100, 7, 101, 98], [0, 2, 3], 4) == {"recover_lsb": 2}
+    assert dcms.recovery([100, 7, 98, 101], [0, 2, 3], 4) == {"recover_lsb": 2}
+    assert dcms.recovery([100, 7, 100, 100], [0, 2, 3], 4) == {"recover_lsb": 0}
+
+
+def test_recovery_garbled_input_fails():
+    with pytest.raises(dcms.MeasureError):
+        dcms.recovery([100, 7, 101], [0, 2, 3], 3)
+    with pytest.raises(dcms.MeasureError):
+        dcms.recovery([100, 7, 101, 98], [0], 4)
+    with pytest.raises(dcms.MeasureError):
+        dcms.recovery([100, 7, 101], [0, 2], 4)

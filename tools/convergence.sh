@@ -1,0 +1,45 @@
+#!/usr/bin/env bash
+# The whole-column decks' simulator settings against the same with every tolerance halved (R3-1),
+# outside CI: dcms64 at each corner in both, and each run's codes side by side.
+# Usage: tools/convergence.sh [OUT]   (default build/convergence; about 30 minutes on 6 cores)
+set -euo pipefail
+cd "$(dirname "$0")/.."
+out=${1:-build/convergence}
+rm -rf "$out"
+mkdir -p "$out/half"
+# a copy of the tree as it stands (tracked and new files), the deck's tolerances halved
+git ls-files --cached --others --exclude-standard | tar -cf - -T - | tar -xf - -C "$out/half"
+setting='^\.options reltol=1e-3 chgtol=1e-16 abstol=1e-15 method=trap$'
+grep -q "$setting" "$out/half/benches/dcms64.sp" || { echo "convergence: dcms64.sp has another setting" >&2; exit 1; }
+sed -i "s/$setting/.options reltol=5e-4 chgtol=5e-17 abstol=5e-16 vntol=5e-7 method=trap/" "$out/half/benches/dcms64.sp"
+make -s cosim
+(cd "$out/half" && make -s cosim)
+signoff sim signoff/mimcol.toml dcms64 --corner tt,ss,ff -j 3 --out "$out/base" > "$out/base.log" 2>&1 &
+(cd "$out/half" && signoff sim signoff/mimcol.toml dcms64 --corner tt,ss,ff -j 3 --out runs > ../half.log 2>&1) &
+wait
+python3 - "$out" <<'PY'
+import re, sys, pathlib
+out = pathlib.Path(sys.argv[1])
+def codes(folder):
+    found = {}
+    for log in sorted(folder.glob("spec/dcms64/*/run.log")):
+        text = log.read_text(errors="replace")
+        found[log.parent.name] = {k: int(v) for k, v in re.findall(r"(?m)^\s*(d_r|code\d)\s*=\s*(-?\d+)\s*$", text)}
+    return found
+base, half = codes(out / "base"), codes(out / "half" / "runs")
+if not base or set(base) != set(half):
+    sys.exit(f"convergence: runs missing: base {sorted(base)}, halved {sorted(half)}")
+print("| corner | setting | d_r | code1 | code2 | code3 | largest difference (LSB) |")
+print("|---|---|---|---|---|---|---|")
+worst = 0
+for corner in sorted(base):
+    b, h = base[corner], half[corner]
+    names = ["d_r", "code1", "code2", "code3"]
+    if any(n not in b or n not in h for n in names):
+        sys.exit(f"convergence: {corner}: codes missing ({sorted(b)} / {sorted(h)})")
+    diff = max(abs(b[n] - h[n]) for n in names)
+    worst = max(worst, diff)
+    print(f"| {corner} | chosen | " + " | ".join(str(b[n]) for n in names) + " | |")
+    print(f"| {corner} | halved | " + " | ".join(str(h[n]) for n in names) + f" | {diff} |")
+print(f"largest difference: {worst} LSB")
+PY

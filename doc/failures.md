@@ -136,17 +136,31 @@ schematic runs (ngspice, kit models) unless a line says otherwise.
   transient fallback).** Cause: the XSPICE dac bridges that carry the bench controller's outputs;
   the same circuit without them converged. Fix: the whole-column benches start from `uic`, a
   power-up from zero with 3.6 us of reset and settling before the first conversion.
-- **Whole-column runs stopped at 'timestep too small' a few ns after a comparator strobe (timestep
-  1.25e-20), at a point fixed by the deck, corner and integration method: dcms64 with gear at tt
-  (reltol 1e-3; a run at 1e-4 was ended unfinished) and with trapezoidal integration at ss; colfs with gear at reltol 1e-4 at
-  tt; col255 with trapezoidal integration at tt.** Cause: not found; it came with the old comparator
-  too, so it is not the input switches alone; iteration limits (itl4 = 100), looser vntol and
-  abstol, gmin and hysteresis on the decimator's q bridge did not move it. Fix so far: each deck
-  runs with the method that gets through most corners (dcms64 trapezoidal, colfs and col255 gear,
-  reltol 1e-3); dcms64 at ss is still stopped, listed in signoff/pending.
+- **Whole-column runs stopped at 'timestep too small' a few ns after a comparator strobe (dcms64 at
+  ss with trapezoidal integration, colfs and dcms64 with gear at tt), and dcms64 gave 2.17 LSB INL
+  at ff.** Cause: the simulator settings, not the circuit or ngspice (R3-1). The truncation-error
+  control counts charge against chgtol, 1e-14 C by default, while the clock generator's 1-3 fF
+  logic nets swing only 1-4 fC: with reltol 1e-3 the steps jumped over clock edges (P2 rang by
+  90 mV, delay-line nodes went to -0.31 V). The earlier note put it down to the comparator or
+  ngspice without this check. Fix: one setting for every whole-column deck, trapezoidal, reltol
+  1e-3, chgtol 1e-16 C, abstol 1e-15 A; checked against halved tolerances (doc/convergence.md).
 - **The planted Cf-phase fault could not be caught.** Cause: on the patched copy colfs stopped at
   'timestep too small' with gear, and a crash is no catch. Fix: the circuit fault is a top-plate
   switch on the wrong phase, which int1tr catches (gain error -99.97 %).
 - **A 3 us trial of the whole column took 65 s.** Cause: ngspice cuts trtol to 1 whenever a deck has
   XSPICE devices, and the project's reltol of 1e-4. Fix: `set xtrtol=7` and reltol = 1e-3 in the
   whole-column decks (4199 against 10966 time points over 5 us).
+
+## integ1 layout (layout/integ1.py)
+- **A 2.4 um dummy strip failed TM1.b next to the vg drop.** Cause: IHP's cmim PCell rounds its
+  TopMetal1 to the Vmim pitch, so a 2.4 um MIM gets a 2.52 um plate that sticks 0.06 um out of the
+  MIM (2.32 um gets 1.26 um, under TM1.a). Fix: 3.2 um dummies, whose plate sits 0.34 um inside
+  as on the 5.72 um units.
+- **Extracted ota1pm read 54.9 deg at tt (62.997 deg on the schematic; 60 asked).** Cause: 290 fF of
+  wiring in the first ota1 drawing; removing the caps of one net group at a time in the extracted
+  deck (tt) gave d1/d2 +6 deg, d6/s8 +5, s5/s6 +2.6, the booster nets +2.3. d1 and d2 ran 60 um
+  of M4 through six MK rows and beside each other (15 fF between them). Tried: d2's pieces turned
+  so its bar lies below the row (55.7 deg); rows reordered so that d1/d2, s5/s6 and d6/s8 sit in
+  neighbouring rows (58.5); bar pitch 0.8 to 1.1 um (58.8, dropped); MK1/MK2 as four rows of one
+  6-finger piece (60.02). Extracted, signoff run signoff/integ1.toml: tt 60.02, ss 63.56,
+  ff 70.38 deg: met with no margin at tt.
