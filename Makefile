@@ -7,7 +7,7 @@ export PDK ?= ihp-sg13g2
 COSIM   := build/cosim
 RTL     := rtl/decimator.sv
 
-.PHONY: all cosim gmid dec flow column pytest signoff test clean
+.PHONY: all cosim gmid dec flow layout column convergence pytest signoff test clean
 
 all: cosim
 
@@ -30,15 +30,24 @@ dec:
 flow:
 	flow/run.sh build/flow
 
+# The first integrator's core drawn (ota1, sc1, integ1 in build/gds) and its picture.
+layout:
+	$(PYTHON) layout/integ1.py --out build/gds --png doc/img/integ1.png
+
 # The main job: the whole column at tt on transistors, one row at ratio 255, printing D_R, D_S
 # and D_R - D_S with the column-line figures that they are judged against.
 column: cosim
-	signoff sim signoff/mimcol.toml col255 --corner tt
+	tools/column.sh
+
+# The whole-column decks' simulator settings against halved tolerances, dcms64 at every corner
+# (outside CI; doc/convergence.md records its table).
+convergence: cosim
+	tools/convergence.sh build/convergence
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config; done

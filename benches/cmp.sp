@@ -6,26 +6,26 @@ cmp: the comparator (StrongARM + SR latch): offset, decision time at 1 mV overdr
 *    its own supply (vddc) so that its current is measured alone.
 * B. the comparator on its real source: inp = y, the output of the second integrator (netlist
 *    integ2: cells ota2 and sc2) held in P1 (p1, p1d high; p2, p2d, rst low) and biased by the
-*    column sink (cell colsink, IREF from iref.inc); inn = vcm, one node fed from
-*    0.3 V through 1 kohm that also feeds ota2's input and sc2, as in netlist/column.sp. sc2's
+*    column sink (cell colsink, IREF from iref.inc); inn = vcmc, the comparator's own reference
+*    line from 0.3 V through 1 kohm, beside vcm (ota2's input and sc2), as in netlist/column.sp. sc2's
 *    input x1 (ota1's output) comes from 0.3 V through 1 kohm. y's level is set by a slow DC
 *    path: 1 Gohm across Ci2 (vg2 to y) and 1 Gohm from a bench source vset into vg2, so that
 *    y = 2 vcm - vset at DC (a time constant of 0.4 ms: within a transient the integrator holds
 *    y as in P1, and only its own OTA drives it). Strobe at 5 MHz as clkgen makes it: high for
 *    85 ns from 10 ns after P1 starts (P1 taken to start at 90 ns, 290 ns, ...), from the same
 *    two-inverter stage; q loaded by 10 fF.
-* 1. offset_mv (A): bisection by count (12 strobes, each in its own short transient from the
+* 1. offset_mv (A; the mismatch rows take it from the short bench cmpofs): bisection by count (12 strobes, each in its own short transient from the
 *    operating point): the input difference d = inp - inn halves its interval at each decision;
 *    offset = the input difference at which q flips (q = 1 when d > offset_mv).
 *    offset_loaded_mv (B), in the same 12 transients: bisection over vset (y from 60 mV below
 *    vcm to 60 mV above), the strobe at 100 ns from the operating point (y still). Then one
-*    transient at the threshold +/- 10 mV in y gives d = v(y) - v(vcm) 1 ns before the strobe in
+*    transient at the threshold +/- 10 mV in y gives d = v(y) - v(vcmc) 1 ns before the strobe in
 *    each (offset_loaded_mv is their mean, so ota2's own offset does not enter) and checks that
 *    the two decisions differ (loaded_check = 1).
 * 2. kick_mv (B), from those two transients (q = 1 and q = 0): the largest |v(y) - v(y) 1 ns
 *    before the strobe| within 20 ns after the strobe's rise (kick_rise_mv) and within 20 ns
 *    after its fall (kick_fall_mv), both taken from the strobe's 50% crossing; kick_mv is the
-*    worst of the four. kick_inn_mv: the same on vcm (inn).
+*    worst of the four. kick_inn_mv: the same on vcmc (inn).
 * 3. decision_ns (A): strobe 50% rise to q crossing vdd/2, at d = offset + 1 mV (q rises, strobe
 *    at 500 ns) and d = offset - 1 mV (q falls, strobe at 700 ns): the worse. Strobe at 300 ns
 *    sets q = 0 first (d = offset - 20 mV); strobes at 900 and 1100 ns give +/- 20 mV.
@@ -44,43 +44,20 @@ cmp: the comparator (StrongARM + SR latch): offset, decision time at 1 mV overdr
 .include ../netlist/integ2.sp
 
 vdd vdd 0 {vdd}
-vddc vddc 0 {vdd}
 
-**** A: the comparator alone, 1 kohm sources
-* strobe: 80 ns high every 200 ns from 100 ns, six strobes, then low (1 ns edges)
-vck ck0 0 pwl(0 0 100n 0 101n {vdd} 180n {vdd} 181n 0 300n 0 301n {vdd} 380n {vdd} 381n 0
-+ 500n 0 501n {vdd} 580n {vdd} 581n 0 700n 0 701n {vdd} 780n {vdd} 781n 0
-+ 900n 0 901n {vdd} 980n {vdd} 981n 0 1100n 0 1101n {vdd} 1180n {vdd} 1181n 0)
-XD1P ck1 ck0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XD1N ck1 ck0 0 0 sg13_lv_nmos w=0.5u l=0.13u
-XD2P clk ck1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-XD2N clk ck1 0 0 sg13_lv_nmos w=1u l=0.13u
-* inputs: inp = 0.3 + vos/2 + h(t), inn = 0.3 - vos/2 - h(t), each through 1 kohm; h changes
-* while the strobe is low (120 ns before each strobe), 1 ns edges
-vcmp sp0 0 0.3
-voffp sp1 sp0 dc 0
-vpatp sp2 sp1 pwl(0 0 220n 0 221n -10m 420n -10m 421n 0.5m 620n 0.5m 621n -0.5m
-+ 820n -0.5m 821n 10m 1020n 10m 1021n -10m)
-rp sp2 inp 1k
-vcmn sn0 0 0.3
-voffn sn1 sn0 dc 0
-vpatn sn2 sn1 pwl(0 0 220n 0 221n 10m 420n 10m 421n -0.5m 620n -0.5m 621n 0.5m
-+ 820n 0.5m 821n -10m 1020n -10m 1021n 10m)
-rn sn2 inn 1k
-XDUT inp inn clk q qb vddc 0 comparator
-* load on q: 10 fF kit capacitor (2.53 x 2.53 um cap_cmim)
-XCQ q 0 cap_cmim w=2.53u l=2.53u
-* start state (R3-8): both latches' operating points with q low (the NAND latch holds either)
-.nodeset v(q)=0 v(qb)={vdd} v(ql)=0 v(qbl)={vdd}
+**** A: the comparator alone (cmp_alone.inc)
+.include cmp_alone.inc
 
 **** B: the comparator on the second integrator held in P1
 * bias: column sink with its 1 uA reference, COL held at 0.3 V
 xiref iref vdd irefsrc
 vcol col 0 0.3
 XBIAS col iref vbn vbp 0 vdd colsink
-* vcm (ota2's input, sc2, the comparator's inn) and x1 (ota1's output) through 1 kohm each
+* vcm (ota2's input, sc2) and x1 (ota1's output) through 1 kohm each; the comparator's inn on
+* its own line vcmc through 1 kohm, as in netlist/column.sp
 vcms vcms 0 0.3
 rvcm vcms vcm 1k
+rvcmc vcms vcmc 1k
 vx1 vx1s 0 0.3
 rx1 vx1s x1 1k
 * y's level: 1 Gohm across Ci2 and 1 Gohm from vset into the summing node vg2
@@ -95,11 +72,13 @@ XL1P cl1 cl0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XL1N cl1 cl0 0 0 sg13_lv_nmos w=0.5u l=0.13u
 XL2P clkl cl1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XL2N clkl cl1 0 0 sg13_lv_nmos w=1u l=0.13u
-XDUTL y vcm clkl ql qbl vdd 0 comparator
+XDUTL y vcmc clkl ql qbl vdd 0 comparator
 XCQL ql 0 cap_cmim w=2.53u l=2.53u
+* start state (R3-8): the loaded comparator's latch with q low
+.nodeset v(ql)=0 v(qbl)={vdd}
 
 .control
-save v(clk) v(q) v(qb) i(vddc) v(vdd) v(clkl) v(ql) v(y) v(vcm)
+save v(clk) v(q) v(qb) i(vddc) v(vdd) v(clkl) v(ql) v(y) v(vcmc)
 op
 let vh = v(vdd)/2
 set vh = "$&vh"
@@ -146,12 +125,12 @@ let vsn = vsth + 0.01
 alter vset dc = $&vsp
 tran 0.1n 190n
 meas tran y0p find v(y) at=99n
-meas tran n0p find v(vcm) at=99n
+meas tran n0p find v(vcmc) at=99n
 meas tran trp when v(clkl)=$vh rise=1
 meas tran tfp when v(clkl)=$vh fall=1
 let qp = v(ql)[length(v(ql)) - 1]
 let kyp = abs(v(y) - y0p)
-let knp = abs(v(vcm) - n0p)
+let knp = abs(v(vcmc) - n0p)
 let trpe = trp + 20n
 let tfpe = tfp + 20n
 meas tran kyrp max kyp from=$&trp to=$&trpe
@@ -170,12 +149,12 @@ destroy
 alter vset dc = $&vsn
 tran 0.1n 190n
 meas tran y0n find v(y) at=99n
-meas tran n0n find v(vcm) at=99n
+meas tran n0n find v(vcmc) at=99n
 meas tran trn when v(clkl)=$vh rise=1
 meas tran tfn when v(clkl)=$vh fall=1
 let qn = v(ql)[length(v(ql)) - 1]
 let kyn = abs(v(y) - y0n)
-let knn = abs(v(vcm) - n0n)
+let knn = abs(v(vcmc) - n0n)
 let trne = trn + 20n
 let tfne = tfn + 20n
 meas tran kyrn max kyn from=$&trn to=$&trne

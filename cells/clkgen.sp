@@ -1,12 +1,7 @@
-* clkgen: non-overlapping two-phase clock generator, hand-written static CMOS (sg13_lv).
-* CLK high -> P1, CLK low -> P2. Each branch is NOR -> INV -> (P1 | delay line -> P1D); the other
-* branch's NOR waits for this branch's delayed phase to fall, so P1 rises only after P2D has fallen
-* and P2 only after P1D has fallen (gap = delay line + 5 gates). P2P/P2N gate P2D with q and not q.
-* CMP = CLK and (P1 delayed through an rppd/cap_cmim RC): an RC ratio tracks over corners far
-* better than gate delays, for the 5-10 ns window; it falls on CLK's fall, two gates before P1.
-* DCLK = three inversions of CLK. Sizes: unit inverter N 0.5/0.13, P 1.0/0.13 (PMOS twice as wide
-* for about equal edges); phase outputs N 1/0.13, P 2/0.13 (loads of a few 2/0.13 switch gates,
-* 20-40 fF); delay-line inverters long channel (L = 3 um) for ns delays at low switched charge.
+* clkgen: two-phase non-overlapping clock, static CMOS. Each branch is NOR -> INV -> P1 (or P2),
+* and a delay line -> P1D (P2D); each NOR waits for the other branch's delayed phase to fall.
+* CMP = CLK and P1 delayed through an rppd/cap_cmim RC (tracks over corners better than gates).
+* Unit inverter N 0.5/0.13, P 1/0.13; phase drivers N 1/0.13, P 2/0.13 for 20-40 fF of switch gates.
 .subckt clkgen clk q p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b p2p p2p_b p2n p2n_b cmp cmp_b dclk dclk_b vdd vss
 *** input: ckb = not CLK, ck = CLK (unit inverters; CLK comes through 200 ohm)
 XI0P ckb clk vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -35,8 +30,7 @@ XB1P p1_b p1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XB1N p1_b p1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XQ1P p1i a1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XQ1N p1i a1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-* delay line: two long-channel inverters (N 0.5/3, P 1/3): ~1 ns each at ff/-20 C/1.32 V, so the
-* P1D/P2D gap (delay line + 5 gates) clears 2 ns at the fastest crossing (L = 2 um gave 1.6 ns)
+* delay line, L = 3u: ~1 ns a stage at ff/-20 C, gap >= 2 ns
 XD1AP d1a p1i vdd vdd sg13_lv_pmos w=1u l=3u
 XD1AN d1a p1i vss vss sg13_lv_nmos w=0.5u l=3u
 XD1BP d1b d1a vdd vdd sg13_lv_pmos w=1u l=3u

@@ -76,11 +76,4 @@ XSX1 cx p1 vo vss sg13_lv_nmos w=1u l=0.13u
 * ---- reset: short Ci1 (vg to vo), the OTA then in unity feedback at VCM ----
 * 1/0.13: about 3 kohm at 0.3 V, a zero far above the reset loop's crossing
 XSRST vg rst vo vss sg13_lv_nmos w=1u l=0.13u
-* ---- estimated wire loads (estimates until the layout is extracted) ----
-XWbp bp vss cparasitic c=4f
-XWts ts vss cparasitic c=2f
-XWtf tf vss cparasitic c=1f
-XWvg vg vss cparasitic c=3f
-XWvo vo vss cparasitic c=3f
-XWcx cx vss cparasitic c=1f
 .ends sc1

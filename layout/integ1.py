@@ -1,0 +1,518 @@
+#!/usr/bin/env python3
+"""Layout of the first integrator's core: the leaf cells ota1 and sc1, and a top cell integ1."""
+import argparse
+import os
+import sys
+from collections import defaultdict
+
+# ---- ota1's devices (cells/ota1.sp): kind, W um, L um, fingers drawn, d, g, s, bulk ----
+# A device drawn in k pieces gets W/k and fingers/k per piece; fingers keep the schematic's
+# finger width where it sets ng (narrow-width effect: MK1/MK2/MB2 at 0.55 um).
+OTA1 = {
+    "MT":    ("pmos", 14,   2,    7,  "tail", "vbp",  "vdd",  "vdd"),
+    "M1":    ("pmos", 50,   1,    8,  "c1",   "inp",  "tail", "tail"),
+    "M2":    ("pmos", 50,   1,    8,  "c2",   "inn",  "tail", "tail"),
+    "M1C":   ("pmos", 3,    0.25, 1,  "d1",   "vss",  "c1",   "vdd"),
+    "M2C":   ("pmos", 3,    0.25, 1,  "d2",   "vss",  "c2",   "vdd"),
+    "MK1":   ("nmos", 6.6,  4,    12, "d1",   "vcn",  "vss",  "vss"),
+    "MK2":   ("nmos", 6.6,  4,    12, "d2",   "vcn",  "vss",  "vss"),
+    "M3":    ("nmos", 4,    0.5,  2,  "d1",   "d1",   "vss",  "vss"),
+    "M4":    ("nmos", 4,    0.5,  2,  "d2",   "d2",   "vss",  "vss"),
+    "M5":    ("nmos", 2.85, 0.5,  2,  "s5",   "d1",   "vss",  "vss"),
+    "M6":    ("nmos", 2.85, 0.5,  2,  "s6",   "d2",   "vss",  "vss"),
+    "M5C":   ("nmos", 6,    0.5,  2,  "out",  "vcn",  "s5",   "vss"),
+    "M6C":   ("nmos", 4.5,  0.5,  2,  "d6",   "vcn",  "s6",   "vss"),
+    "M7":    ("pmos", 1,    0.5,  2,  "d6",   "d6",   "vdd",  "vdd"),
+    "M8":    ("pmos", 1,    0.5,  2,  "s8",   "d6",   "vdd",  "vdd"),
+    "M8C":   ("pmos", 2,    0.5,  1,  "out",  "vcn",  "s8",   "vdd"),
+    "MB1":   ("pmos", 2,    2,    1,  "nb1",  "vbp",  "vdd",  "vdd"),
+    "MB1D":  ("pmos", 2,    0.5,  1,  "vcn",  "vcn",  "nb1",  "nb1"),
+    "MB2":   ("nmos", 2.2,  4,    4,  "vcn",  "vcn",  "vss",  "vss"),
+    "NA1":   ("nmos", 1,    1,    1,  "ra",   "d1",   "vss",  "vss"),
+    "NB2":   ("nmos", 1,    1,    1,  "pm1",  "d2",   "vss",  "vss"),
+    "PM1":   ("pmos", 2,    1,    1,  "pm1",  "pm1",  "vdd",  "vdd"),
+    "PM2":   ("pmos", 4,    1,    2,  "ra",   "pm1",  "vdd",  "vdd"),
+    "PT1":   ("pmos", 2,    1,    1,  "ra",   "ra",   "vdd",  "vdd"),
+    "NA2":   ("nmos", 1,    1,    1,  "rb",   "d2",   "vss",  "vss"),
+    "NB1":   ("nmos", 1,    1,    1,  "pm2",  "d1",   "vss",  "vss"),
+    "PM3":   ("pmos", 2,    1,    1,  "pm2",  "pm2",  "vdd",  "vdd"),
+    "PM4":   ("pmos", 4,    1,    2,  "rb",   "pm2",  "vdd",  "vdd"),
+    "PT2":   ("pmos", 2,    1,    1,  "rb",   "rb",   "vdd",  "vdd"),
+    "MTA1":  ("pmos", 5.6,  0.5,  2,  "tail", "ra",   "vdd",  "vdd"),
+    "MTA2":  ("pmos", 5.6,  0.5,  2,  "tail", "rb",   "vdd",  "vdd"),
+    "PX1":   ("pmos", 2,    1,    1,  "nd1",  "ra",   "vdd",  "vdd"),
+    "ND1":   ("nmos", 1,    0.5,  1,  "nd1",  "nd1",  "vss",  "vss"),
+    "NO1":   ("nmos", 1,    0.5,  1,  "out",  "nd1",  "vss",  "vss"),
+    "PO2":   ("pmos", 1,    0.5,  1,  "out",  "rb",   "vdd",  "vdd"),
+}
+OTA1_PORTS = ["inp", "inn", "out", "vbp", "vdd", "vss"]
+# rows from the bottom: (bulk net, pieces); "M1/4" is one of M1's four pieces
+OTA1_ROWS = [
+    ("vss", ["MB2"]),
+    ("vss", ["MK1/2"]), ("vss", ["MK2/2"]), ("vss", ["MK2/2"]), ("vss", ["MK1/2"]),      # bleed, centroid
+    ("vdd", ["M1C", "M2C", "MB1", "MTA1", "MTA2"]),
+    ("vss", ["NA1", "NB2", "NA2", "NB1"]),
+    ("vss", ["M3/2", "M4/2~", "M4/2~", "M3/2", "M5/2", "M6/2", "M6/2", "M5/2"]),  # mirrors, centroid
+    ("vss", ["M5C", "M6C", "ND1", "NO1"]),
+    ("vdd", ["M7/2", "M8/2", "M8/2", "M7/2", "M8C", "PO2"]),
+    ("vdd", ["PM1", "PM2", "PT1", "PM3", "PM4", "PT2", "PX1"]),
+    ("nb1", ["MB1D"]),
+    ("tail", ["M1/4", "M2/4", "M2/4", "M1/4"]),                                  # input pair,
+    ("tail", ["M2/4", "M1/4", "M1/4", "M2/4"]),                                  # common centroid
+    ("vdd", ["MT"]),
+]
+# "~": a piece with its drain on the outer strips, below the row (keeps d1 and d2 bars apart)
+
+# ---- sc1's switches (cells/sc1.sp) and capacitor array ----
+SC1 = {
+    "SVIN": ("nmos", 3,   0.13, 1, "vin",   "p1d",   "bp",  "vss"),
+    "SRPn": ("nmos", 8,   0.13, 4, "vrefp", "p2p",   "bp",  "vss"),
+    "SRPp": ("pmos", 8,   0.13, 4, "vrefp", "p2p_b", "bp",  "vdd"),
+    "SRN":  ("nmos", 2,   0.13, 1, "vrefn", "p2n",   "bp",  "vss"),
+    "STV":  ("nmos", 2,   0.13, 1, "ts",    "p1",    "vcm", "vss"),
+    "STG":  ("nmos", 1,   0.13, 1, "ts",    "p2",    "vg",  "vss"),
+    "SFV":  ("nmos", 0.5, 0.13, 1, "tf",    "p1",    "vcm", "vss"),
+    "SFG":  ("nmos", 0.5, 0.13, 1, "tf",    "p2",    "vg2", "vss"),
+    "SX1":  ("nmos", 1,   0.13, 1, "cx",    "p1",    "vo",  "vss"),
+    "SRST": ("nmos", 1,   0.13, 1, "vg",    "rst",   "vo",  "vss"),
+}
+SC1_PORTS = ["vin", "vrefp", "vrefn", "vcm", "vg", "vo", "vg2", "p1", "p1_b", "p1d", "p1d_b", "p2",
+             "p2_b", "p2d", "p2d_b", "p2p", "p2p_b", "p2n", "p2n_b", "rst", "vdd", "vss"]
+SC1_ROWS = [
+    ("vss", ["SVIN", "SRN", "SRPn"]),
+    ("vss", ["STV", "STG", "SFV", "SFG", "SX1", "SRST"]),
+    ("vdd", ["SRPp"]),
+]
+UNIT = 5.72       # cap_cmim unit, 50 fF
+CF = 5.42         # Cf, 45 fF
+CX = 8.1          # CX1, 100 fF
+GAPX, GAPY = 1.5, 3.2   # MIM to MIM across columns, across rows (room for top-plate drops)
+DUMMY = 3.2       # dummy ring strip: narrow, at the units' spacing
+# 3 x 7 slots, rows from the bottom: S = Cs1 (ts/bp), I = Ci1 (vg/vo), F = Cf (tf/bp)
+ARRAY = ["III", "SIS", "III", "IFI", "III", "SIS", "III"]
+WIDTH = 32.0      # column pitch
+
+GRID = 0.005
+LY = dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), m1=(8, 0), v1=(19, 0), m2=(10, 0), v2=(29, 0),
+          m3=(30, 0), v3=(49, 0), m4=(50, 0), v4=(66, 0), m5=(67, 0), tv1=(125, 0), tm1=(126, 0),
+          nwell=(31, 0), mim=(36, 0))
+LEVEL = 0.8       # pitch of the M2 bars above and below a row
+BUS = 1.0         # pitch of the M4 buses
+
+
+def die(msg):
+    print(f"integ1: {msg}", file=sys.stderr)
+    sys.exit(2)
+
+
+def snap(v):
+    return round(v / GRID) * GRID
+
+
+class Kit:
+    """IHP's PCells through KLayout, one PCell at a time, copied into gdstk cells."""
+
+    def __init__(self, pdk_root):
+        import gdstk
+        self.gdstk = gdstk
+        base = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "klayout", "python")
+        if not os.path.isdir(os.path.join(base, "sg13g2_pycell_lib")):
+            die(f"no IHP SG13G2 kit at {pdk_root} (no {base}/sg13g2_pycell_lib); set PDK_ROOT or --pdk")
+        sys.path[:0] = [base, os.path.join(base, "pycell4klayout-api", "source", "python")]
+        try:
+            import klayout.db as db
+            import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+        except ImportError as err:
+            die(f"cannot load KLayout or IHP's PCells: {err}")
+        self.db, self.cache = db, {}
+
+    def cell(self, kind, **params):
+        key = (kind, tuple(sorted(params.items())))
+        if key in self.cache:
+            return self.cache[key]
+        db = self.db
+        ly = db.Layout()
+        pc = ly.create_cell(kind, "SG13_dev", {k: (f"{v:g}u" if k in "wl" else v) for k, v in params.items()})
+        if pc is None:
+            die(f"PCell {kind} not found in the kit's library SG13_dev")
+        name = kind + "_" + "_".join(f"{k}{v:g}".replace(".", "p") for k, v in sorted(params.items()))
+        gc = self.gdstk.Cell(name)
+        shapes = defaultdict(list)
+        for li in ly.layer_indexes():
+            info = ly.get_info(li)
+            if info.datatype != 0:
+                continue
+            it = pc.begin_shapes_rec(li)
+            while not it.at_end():
+                sh = it.shape()
+                if not sh.is_text():
+                    poly = sh.polygon.transformed(it.trans())
+                    pts = [(p.x * ly.dbu, p.y * ly.dbu) for p in poly.each_point_hull()]
+                    gc.add(self.gdstk.Polygon(pts, layer=info.layer, datatype=0))
+                    shapes[(info.layer, 0)].append(poly.bbox())
+                it.next()
+        if not shapes:
+            die(f"PCell {kind} {params} drew nothing")
+        u = ly.dbu
+
+        def xs(layer):
+            return sorted({(b.left * u, b.right * u) for b in shapes[layer]})
+        act = shapes[LY["activ"]] or shapes[LY["mim"]]
+        geo = dict(strips=[(a + b) / 2 for a, b in xs(LY["m1"])], gates=xs(LY["poly"]),
+                   top=max(b.top for b in act) * u, right=max(b.right for b in act) * u)
+        self.cache[key] = (gc, geo)
+        return gc, geo
+
+
+class Block:
+    """One leaf cell: rows of PCells, M1 to M2 bars beside each row, M4 buses between rows."""
+
+    def __init__(self, kit, name):
+        self.kit, self.g = kit, kit.gdstk
+        self.cell = self.g.Cell(name)
+        self.bars = defaultdict(list)     # net -> [(x0, x1, y, xs of via1)]
+        self.fixed = {}                   # net -> (x, [y points the bus must reach])
+        self.stubs = []                   # port nets with no device: bus stub only
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(self.g.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, a):
+        self.rect(layer, x - a / 2, y - a / 2, x + a / 2, y + a / 2)
+
+    def place(self, sub, x, y):
+        self.cell.add(self.g.Reference(sub, (snap(x), snap(y))))
+
+    def rows(self, table, rows, y0):
+        """Place the rows upwards from y0; return the top of the last."""
+        count = defaultdict(int)
+        for _, pieces in rows:
+            for p in pieces:
+                count[p.split("/")[0].rstrip("~")] += 1
+        for name, n in count.items():
+            kind, w, l, nf = table[name][:4]
+            if nf % n:
+                die(f"{name}: {nf} fingers do not split into {n} pieces")
+        y = y0
+        for bulk, pieces in rows:
+            y = self.row(table, count, bulk, pieces, y) + 1.2
+        return y
+
+    def row(self, table, count, bulk, pieces, ystart):
+        """One row of PCells with its taps; its lowest bar sits above ystart. Returns its top."""
+        kind = table[pieces[0].split("/")[0].rstrip("~")][0]
+        tapc, tapg = self.kit.cell("ntap1" if kind == "pmos" else "ptap1", w=1, l=1)
+        items, terms, shapes, x = [], [], [], 0.6     # terms: (net, side, x, y from)
+        items.append((tapc, x))
+        terms.append((bulk, "down", x + 0.5, 0.1))
+        x += 1.0 + 0.8
+        height = 1.0
+        for p in pieces:
+            name = p.split("/")[0].rstrip("~")
+            k, w, l, nf, d, g, s, b = table[name]
+            if p.endswith("~"):
+                d, s = s, d
+            if b != bulk or k != kind:
+                die(f"{name} (bulk {b}, {k}) placed in a row of bulk {bulk}, {kind}")
+            n = count[name]
+            gc, geo = self.kit.cell(k, w=snap(w / n), l=l, ng=nf // n)
+            items.append((gc, x))
+            height = max(height, geo["top"])
+            for i, sx in enumerate(geo["strips"]):
+                terms.append((s, "down", x + sx, 0.0) if i % 2 == 0 else (d, "up", x + sx, geo["top"]))
+            terms.append((g, "gate", x - 0.30, -0.46))
+            # poly bar joining the fingers, out to the gate contact at x - 0.30
+            shapes += [(LY["poly"], x - 0.45, -0.48, x + geo["gates"][-1][1], -0.18),
+                       (LY["cont"], x - 0.38, -0.41, x - 0.22, -0.25),
+                       (LY["m1"], x - 0.43, -0.46, x - 0.17, -0.20)]
+            x += geo["right"] + 0.7 + 0.45
+        x += 0.3
+        items.append((tapc, x))
+        terms.append((bulk, "down", x + 0.5, 0.1))
+        xr = x + 1.0
+        if xr > WIDTH:
+            die(f"row {pieces} is {xr:.2f} um wide, over {WIDTH} um")
+        if kind == "pmos":
+            shapes.append((LY["nwell"], 0.0, -0.6, xr + 0.6, height + 0.4))
+        # bars: drain nets above the row, source, gate and bulk nets below
+        up = list(dict.fromkeys(t[0] for t in terms if t[1] == "up"))
+        down = list(dict.fromkeys(t[0] for t in terms if t[1] != "up"))
+        ylev = {("up", n): height + 0.55 + LEVEL * i for i, n in enumerate(up)}
+        ylev.update({("down", n): -0.95 - LEVEL * i for i, n in enumerate(down)})
+        ybase = ystart + 0.95 + LEVEL * (len(down) - 1) + 0.4
+        for gc, xi in items:
+            self.place(gc, xi, ybase)
+        for net, side, xt, yf in terms:
+            yl = ylev[("up" if side == "up" else "down", net)]
+            shapes += [(LY["m1"], xt - 0.08, yf, xt + 0.08, yl), (LY["m1"], xt - 0.145, yl - 0.145, xt + 0.145, yl + 0.145),
+                       (LY["v1"], xt - 0.095, yl - 0.095, xt + 0.095, yl + 0.095)]
+        for (side, net), yl in ylev.items():     # close pads of one bar: one M1 piece
+            xs = sorted(t[2] for t in terms if t[0] == net and (t[1] == "up") == (side == "up"))
+            shapes += [(LY["m1"], a, yl - 0.145, b, yl + 0.145) for a, b in zip(xs, xs[1:]) if b - a < 0.6]
+        for layer, x0, y0, x1, y1 in shapes:
+            self.rect(layer, x0, y0 + ybase, x1, y1 + ybase)
+        for (side, net), yl in ylev.items():
+            xs = [t[2] for t in terms if t[0] == net and (t[1] == "up") == (side == "up")]
+            self.bars[net].append((min(xs), max(xs), ybase + yl))
+        return ybase + height + 0.55 + LEVEL * (len(up) - 1) + 0.4
+
+    def buses(self, ports, xmax):
+        """One M4 bus for each net with more than one bar, a fixed line or a port; then bars."""
+        nets = set(self.bars) | set(self.fixed) | set(self.stubs)
+        placed = []                       # (x, y0, y1)
+        plan = {}
+        for net in sorted(nets, key=lambda n: (n not in self.fixed, n)):
+            ys = [b[2] for b in self.bars[net]]
+            if net in self.fixed:
+                x, pts = self.fixed[net]
+                ys += pts
+            elif len(ys) < 2 and net not in ports:
+                continue
+            elif net in self.stubs:
+                ys = [self.stub_y, self.stub_y + 2.0]
+            y0, y1 = min(ys) - 0.25, max(ys) + 0.25
+            if net not in self.fixed:
+                want = sum((b[0] + b[1]) / 2 for b in self.bars[net]) / max(len(self.bars[net]), 1) \
+                    if self.bars[net] else xmax / 2
+                slots = sorted((0.6 + BUS * k for k in range(int((xmax - 1.0) / BUS))), key=lambda s: abs(s - want))
+                for x in slots:
+                    if all(abs(x - px) >= BUS or y1 + 0.5 < py0 or y0 - 0.5 > py1 for px, py0, py1 in placed):
+                        break
+                else:
+                    die(f"no room for the bus of {net}")
+            placed.append((x, y0, y1))
+            plan[net] = (x, y0, y1)
+            self.rect(LY["m4"], x - 0.15, y0, x + 0.15, y1)
+            if net in ports:
+                self.cell.add(self.g.Label(net, (snap(x), snap((y0 + y1) / 2)), layer=50, texttype=25))
+        for net, bars in self.bars.items():
+            for x0, x1, y in bars:
+                if net in plan:
+                    bx = plan[net][0]
+                    x0, x1 = min(x0, bx), max(x1, bx)
+                    self.square(LY["v2"], bx, y, 0.19)
+                    self.square(LY["m3"], bx, y, 0.39)
+                    self.square(LY["v3"], bx, y, 0.19)
+                if x1 - x0 < 0.6:
+                    x1 = x0 + 0.6
+                self.rect(LY["m2"], x0 - 0.145, y - 0.145, x1 + 0.145, y + 0.145)
+                if net in ports and net not in plan:
+                    self.cell.add(self.g.Label(net, (snap(x0), snap(y)), layer=10, texttype=25))
+        return plan
+
+
+def draw_ota1(kit):
+    b = Block(kit, "ota1")
+    top = b.rows(OTA1, OTA1_ROWS, 2.0)
+    b.buses(OTA1_PORTS, WIDTH)
+    return b.cell, top
+
+
+def array_plan():
+    """Capacitor slots: {name: (x, y, size, top net, bottom net)} with MIM lower-left corners."""
+    ax = 0.6 + DUMMY + GAPX
+    units, n = {}, defaultdict(int)
+    for r, line in enumerate(ARRAY):
+        for c, kind in enumerate(line):
+            x, y = ax + c * (UNIT + GAPX), r * (UNIT + GAPY)
+            n[kind] += 1
+            if kind == "S":
+                units[f"CS1{n[kind]}"] = (x, y, UNIT, "ts", "bp", c, r)
+            elif kind == "I":
+                units[f"CI{n[kind]:02d}"] = (x, y, UNIT, "vg", "vo", c, r)
+            else:
+                off = (UNIT - CF) / 2
+                units["CF"] = (x + off, y + off, CF, "tf", "bp", c, r)
+    return units
+
+
+def dummies():
+    ax = 0.6 + DUMMY + GAPX
+    xl, xr = ax - GAPX - DUMMY, ax + 3 * UNIT + 3 * GAPX
+    yb, yt = -GAPY - DUMMY, len(ARRAY) * (UNIT + GAPY)
+    out = []
+    for x, w in [(xl, DUMMY), *((ax + c * (UNIT + GAPX), UNIT) for c in range(3)), (xr, DUMMY)]:
+        out += [(x, yb, w, DUMMY), (x, yt, w, DUMMY)]
+    for r in range(len(ARRAY)):
+        out += [(xl, r * (UNIT + GAPY), DUMMY, UNIT), (xr, r * (UNIT + GAPY), DUMMY, UNIT)]
+    return out, (xl, yb, xr + DUMMY, yt + DUMMY)
+
+
+def draw_array(b, kit, y0):
+    """The common-centroid array above y0; M4 lines leave it downwards. Returns its top."""
+    units = array_plan()
+    oy = y0 + GAPY + DUMMY + 0.6 + 3.0          # row 0's bottom
+    slot = {(u[5], u[6]): (name, u) for name, u in units.items()}
+    cols = [0.6 + DUMMY + GAPX + c * (UNIT + GAPX) for c in range(3)]
+    rowy = [oy + r * (UNIT + GAPY) for r in range(len(ARRAY))]
+    for name, (x, y, a, tn, bn, c, r) in units.items():
+        gc, _ = kit.cell("cmim", w=a, l=a)
+        b.place(gc, x, y + oy)
+    ins = 0.34
+    # vg top plates (TM1) and vo bottom plates (M5) joined between neighbouring Ci1 units
+    for (c, r), (name, u) in slot.items():
+        if u[3] != "vg":
+            continue
+        x, y = cols[c], rowy[r]
+        if (c + 1, r) in slot and slot[(c + 1, r)][1][3] == "vg":
+            b.rect(LY["tm1"], x + UNIT - ins, y + ins, x + UNIT + GAPX + ins, y + UNIT - ins)
+            b.rect(LY["m5"], x + UNIT, y - 0.6, x + UNIT + GAPX, y + UNIT + 0.6)
+        if (c, r + 1) in slot and slot[(c, r + 1)][1][3] == "vg":
+            b.rect(LY["tm1"], x + ins, y + UNIT - ins, x + UNIT - ins, y + UNIT + GAPY + ins)
+            b.rect(LY["m5"], x - 0.6, y + UNIT, x + UNIT + 0.6, y + UNIT + GAPY)
+
+    def drop(x, yedge, sign):
+        """Top plate down to M4 at x: a TM1 tab over the gap beside the MIM edge at yedge."""
+        b.rect(LY["tm1"], x - 0.9, yedge - sign * ins, x + 0.9, yedge + sign * 1.82)
+        yc = yedge + sign * 1.19
+        b.square(LY["m5"], x, yc, 0.62)
+        b.square(LY["tv1"], x, yc, 0.42)
+        b.square(LY["v4"], x, yc, 0.19)
+        b.square(LY["m4"], x, yc, 0.4)
+        return yc
+
+    def plate(x, y):
+        b.square(LY["v4"], x, y, 0.19)
+        b.square(LY["m4"], x, y, 0.4)
+
+    ybot = oy - GAPY - DUMMY - 0.6          # the ring's lower edge
+    lines = []                              # (net, x, y top, y bottom)
+    # Cs1: top plates dropped into the gaps between rows 1-2 and 4-5, M4 between them
+    ts = {}
+    for c in (0, 2):
+        ya = drop(cols[c] + 1.4, rowy[1] + UNIT, +1)
+        yb = drop(cols[c] + 1.4, rowy[5], -1)
+        b.rect(LY["m4"], cols[c] + 1.25, ya - 0.2, cols[c] + 1.55, yb + 0.2)
+        ts[c] = cols[c] + 1.4
+    ylink = rowy[3] - 1.19                  # M3 link across, under the gap below Cf
+    b.rect(LY["m3"], cols[0] + 1.4 - 0.2, ylink - 0.2, cols[2] + 1.4 + 0.2, ylink + 0.2)
+    for x in (cols[0] + 1.4, cols[2] + 1.4, cols[1] + 2.5):
+        b.square(LY["v3"], x, ylink, 0.19)
+    lines.append(("ts", cols[1] + 2.5, ylink))
+    # Cf: top plate dropped below it
+    lines.append(("tf", cols[1] + 1.4, drop(cols[1] + 1.4, rowy[3] + (UNIT - CF) / 2, -1)))
+    # vg: one drop below row 0's middle unit
+    lines.append(("vg", cols[1] + 3.7, drop(cols[1] + 3.7, rowy[0], -1)))
+    # bottom plates: bp of Cs1 and Cf, vo of Ci1
+    for c, r in ((0, 5), (2, 5), (0, 1), (2, 1)):
+        plate(cols[c] + 4.5, rowy[r] + UNIT / 2)
+    plate(cols[1] + 4.6, rowy[3] + UNIT / 2)
+    plate(cols[0] + 2.9, rowy[0] + UNIT / 2)
+    plate(cols[2] + 2.9, rowy[0] + UNIT / 2)
+    yj = ybot - 0.8
+    for c in (0, 2):
+        b.rect(LY["m4"], cols[c] + 4.35, yj - 0.8 - 0.2, cols[c] + 4.65, rowy[5] + UNIT / 2 + 0.2)
+        b.rect(LY["m4"], cols[c] + 2.75, yj - 0.2, cols[c] + 3.05, rowy[0] + UNIT / 2 + 0.2)
+    b.rect(LY["m3"], cols[0] + 4.3, yj - 0.8 - 0.2, cols[2] + 4.7, yj - 0.8 + 0.2)
+    b.rect(LY["m3"], cols[0] + 2.7, yj - 0.2, cols[2] + 3.1, yj + 0.2)
+    for x in (cols[0] + 4.5, cols[1] + 4.6, cols[2] + 4.5):
+        b.square(LY["v3"], x, yj - 0.8, 0.19)
+        b.square(LY["m3"], x, yj - 0.8, 0.39)
+    for x in (cols[0] + 2.9, cols[2] + 2.9):
+        b.square(LY["v3"], x, yj, 0.19)
+    lines.append(("bp", cols[1] + 4.6, rowy[3] + UNIT / 2))
+    lines.append(("vo", cols[0] + 2.9, rowy[0] + UNIT / 2))
+    # dummy ring: every dummy's plates on vss, M5 and TM1 bands around the array
+    ring, (xl, yb, xr, yt) = dummies()
+    for x, y, w, h in ring:
+        gc, _ = kit.cell("cmim", w=w, l=h)
+        b.place(gc, x, y + oy)
+        b.rect(LY["tm1"], x + 0.3, y + oy + 0.3, x + w - 0.3, y + oy + h - 0.3)
+    yb, yt = yb + oy, yt + oy
+    for x0, y0_, x1, y1 in [(xl, yb, xl + DUMMY, yt), (xr - DUMMY, yb, xr, yt), (xl, yb, xr, yb + DUMMY),
+                            (xl, yt - DUMMY, xr, yt)]:
+        b.rect(LY["m5"], x0 - 0.6, y0_ - 0.6, x1 + 0.6, y1 + 0.6)
+        b.rect(LY["tm1"], x0 + 0.3, y0_ + 0.3, x1 - 0.3, y1 - 0.3)
+    for r in range(len(ARRAY) - 1):
+        for x in (xl + DUMMY / 2, xr - DUMMY / 2):
+            b.square(LY["tv1"], x, rowy[r] + UNIT + GAPY / 2, 0.42)
+    plate(cols[2] + 1.4, yb + DUMMY / 2)
+    lines.append(("vss", cols[2] + 1.4, yb + DUMMY / 2))
+    for net, x, y in lines:
+        b.fixed[net] = (x, [y, y0])
+    return yt + 0.6
+
+
+def draw_cx(b, kit, y):
+    """CX1 below the rows: top plate cx up to M4, plate on vss."""
+    gc, _ = kit.cell("cmim", w=CX, l=CX)
+    x = 2.0
+    b.place(gc, x, y)
+    xt = x + 2.0
+    b.rect(LY["tm1"], xt - 0.9, y + CX - 0.27, xt + 0.9, y + CX + 1.82)
+    yc = y + CX + 1.19
+    b.square(LY["m5"], xt, yc, 0.62)
+    b.square(LY["tv1"], xt, yc, 0.42)
+    b.square(LY["v4"], xt, yc, 0.19)
+    b.square(LY["m4"], xt, yc, 0.4)
+    b.square(LY["v4"], x + 6.0, y + CX / 2, 0.19)
+    b.square(LY["m4"], x + 6.0, y + CX / 2, 0.4)
+    return {"cx": (xt, yc), "vss": (x + 6.0, y + CX / 2)}
+
+
+def draw_sc1(kit):
+    b = Block(kit, "sc1")
+    cx = draw_cx(b, kit, 0.0)
+    top = b.rows(SC1, SC1_ROWS, CX + 4.5)
+    b.stub_y = -4.0
+    b.stubs = [p for p in SC1_PORTS if p not in {t for d in SC1.values() for t in d[4:]}
+               and p not in ("vg", "vo")]
+    atop = draw_array(b, kit, top + 2.0)
+    b.fixed["cx"] = (cx["cx"][0], [cx["cx"][1]])
+    xs, ys = b.fixed["vss"]
+    b.fixed["vss"] = (xs, ys + [cx["vss"][1]])
+    # the vss bus passes the CX1 plate at the array's x: join it with an M4 spur
+    b.rect(LY["m4"], min(xs, cx["vss"][0]) - 0.15, cx["vss"][1] - 0.15, max(xs, cx["vss"][0]) + 0.15,
+           cx["vss"][1] + 0.15)
+    b.buses(SC1_PORTS, WIDTH)
+    return b.cell, atop
+
+
+def png(gds, path, pdk_root):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds)
+    lyp = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+    if os.path.exists(lyp):
+        view.load_layer_props(lyp)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(path, 420, 900)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--out", default="build/gds", help="folder of ota1.gds, sc1.gds, integ1.gds")
+    ap.add_argument("--png", help="picture of integ1")
+    ap.add_argument("--pdk", default=os.environ.get("PDK_ROOT", ""), help="kit root (PDK_ROOT)")
+    args = ap.parse_args()
+    if not args.pdk:
+        die("no kit: set PDK_ROOT or give --pdk")
+    try:
+        import gdstk
+    except ImportError:
+        die("gdstk is not installed (python3 -m pip install gdstk)")
+    kit = Kit(args.pdk)
+    ota, ota_top = draw_ota1(kit)
+    sc, sc_top = draw_sc1(kit)
+    top = gdstk.Cell("integ1")
+    top.add(gdstk.Reference(sc, (0, snap(ota_top + 3.0 + 8.0))))
+    top.add(gdstk.Reference(ota, (0, 0)))
+    os.makedirs(args.out, exist_ok=True)
+    for cell in (ota, sc, top):
+        lib = gdstk.Library(unit=1e-6, precision=1e-9)
+        lib.add(cell, *cell.dependencies(True))
+        lib.write_gds(os.path.join(args.out, cell.name + ".gds"))
+    for cell in (ota, sc):
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        print(f"{cell.name}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+        if x1 - x0 > WIDTH:
+            die(f"{cell.name} is {x1 - x0:.2f} um wide, over the {WIDTH} um column pitch")
+    if args.png:
+        png(os.path.join(args.out, "integ1.gds"), args.png, args.pdk)
+
+
+if __name__ == "__main__":
+    main()

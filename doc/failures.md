@@ -29,6 +29,17 @@ schematic runs (ngspice, kit models) unless a line says otherwise.
   lv PMOS leaks less (4.3 to 0.33 nA/um). Fix: NMOS that stand off against the supply are narrow at
   L = 0.13 um, such PMOS at L >= 0.5 um: 5.2 nA.
 
+- **The latch's kickback moved y (ota2's output, high-impedance in P1) by +130 / -150 mV while the
+  decision was taken.** Cause: the pair's gates take charge when the tail turns on and off. Fix:
+  the pair's gates sit behind NMOS sampling switches with equal 20 fF hold capacitors, opened
+  before the tail turns on: the kick lands on them as common mode.
+- **With the pair's bulk on the tail node, the floating gates rose 0.4 V with t and the decision took
+  40 ns at ss/-20 C/1.08 V.** Cause: the gate-to-well capacitance. Fix: bulk on vdd (6.7 ns).
+- **gp came back 22 mV high after a decision.** Cause: the tail node t floated in reset (0.23 V after
+  a long reset, 0.6-0.8 V just after a strobe). Fix: a reset switch on t.
+- **A 0.5/0.13 um sampling switch put 2.9 mV of charge on y at ff/85 C/1.32 V.** Fix: 0.3/0.13 um
+  (1.7 mV), still tau 1.7 ns at ss/-20 C.
+
 ## ota1 (first integrator's OTA)
 - **A plain cascoded current-mirror OTA gave 24-36 dB at 0.15 V output and 47 dB at VCM.** Cause: this
   kit's NMOS gm/gds is at most about 40 even at L = 4 um and under 10 below 0.1 V (DIBL). Fix: the
@@ -110,6 +121,8 @@ schematic runs (ngspice, kit models) unless a line says otherwise.
   each corner at its own lowest COL (reset level - 0.15 V).
 
 ## clkgen
+- **The P1D/P2D gap was 1.6 ns at ff/-20 C/1.32 V with a delay line of L = 2 um inverters.** Fix:
+  L = 3 um (about 1 ns a stage there), 2.95 ns (bench clk).
 - **Non-overlap gap too short: 1.59 ns at ff/-20 C.** Cause: a two-inverter delay line at L = 2 um.
   Fix: L = 3 um, 2.95 ns (four stages overshot: 6 ns at tt, 5.3 uA).
 - **CMP delay 10.4 ns at ss.** Cause: the RC plus slow gates. Fix: a shorter rppd (158 um):
@@ -144,6 +157,12 @@ schematic runs (ngspice, kit models) unless a line says otherwise.
   90 mV, delay-line nodes went to -0.31 V). The earlier note put it down to the comparator or
   ngspice without this check. Fix: one setting for every whole-column deck, trapezoidal, reltol
   1e-3, chgtol 1e-16 C, abstol 1e-15 A; checked against halved tolerances (doc/convergence.md).
+- **At ff, 16 % of decisions went against sign(y - VCM) and x1 reached 132 mV (R3-2).** Cause:
+  P1D's rise, 1.3 ns before the strobe at ff/85 C (bench clk, cmp_clear_ns), moves the 245 fF
+  shared bottom plate, and its charge kicks the switched VCM line (1 kohm, no decoupling), which
+  was also the comparator's reference. Fix: the comparator's reference is its own unswitched line
+  (port vcmc); dcms64 and colfs count decisions against sign(y - VCM) at the strobe (dec_wrong).
+  y itself still moves up to 8 mV after the strobe at ff (y_late_mv): ota2 settling into P1.
 - **The planted Cf-phase fault could not be caught.** Cause: on the patched copy colfs stopped at
   'timestep too small' with gear, and a crash is no catch. Fix: the circuit fault is a top-plate
   switch on the wrong phase, which int1tr catches (gain error -99.97 %).
