@@ -70,6 +70,13 @@ XI2 x1 vcm y vg2 vbp p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst vdd 0 integ2
 * the comparator's input pin on y (its strobe is not simulated here: q is the bench's pattern)
 Cy y 0 5f
 
+* known start (R3-8): the clock generator's two branches as in P2 (CLK low, q low), the state
+* CLK gives them before its first rise; highs at 1.0 V, a logic high at every supply (.ic takes
+* no expression); every other node starts at zero
+.ic v(xclk.ckb)=1.0 v(xclk.ck)=0 v(xclk.ckd)=1.0 v(xclk.ckd2)=0 v(xclk.n1)=0 v(xclk.a1)=1.0 v(p1)=0 v(xclk.p1i)=0 v(xclk.d1a)=1.0 v(xclk.d1b)=0
++ v(xclk.e1)=1.0 v(p1d)=0 v(xclk.f1)=0 v(xclk.n2)=1.0 v(xclk.a2)=0 v(p2)=1.0
++ v(xclk.p2i)=1.0 v(xclk.d2a)=0 v(xclk.d2b)=1.0 v(xclk.e2)=0 v(p2d)=1.0 v(xclk.f2)=1.0
+
 * uic: the operating point failed at ss/-20 C (timestep too small); from zero, vg and x1 reach VCM
 * within 0.2 mV by 300 ns at tt (RST holds both integrators at VCM until 611 ns).
 * 10 ns maximum step; the block benches' reltol = 1e-4 and gear come from the configuration.

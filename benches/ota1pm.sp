@@ -56,6 +56,13 @@ XP1 vdd       vdd 0   vdd 0    0   vdd 0   vdd  0   vdd  0   vdd  0   pmcopy
 XP2 vdd       0   vdd 0   vdd  vdd 0   vdd 0    0   vdd  vdd 0    0   pmcopy
 XPR vdd       vdd 0   vdd 0    0   vdd 0   vdd  0   vdd  0   vdd  vdd pmcopy
 
+* known start (R3-8): each copy's vg, x1 and xo near VCM, and in the P2 copy sc1's CX1 top plate
+* (floating in P2: SX1 is off) held at VCM through 1 Gohm, the level it keeps from P1. Without
+* them the operating point failed at tt and ss and ngspice fell back to a transient one
+Rcx2 xp2.xsc.cx xp2.vcm 1g
+.nodeset v(xp1.vg)=0.3 v(xp1.x1)=0.3 v(xp1.xo)=0.3 v(xp2.vg)=0.3 v(xp2.x1)=0.3 v(xp2.xo)=0.3
++ v(xpr.vg)=0.3 v(xpr.x1)=0.3 v(xpr.xo)=0.3
+
 .control
 op
 ac dec 20 1k 1g

@@ -69,6 +69,9 @@ XC ooc yc vdd 0 vdd 0 0 vdd 0 vdd vdd vcms vrps vrns vbp vdd 0 held
 vxc yc ooc dc 0 ac 1
 ixc 0 yc dc 0 ac 0
 
+* known start (R3-8): each held comparator's SR latch at q = 0
+.nodeset v(xa.q)=0 v(xa.qb)={vdd} v(xb.q)=0 v(xb.qb)={vdd} v(xc.q)=0 v(xc.qb)={vdd}
+
 .control
 save v(ooa) v(ya) i(vxa) v(oob) v(yb) i(vxb) v(ooc) v(yc) i(vxc)
 op

@@ -105,6 +105,58 @@ schematic runs (ngspice, kit models) unless a line says otherwise.
 - **A 0.5/0.13 um input switch moved y by 2.9 mV at ff.** Cause: its gate overlap and half its
   channel charge go to y when it opens. Fix: 0.3/0.13 um: 1.7 mV.
 
+## ota1 at the column's bias (R3-6, R3-7, R3-11)
+Hand runs (build/w_ota/hand, the bench decks with one ota1 variant, schematic) unless a line
+names a `signoff sim` run; "now" figures are `signoff sim signoff/mimcol.toml BENCH --samples 0`.
+- **Moved from the cell (R3-9):** input noise 377 nV/rtHz at 1 kHz and 39 nV/rtHz at 1 MHz (tt,
+  .noise) is from before the mirror ratio went 0.475 to 0.71 and was not rerun; the ss/-20 C
+  charge-transfer gains (1.97 to 0.20 % gain error, -0.93 to -0.17 % level gain, 1.9 to 0.36 mV
+  rms) came with M5C 4 to 6 um and M6C 3 to 4.5 um and sc1's CX1.
+- **12.38 uA at ff/85 C/1.32 V at the column's bias (12 asked).** Cause: every branch follows the
+  14 % higher bias unit; at ff/85 C the tail takes 8.65 uA, the cascode bias 1.24, the four
+  rectifier copies 1.37 (0.41 of the diode current, not 1/8) and the output legs 1.13. Fix: the
+  cascode bias branch at half a unit (MB1 2/2 to 2/4.2 um, MB1D 2/0.5 to 2/1, MB2 4 to 2 fingers,
+  bleed ratio 6): 11.59 uA (ota1dc, ff). MB1 at 2/4 um carried 0.514 of a unit: the bleed rose
+  3 %, the diode current I3 fell 14 % and the margin at ff/-20 C fell to 58.2 deg. I3 is a small
+  difference of large currents; L = 4.2 um leaves it about where it was.
+- **Rectifier copies halved (0.5/1 um, the PMOS rectifier mirrors halved): 0.6 uA less at ff, but
+  int1tr at ss/-20 C gave +0.71 % gain error and 1634 uV residue.** Cause: a 0.5 um copy carries
+  0.15 of I3 when cold against 0.39 for 1/1 um (narrow-width effect), so the booster weakens.
+  Dropped.
+- **Open: window gain 38.71 dB at ff/85 C (40 asked; low edge, out = 0.15 V).** Cause: at
+  ff/85 C M5 takes 0.11-0.13 V and leaves M5C 0.04 V (triode, gm/gds 1.5); and the bleed MK sits
+  in moderate inversion with only d1 = VGS(M3) = 0.14 V across it (gm/gds 5): it falls 7 % short
+  (I3 0.88 uA against 0.53-0.64 uA at the other corners) and its gds takes a third of the signal
+  at d1. Attempts:
+  1. narrower output cascodes (M5C/M6C 3/2.25, 2.4/1.8, 4/3 um): 39.7-40.1 dB at the low edge,
+     but 51.7-54.2 dB at VCM (M5 loses VDS), and int1_gain at ff/85 C/1.08 V -0.27 %: the gain
+     at VCM sets int1_gain (-1.3/A);
+  2. an ideal shift of M5C/M6C's gate, vcn - 20 to - 60 mV: at best 40.7 dB at the low edge with
+     51-53 dB at VCM: the two-device stack at 0.15 V and 85 C tops out near 41 dB at this current;
+  3. MK in weak inversion (MB2 3 or 4 fingers, MK 18 or 24, M5C 9 or 12 um to keep s5): 39.5-39.9
+     dB and +0.8 dB at VCM, but int1_gain at ss/-20 C 0.27-0.43 % (M5C's lower gate limits
+     sinking);
+  4. narrower diodes (M3/M4 2/0.5 um, M5/M6 1.43/0.5): d1 rises, MK leaves triode: 40.7-43.0 dB,
+     57.3-58.0 dB at VCM, but 54.6-59.9 deg at ff/-20 C and int1_gain at ss/-20 C -0.94 to
+     +0.47 % (the copies see a higher VGS: a stronger booster);
+  5. more bleed (MK 13 fingers): +0.2 dB at ff/85 C, 53.0 deg at ff/-20 C;
+  6. lower B (M5/M6 2.5 um) to buy margin for 3 or 4: int1_gain at ss/-20 C +1.42 %.
+  Next: a bleed whose bias diode sees d1's voltage, or a third output device class (a topology
+  change for the layout).
+- **Open: int1_gain -0.212 % at ff/85 C/1.08 V (0.2 asked; row int1_gain_hot_lowv).** Cause: the
+  gain at VCM, 55.0 dB at ff/85 C (-1.3/A = -0.23 %); at 1.32 V it is -0.178 %. MB1 at 2/4.1 um
+  (more bleed): -0.204 % and 59.5 deg at ff/-20 C. Tied to the window gain above.
+- **ota1pm's operating point failed at tt and ss** (ngspice fell back to a transient one). Cause:
+  in the P2 copy sc1's CX1 top plate floats (SX1 off). Fix: 1 Gohm from it to VCM in the bench
+  and node sets near VCM.
+- **Open: int1_charge_residue 174-273 uV rms at tt, ff, ss (int1tr), 259 uV at ss with bcs
+  passives (120 asked; 324 / 464 uV before).** The booster retuned at ss/-20 C over both passive
+  corners (wcs / bcs): tail boost 1.25x (MTA 7 um) 443 / 514 uV; direct drive 1.5x (NO1, PO2
+  1.5 um) 624 / 772; direct drive 0.75x 363 (bcs); tail boost 0.8x (MTA 4.5 um) 236 / 344; 0.8x
+  with 0.75x drive 267 (bcs); a 100 fF capacitor on vcn (old sizes, wcs) 327 against 360. Kept:
+  tail boost 0.62x (MTA 3.5 um), 259 uV at ss with bcs. Cause of what is left: large falls kick
+  x1 to 0.58 V and leave charge on vg at the end of P2. Stays in signoff/pending.
+
 ## colsink
 - **The vbp branch carried 1.55 uA instead of 1 uA.** Cause: DIBL at L = 1 um, with the branch at
   VDS 0.7 V against the diode's 0.18 V. Fix: an rhigh resistor (about 180 kohm) from iref to the diode
@@ -119,6 +171,14 @@ schematic runs (ngspice, kit models) unless a line says otherwise.
 - **Sink margin at ff/85 C is 15 mV at COL = 0.10 V.** Cause: 2 ID/gm can't fall below 2 n kT/q = 76 mV
   at 85 C. Fix: the 0.10 V row is judged at tt and ss, where COL reaches 0.10 V; a second row judges
   each corner at its own lowest COL (reset level - 0.15 V).
+- **The VDSAT row could not fail (R3-12).** Cause: in weak inversion 2 ID/gm stays near 2 n kT/q
+  whatever VDS is. Fix: gds/ID at COL = 0.10 V less gds/ID at 0.20 V (pixdc), limit 0.9 /V from
+  the 20 mV to spare.
+- **The L = 1 um sink's current moved 18 % over the tt swing (35 % from 0.10 to 0.36 V).** Cause:
+  DIBL; gds/ID 1.15 /V at 0.20 V. Fix: L = 2 um: 13 % over the swing, 0.88 /V. L = 3 um with 17
+  fingers (12 %) left the column unsettled 557 ns after SEL rose (400 ns asked): SEL's step
+  kicks vbn through the sink's gate-drain overlap, and vbn's 4 pF of gate settles through the
+  diode's 28 uS in about 150 ns.
 
 ## clkgen
 - **The P1D/P2D gap was 1.6 ns at ff/-20 C/1.32 V with a delay line of L = 2 um inverters.** Fix:
@@ -134,11 +194,25 @@ schematic runs (ngspice, kit models) unless a line says otherwise.
 - **COL at 0.48 V at ff, above the 0.45 V limit.** Cause: the reset switch (then 0.3/4 um) dumped its
   channel charge on PD when rst_n rose, lifting PD by 0.1 V. Fix: 0.15/2 um (the active-width
   minimum): COL 0.43 V at ff and 0.29 V at ss.
-- **Open: leakage at ff/85 C/1.08 V is 48 fA (212 % of the swing over 66 ms).** Cause: rst_n's off
-  level of vdd is only 80 mV above VRST; length, a stack of two devices and the bulk on vdd gave
-  little. Proposed fix: a row driver whose rst_n high level is at least VRST + 0.3 V (1.2 fA at
-  1.32 V). Listed in signoff/pending.
-- **Open: at the full-swing level (PD 0.85 V) about 3.5 fA flows into PD at tt (15 % drift over
+- **Leakage at ff/85 C/1.08 V was 48 fA (212 % of the swing over 66 ms), 35 % at ss/85 C.** Cause:
+  rst_n's off level of vdd was only 80 mV above VRST; length, a stack of two devices and the bulk
+  on vdd gave little. Fix (R3-3): rst_n high at the row driver's vrow (1.35 V at 1.08 V): 7.9 % at
+  ff/85 C/1.08 V, 2.0 % at ss/85 C (pixleak, schematic).
+- **PD-node current 1.12 fA at ff/27 C (0.5 fA asked, R3-4).** Cause: unselected, the SF's source
+  floats 30 mV below PD, pulled down by the select device's gate-overlap tunnelling (which scales
+  with the select's W), and the SF's gate leaks 0.71 fA into it; selected, 424 fA for 55 us of
+  66 ms adds 0.36 fA. Tried (device sweeps, SF at 10 uA): SF 0.4/0.13 um: unselected current
+  unchanged (0.75 fA), 1/f 156 uV; thick-oxide SF sg13_hv_nmos 2/0.45 um: no gate current, 1/f
+  76 uV, gain 0.79, but COL 0.17 V at tt and 0.11 V at ss (0.25 V asked); select 0.5/0.13 um:
+  0.52 fA, SF gain 0.50 at ss. Fix: SF 1.2/0.13 um, select 0.5/0.3 um (L = 0.3 um has the lower
+  Vt and stays in triode at ss/-20 C): 0.45 fA at ff/27 C, SF 1/f 86 uV through DCMS (was 99).
+- **pixcol's floating PD drifted 2.2 pA while selected (R3-14).** Cause: not abstol (2.22 pA at the
+  default abstol, and the old deck at 1e-15 A left P1D stuck low), but the start: the operating
+  point failed gmin stepping and came through source stepping with the clock generator free.
+  Fix: `.ic` on the clock generator's loop nodes, held through the operating point, and abstol
+  1e-15 A: 227 fA at tt, the selected SF's gate current (pixleak: 186 fA at PD = 0.99 V); 233 and
+  227 fA at abstol 1e-12 and 1e-16.
+- **Open: at the full-swing level (PD 0.85 V) about 4.3 fA flows into PD at tt (19 % drift over
   66 ms).** Cause: tunnelling through the source follower's gate-drain overlap; a narrower follower
   would break the 1/f line. Printed by the stretch row pix_leak_full.
 - **The leakage bench's first PD current had the wrong sign.** Cause: ngspice's source-current
