@@ -7,7 +7,7 @@ export PDK ?= ihp-sg13g2
 COSIM   := build/cosim
 RTL     := rtl/decimator.sv
 
-.PHONY: all cosim gmid dec flow layout column convergence pytest signoff test clean
+.PHONY: all cosim gmid dec flow layout column convergence pytest signoff test clean crossings
 
 all: cosim
 
@@ -53,6 +53,14 @@ signoff: cosim layout
 	  echo "== signoff run $$config"; signoff run $$config; done
 
 test: pytest signoff
+
+# The blocks' shortest benches at the architecture's crossings, outside CI (doc/crossings.md):
+# configurations written by tools/crossings.py; CROSS picks some of pixel, blocks, mismatch.
+CROSS ?= pixel blocks mismatch
+crossings:
+	$(PYTHON) tools/crossings.py
+	@rc=0; for g in $(CROSS); do echo "== signoff run crossings/$$g.toml"; \
+	  signoff run crossings/$$g.toml -j 3 --out build/crossings/$$g || rc=1; done; exit $$rc
 
 clean:
 	rm -rf build

@@ -1,10 +1,12 @@
 pixleak: PD-node current of the pixel, unselected and selected, PD held at 0.99 V and 0.85 V
 * What it simulates: cells/pixel.sp and cells/colsink.sp as transistors, DC operating point. Two
 * columns, one for each PD level; on each, one pixel selected (sel = vdd, its column sunk by the real
-* colsink with IREF from iref.inc) and one unselected (sel = 0) on the same column line.
-* rst_n = vdd (reset off) for all. The bench photodiode (10 fF junction, photocurrent and dark
-* current sources) is there with both current sources off: a leakage bench measures the devices.
-* Each PD node is held by a voltage source, and its current is the PD-node current.
+* colsink with IREF from iref.inc), one unselected (sel = 0) and the column's 599 other pixels
+* (offpix.inc, PD at VRST - 10 mV) on the same column line. rst_n = vrow (reset off: the row
+* driver's high level, a corner parameter) for all. The bench photodiode (10 fF junction,
+* photocurrent and dark current sources) is there with both current sources off: a leakage bench
+* measures the devices. Each PD node is held by a voltage source, and its current is the PD-node
+* current.
 * Sign: positive = current drawn out of PD (it discharges PD, as photocurrent and dark current do);
 * negative = current into PD (the reset switch and the SF's gate-drain overlap charge it toward VRST).
 * Prints (fA): i_unsel_099_fa, i_sel_099_fa, i_unsel_085_fa, i_sel_085_fa; i_avg_099_fa and
@@ -22,12 +24,13 @@ pixleak: PD-node current of the pixel, unselected and selected, PD held at 0.99 
 .include ../cells/pixel.sp
 .include ../cells/colsink.sp
 .include iref.inc
+.include offpix.inc
 
 vsup vdd 0 {vdd}
 vvss vss 0 0
 vvrst vrst 0 {vrst}
-* row lines: reset off (rst_n at vdd), select on or off
-vrstn rstn 0 {vdd}
+* row lines: reset off (rst_n at vrow), select on or off
+vrstn rstn 0 {vrow}
 vselon selon 0 {vdd}
 vseloff seloff 0 0
 
@@ -51,6 +54,10 @@ xpas pdas vrst rstn selon cola vdd vss pixel
 xpau pdau vrst rstn seloff cola vdd vss pixel
 xpbs pdbs vrst rstn selon colb vdd vss pixel
 xpbu pdbu vrst rstn seloff colb vdd vss pixel
+* the 599 other pixels of each column
+voffpd pdoff 0 {vrst - 0.01}
+xoffa pdoff vrst seloff cola vss offpix
+xoffb pdoff vrst seloff colb vss offpix
 * column sinks with their bias currents (iref.inc)
 xira irefa vdd irefsrc
 xska cola irefa vbna vbpa vss vdd colsink

@@ -59,18 +59,4 @@ XPX1 nd1 ra vdd vdd sg13_lv_pmos w=2u l=1u
 XND1 nd1 nd1 vss vss sg13_lv_nmos w=1u l=0.5u
 XNO1 out nd1 vss vss sg13_lv_nmos w=1u l=0.5u
 XPO2 out rb vdd vdd sg13_lv_pmos w=1u l=0.5u
-* estimated wire loads (until extraction)
-XWt tail vss cparasitic c=2f
-XWc1 c1 vss cparasitic c=1f
-XWc2 c2 vss cparasitic c=1f
-XWd1 d1 vss cparasitic c=1f
-XWd2 d2 vss cparasitic c=1f
-XWd6 d6 vss cparasitic c=1f
-XWs5 s5 vss cparasitic c=1f
-XWs6 s6 vss cparasitic c=1f
-XWs8 s8 vss cparasitic c=1f
-XWo out vss cparasitic c=2f
-XWn vcn vss cparasitic c=1f
-XWra ra vss cparasitic c=1f
-XWrb rb vss cparasitic c=1f
 .ends ota1

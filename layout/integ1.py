@@ -25,9 +25,9 @@ OTA1 = {
     "M7":    ("pmos", 1,    0.5,  2,  "d6",   "d6",   "vdd",  "vdd"),
     "M8":    ("pmos", 1,    0.5,  2,  "s8",   "d6",   "vdd",  "vdd"),
     "M8C":   ("pmos", 2,    0.5,  1,  "out",  "vcn",  "s8",   "vdd"),
-    "MB1":   ("pmos", 2,    2,    1,  "nb1",  "vbp",  "vdd",  "vdd"),
-    "MB1D":  ("pmos", 2,    0.5,  1,  "vcn",  "vcn",  "nb1",  "nb1"),
-    "MB2":   ("nmos", 2.2,  4,    4,  "vcn",  "vcn",  "vss",  "vss"),
+    "MB1":   ("pmos", 2,    4.2,  1,  "nb1",  "vbp",  "vdd",  "vdd"),
+    "MB1D":  ("pmos", 2,    1,    1,  "vcn",  "vcn",  "nb1",  "nb1"),
+    "MB2":   ("nmos", 1.1,  4,    2,  "vcn",  "vcn",  "vss",  "vss"),
     "NA1":   ("nmos", 1,    1,    1,  "ra",   "d1",   "vss",  "vss"),
     "NB2":   ("nmos", 1,    1,    1,  "pm1",  "d2",   "vss",  "vss"),
     "PM1":   ("pmos", 2,    1,    1,  "pm1",  "pm1",  "vdd",  "vdd"),
@@ -38,8 +38,8 @@ OTA1 = {
     "PM3":   ("pmos", 2,    1,    1,  "pm2",  "pm2",  "vdd",  "vdd"),
     "PM4":   ("pmos", 4,    1,    2,  "rb",   "pm2",  "vdd",  "vdd"),
     "PT2":   ("pmos", 2,    1,    1,  "rb",   "rb",   "vdd",  "vdd"),
-    "MTA1":  ("pmos", 5.6,  0.5,  2,  "tail", "ra",   "vdd",  "vdd"),
-    "MTA2":  ("pmos", 5.6,  0.5,  2,  "tail", "rb",   "vdd",  "vdd"),
+    "MTA1":  ("pmos", 3.5,  0.5,  2,  "tail", "ra",   "vdd",  "vdd"),
+    "MTA2":  ("pmos", 3.5,  0.5,  2,  "tail", "rb",   "vdd",  "vdd"),
     "PX1":   ("pmos", 2,    1,    1,  "nd1",  "ra",   "vdd",  "vdd"),
     "ND1":   ("nmos", 1,    0.5,  1,  "nd1",  "nd1",  "vss",  "vss"),
     "NO1":   ("nmos", 1,    0.5,  1,  "out",  "nd1",  "vss",  "vss"),
@@ -79,17 +79,19 @@ SC1 = {
 SC1_PORTS = ["vin", "vrefp", "vrefn", "vcm", "vg", "vo", "vg2", "p1", "p1_b", "p1d", "p1d_b", "p2",
              "p2_b", "p2d", "p2d_b", "p2p", "p2p_b", "p2n", "p2n_b", "rst", "vdd", "vss"]
 SC1_ROWS = [
-    ("vss", ["SVIN", "SRN", "SRPn"]),
-    ("vss", ["STV", "STG", "SFV", "SFG", "SX1", "SRST"]),
     ("vdd", ["SRPp"]),
+    ("vss", ["SVIN", "SRN", "SRPn"]),
+    ("vss", ["STV", "STG", "SFV", "SFG", "SX1", "SRST"]),      # top plates next to the array
 ]
 UNIT = 5.72       # cap_cmim unit, 50 fF
 CF = 5.42         # Cf, 45 fF
 CX = 8.1          # CX1, 100 fF
-GAPX, GAPY = 1.5, 3.2   # MIM to MIM across columns, across rows (room for top-plate drops)
+GAPX, GAPY = 1.8, 3.2   # MIM to MIM across columns (M5 plates 0.6 apart), across rows (top-plate drops)
 DUMMY = 3.2       # dummy ring strip: narrow, at the units' spacing
-# 3 x 7 slots, rows from the bottom: S = Cs1 (ts/bp), I = Ci1 (vg/vo), F = Cf (tf/bp)
-ARRAY = ["III", "SIS", "III", "IFI", "III", "SIS", "III"]
+TRIM = -0.29      # ts pads' M4 reaches this far from a Cs1 unit's MIM edge (see draw_array)
+# 3 x 7 slots, rows from the bottom: S = Cs1 (ts/bp), I = Ci1 (vg/vo), F = Cf (tf/bp); Cs1 in
+# the corners, where ts leaves into the dummy ring without passing vo or bp
+ARRAY = ["SIS", "III", "III", "IFI", "III", "III", "SIS"]
 WIDTH = 32.0      # column pitch
 
 GRID = 0.005
@@ -98,6 +100,7 @@ LY = dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), m1=(8, 0), v1=(19, 0), m2=(10,
           nwell=(31, 0), mim=(36, 0))
 LEVEL = 0.8       # pitch of the M2 bars above and below a row
 BUS = 1.0         # pitch of the M4 buses
+APART = {frozenset(("d1", "d2")): 3.0}     # mirror nodes: no long M4 side by side
 
 
 def die(msg):
@@ -261,7 +264,7 @@ class Block:
     def buses(self, ports, xmax):
         """One M4 bus for each net with more than one bar, a fixed line or a port; then bars."""
         nets = set(self.bars) | set(self.fixed) | set(self.stubs)
-        placed = []                       # (x, y0, y1)
+        placed = []                       # (net, x, y0, y1)
         plan = {}
         for net in sorted(nets, key=lambda n: (n not in self.fixed, n)):
             ys = [b[2] for b in self.bars[net]]
@@ -278,11 +281,12 @@ class Block:
                     if self.bars[net] else xmax / 2
                 slots = sorted((0.6 + BUS * k for k in range(int((xmax - 1.0) / BUS))), key=lambda s: abs(s - want))
                 for x in slots:
-                    if all(abs(x - px) >= BUS or y1 + 0.5 < py0 or y0 - 0.5 > py1 for px, py0, py1 in placed):
+                    if all(abs(x - px) >= APART.get(frozenset((net, pn)), BUS) or y1 + 0.5 < py0 or y0 - 0.5 > py1
+                           for pn, px, py0, py1 in placed):
                         break
                 else:
                     die(f"no room for the bus of {net}")
-            placed.append((x, y0, y1))
+            placed.append((net, x, y0, y1))
             plan[net] = (x, y0, y1)
             self.rect(LY["m4"], x - 0.15, y0, x + 0.15, y1)
             if net in ports:
@@ -340,6 +344,25 @@ def dummies():
     return out, (xl, yb, xr + DUMMY, yt + DUMMY)
 
 
+def tree(units):
+    """Neighbouring Ci1 pairs that join all Ci1 units with the fewest bridges: rows first."""
+    ci = sorted((u[5], u[6]) for u in units.values() if u[3] == "vg")
+    root = {s: s for s in ci}
+
+    def find(s):
+        while root[s] != s:
+            s = root[s]
+        return s
+    edges = []
+    for dc, dr in ((1, 0), (0, 1)):
+        for c, r in sorted(ci, key=lambda s: (s[1], s[0]) if dc else s):
+            n = (c + dc, r + dr)
+            if n in root and find(n) != find((c, r)):
+                root[find(n)] = find((c, r))
+                edges.append(((c, r), n))
+    return edges
+
+
 def draw_array(b, kit, y0):
     """The common-centroid array above y0; M4 lines leave it downwards. Returns its top."""
     units = array_plan()
@@ -350,18 +373,22 @@ def draw_array(b, kit, y0):
     for name, (x, y, a, tn, bn, c, r) in units.items():
         gc, _ = kit.cell("cmim", w=a, l=a)
         b.place(gc, x, y + oy)
-    ins = 0.34
-    # vg top plates (TM1) and vo bottom plates (M5) joined between neighbouring Ci1 units
-    for (c, r), (name, u) in slot.items():
-        if u[3] != "vg":
-            continue
+    ins, wb = 0.34, 1.8
+    xbp = (cols[0] + 4.6, cols[1] + 5.1, cols[2] + UNIT - 4.6)     # bp lines down the columns
+    # Ci1: vg on narrow TM1 bridges at one end of a gap, vo on M5 at the other end, never beneath;
+    # across rows the TM1 keeps to the side away from the column's bp line (bp right in columns
+    # 0 and 1, left in column 2); the M5 covers the bp line in every gap between two Ci1 units
+    for (c, r), n in tree(units):
         x, y = cols[c], rowy[r]
-        if (c + 1, r) in slot and slot[(c + 1, r)][1][3] == "vg":
-            b.rect(LY["tm1"], x + UNIT - ins, y + ins, x + UNIT + GAPX + ins, y + UNIT - ins)
-            b.rect(LY["m5"], x + UNIT, y - 0.6, x + UNIT + GAPX, y + UNIT + 0.6)
-        if (c, r + 1) in slot and slot[(c, r + 1)][1][3] == "vg":
-            b.rect(LY["tm1"], x + ins, y + UNIT - ins, x + UNIT - ins, y + UNIT + GAPY + ins)
-            b.rect(LY["m5"], x - 0.6, y + UNIT, x + UNIT + 0.6, y + UNIT + GAPY)
+        if n[1] == r:
+            b.rect(LY["tm1"], x + UNIT - ins, y + UNIT - ins - wb, x + UNIT + GAPX + ins, y + UNIT - ins)
+            b.rect(LY["m5"], x + UNIT, y - 0.6, x + UNIT + GAPX, y + 0.6)
+        else:
+            xt = x + ins if c < 2 else x + UNIT - ins - wb
+            b.rect(LY["tm1"], xt, y + UNIT - ins, xt + wb, y + UNIT + GAPY + ins)
+    for (c, r), (name, u) in slot.items():
+        if u[3] == "vg" and (c, r + 1) in slot and slot[(c, r + 1)][1][3] == "vg":
+            b.rect(LY["m5"], xbp[c] - 0.45, rowy[r] + UNIT, xbp[c] + 0.45, rowy[r] + UNIT + GAPY)
 
     def drop(x, yedge, sign):
         """Top plate down to M4 at x: a TM1 tab over the gap beside the MIM edge at yedge."""
@@ -377,50 +404,69 @@ def draw_array(b, kit, y0):
         b.square(LY["v4"], x, y, 0.19)
         b.square(LY["m4"], x, y, 0.4)
 
-    ybot = oy - GAPY - DUMMY - 0.6          # the ring's lower edge
-    lines = []                              # (net, x, y top, y bottom)
-    # Cs1: top plates dropped into the gaps between rows 1-2 and 4-5, M4 between them
-    ts = {}
-    for c in (0, 2):
-        ya = drop(cols[c] + 1.4, rowy[1] + UNIT, +1)
-        yb = drop(cols[c] + 1.4, rowy[5], -1)
-        b.rect(LY["m4"], cols[c] + 1.25, ya - 0.2, cols[c] + 1.55, yb + 0.2)
-        ts[c] = cols[c] + 1.4
-    ylink = rowy[3] - 1.19                  # M3 link across, under the gap below Cf
-    b.rect(LY["m3"], cols[0] + 1.4 - 0.2, ylink - 0.2, cols[2] + 1.4 + 0.2, ylink + 0.2)
-    for x in (cols[0] + 1.4, cols[2] + 1.4, cols[1] + 2.5):
-        b.square(LY["v3"], x, ylink, 0.19)
-    lines.append(("ts", cols[1] + 2.5, ylink))
-    # Cf: top plate dropped below it
-    lines.append(("tf", cols[1] + 1.4, drop(cols[1] + 1.4, rowy[3] + (UNIT - CF) / 2, -1)))
-    # vg: one drop below row 0's middle unit
-    lines.append(("vg", cols[1] + 3.7, drop(cols[1] + 3.7, rowy[0], -1)))
-    # bottom plates: bp of Cs1 and Cf, vo of Ci1
-    for c, r in ((0, 5), (2, 5), (0, 1), (2, 1)):
-        plate(cols[c] + 4.5, rowy[r] + UNIT / 2)
-    plate(cols[1] + 4.6, rowy[3] + UNIT / 2)
-    plate(cols[0] + 2.9, rowy[0] + UNIT / 2)
-    plate(cols[2] + 2.9, rowy[0] + UNIT / 2)
-    yj = ybot - 0.8
-    for c in (0, 2):
-        b.rect(LY["m4"], cols[c] + 4.35, yj - 0.8 - 0.2, cols[c] + 4.65, rowy[5] + UNIT / 2 + 0.2)
-        b.rect(LY["m4"], cols[c] + 2.75, yj - 0.2, cols[c] + 3.05, rowy[0] + UNIT / 2 + 0.2)
-    b.rect(LY["m3"], cols[0] + 4.3, yj - 0.8 - 0.2, cols[2] + 4.7, yj - 0.8 + 0.2)
-    b.rect(LY["m3"], cols[0] + 2.7, yj - 0.2, cols[2] + 3.1, yj + 0.2)
-    for x in (cols[0] + 4.5, cols[1] + 4.6, cols[2] + 4.5):
-        b.square(LY["v3"], x, yj - 0.8, 0.19)
-        b.square(LY["m3"], x, yj - 0.8, 0.39)
-    for x in (cols[0] + 2.9, cols[2] + 2.9):
-        b.square(LY["v3"], x, yj, 0.19)
-    lines.append(("bp", cols[1] + 4.6, rowy[3] + UNIT / 2))
-    lines.append(("vo", cols[0] + 2.9, rowy[0] + UNIT / 2))
-    # dummy ring: every dummy's plates on vss, M5 and TM1 bands around the array
+    def m4(x0, y0_, x1, y1, layer="m4"):
+        b.rect(LY[layer], min(x0, x1) - 0.15, min(y0_, y1) - 0.15, max(x0, x1) + 0.15, max(y0_, y1) + 0.15)
+
+    def up(x, y):
+        """M2 up to M4."""
+        b.square(LY["v2"], x, y, 0.19)
+        b.square(LY["m3"], x, y, 0.39)
+        b.square(LY["v3"], x, y, 0.19)
+
     ring, (xl, yb, xr, yt) = dummies()
+    yb, yt = yb + oy, yt + oy
+    ybs, yts = yb + DUMMY / 2, yt - DUMMY / 2            # middles of the bottom and top strips
+    ybot = yb - 0.6                                     # the ring's lower edge
+    xsl = xl - 0.15                                     # the left strip's outer edge
+    # ts: Cs1 in the corners, dropped into the gaps beside the ring and joined on M2 under its left,
+    # top and bottom strips, clear of vo. Each drop's M4 runs on under its own unit's bp plate, to
+    # TRIM from the MIM edge: what it adds to Cs1 balances what Ci1's bridges add to Ci1
+    last = len(ARRAY) - 1
+    xd0, xd2 = cols[0] + 1.3, cols[2] + UNIT - 1.3
+    for xd in (xd0, xd2):
+        drop(xd, rowy[0], -1)
+        drop(xd, rowy[last] + UNIT, +1)
+        m4(xd, rowy[0] + TRIM, xd, ybs)
+        m4(xd, rowy[last] + UNIT - TRIM, xd, yts)
+        up(xd, ybs)
+        up(xd, yts)
+    m4(xd2, ybs, xsl, ybs, "m2")
+    m4(xd2, yts, xsl, yts, "m2")
+    m4(xsl, ybs, xsl, yts, "m2")
+    up(xsl, ybs)
+    # bp: corner units' plates joined down the outer columns, Cf's down the middle one; M2 below
+    yjb, yjt = ybot - 1.0, ybot - 0.3
+    for x, rs in ((xbp[0], (0, last)), (xbp[2], (0, last))):
+        for r in rs:
+            plate(x, rowy[r] + UNIT / 2)
+        m4(x, rowy[last] + UNIT / 2, x, yjb)
+    plate(xbp[1], rowy[3] + UNIT / 2)
+    m4(xbp[1], rowy[3] + UNIT / 2, xbp[1], yjb)
+    b.rect(LY["m2"], xbp[0] - 0.2, yjb - 0.2, xbp[2] + 0.2, yjb + 0.2)      # M2: far under vg's M4
+    for x in xbp:
+        b.square(LY["v3"], x, yjb, 0.19)
+        b.square(LY["m3"], x, yjb, 0.39)
+        b.square(LY["v2"], x, yjb, 0.19)
+    # tf: Cf's top plate dropped below it, on M3 under an M4 vss shield past the Ci1 units
+    xtf = cols[1] + 1.4
+    ytf = drop(xtf, rowy[3] + (UNIT - CF) / 2, -1)
+    b.square(LY["v3"], xtf, ytf, 0.19)
+    b.rect(LY["m3"], xtf - 0.15, yjt - 0.2, xtf + 0.15, ytf + 0.2)
+    b.square(LY["m3"], xtf, yjt, 0.39)
+    b.square(LY["v3"], xtf, yjt, 0.19)
+    b.rect(LY["m4"], xtf - 0.35, ybs - 0.5, xtf + 0.35, ytf - 0.66)
+    plate(xtf, ybs)
+    # vg: one drop below row 0's middle unit; vo: one plate of row 1, down past a Cs1 unit
+    xvg = cols[1] + 2.4
+    yvg = drop(xvg, rowy[0], -1)
+    xvo = cols[0] + 3.4
+    plate(xvo, rowy[1] + UNIT / 2)
+    m4(xvo, rowy[1] + UNIT / 2, xvo, yjt)
+    # dummy ring: every dummy's plates on vss, M5 and TM1 bands around the array
     for x, y, w, h in ring:
         gc, _ = kit.cell("cmim", w=w, l=h)
         b.place(gc, x, y + oy)
         b.rect(LY["tm1"], x + 0.3, y + oy + 0.3, x + w - 0.3, y + oy + h - 0.3)
-    yb, yt = yb + oy, yt + oy
     for x0, y0_, x1, y1 in [(xl, yb, xl + DUMMY, yt), (xr - DUMMY, yb, xr, yt), (xl, yb, xr, yb + DUMMY),
                             (xl, yt - DUMMY, xr, yt)]:
         b.rect(LY["m5"], x0 - 0.6, y0_ - 0.6, x1 + 0.6, y1 + 0.6)
@@ -428,9 +474,10 @@ def draw_array(b, kit, y0):
     for r in range(len(ARRAY) - 1):
         for x in (xl + DUMMY / 2, xr - DUMMY / 2):
             b.square(LY["tv1"], x, rowy[r] + UNIT + GAPY / 2, 0.42)
-    plate(cols[2] + 1.4, yb + DUMMY / 2)
-    lines.append(("vss", cols[2] + 1.4, yb + DUMMY / 2))
-    for net, x, y in lines:
+    xvss = cols[2] + 3.0
+    plate(xvss, ybs)
+    for net, x, y in (("ts", xsl, ybs), ("bp", xbp[2], yjb), ("tf", xtf, yjt), ("vg", xvg, yvg),
+                      ("vo", xvo, yjt), ("vss", xvss, ybs)):
         b.fixed[net] = (x, [y, y0])
     return yt + 0.6
 

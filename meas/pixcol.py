@@ -22,8 +22,11 @@ Prints, as "name = number":
     settle_sel_ns   settling after SEL rises, ns
     settle_pd_ns    settling after the PD step, ns
     settle_ns       the larger of the two
-    sink_margin_swing_mv  (col_reset_v - 0.15 V - VDSAT) x 1000, the sink's margin at the lowest
-                    COL this corner reaches; VDSAT is the deck's sink_vdsat_mv, read from run.log
+    pd_drift_fa     PD's drift while selected, before the step (SEL's rise + DRIFT_SKIP to
+                    STEP_GUARD before the step), as the current drawn out of PD, fA: C_PD x the
+                    slope of a line fitted to v(pd), with C_PD = the deck's injected charge
+                    (pd_qstep_fc in run.log) over pd_step_mv. It should match the selected SF's gate current (pixleak's
+                    i_sel_099_fa), not a simulator artefact (R3-14).
 
 The run folder is the first argument, else $SIGNOFF_DIR. Missing or garbled input stops the
 script with a message and a non-zero exit.
@@ -39,7 +42,8 @@ from waves import crossings as waves_crossings  # noqa: E402
 
 TOL_V = 1e-4        # settled: within 0.1 mV
 FIT = 5             # samples in the end-of-window line fit
-SWING_V = 0.15      # guaranteed pixel swing below the reset level
+DRIFT_SKIP = 0.5e-6  # PD's drift is fitted from this long after SEL's rise
+STEP_GUARD = 20e-9   # ... and up to this long before the step
 NAMES = ("v(col)", "v(p1d)", "v(sel)", "v(pd)", "v(mark)")
 
 
@@ -114,7 +118,20 @@ def settle_time(event, times, values, tol=TOL_V, fit=FIT):
     return pts[first][0] - event
 
 
-def figures(cols, vdsat_mv=None):
+def line_slope(times, values):
+    """Least-squares slope of values against times."""
+    n = len(times)
+    if n < 2:
+        raise PixcolError("need at least two points for a slope")
+    mx = sum(times) / n
+    my = sum(values) / n
+    sxx = sum((x - mx) ** 2 for x in times)
+    if sxx <= 0:
+        raise PixcolError("no time span for a slope")
+    return sum((x - mx) * (y - my) for x, y in zip(times, values)) / sxx
+
+
+def figures(cols, qstep_fc=None):
     t = cols["time"]
     col, p1d, sel, pd, mark = (cols[n] for n in NAMES)
     hi = max(p1d)
@@ -146,27 +163,33 @@ def figures(cols, vdsat_mv=None):
     out["col_reset_v"] = interp(t, col, before)
     out["sf_gain"] = dcol / dpd
     out["pd_step_mv"] = 1e3 * dpd
-    if vdsat_mv is not None:
-        out["sink_margin_swing_mv"] = 1e3 * (out["col_reset_v"] - SWING_V) - vdsat_mv
+    if qstep_fc is not None:
+        span = [(x, y) for x, y in zip(t, pd) if t_sel + DRIFT_SKIP <= x <= t_step - STEP_GUARD]
+        if len(span) < 10:
+            raise PixcolError(f"only {len(span)} PD samples between SEL's rise + "
+                              f"{DRIFT_SKIP:g} s and the step")
+        slope = line_slope([x for x, _ in span], [y for _, y in span])
+        c_pd = 1e-15 * qstep_fc / dpd
+        out["pd_drift_fa"] = -1e15 * c_pd * slope
     return out
 
 
-def read_vdsat(log):
-    """sink_vdsat_mv from the deck's run.log, or None when the log is absent."""
+def read_logged(log, name):
+    """The value the deck printed as `name = number` in run.log, or None when the log is absent."""
     if not os.path.isfile(log):
         return None
     m = None
     with open(log) as fh:
         for line in fh:
-            r = re.match(r"\s*sink_vdsat_mv\s*=\s*(\S+)", line)
+            r = re.match(r"\s*" + re.escape(name) + r"\s*=\s*(\S+)", line)
             if r:
                 m = r.group(1)
     if m is None:
-        raise PixcolError(f"{log}: no 'sink_vdsat_mv = ' line")
+        raise PixcolError(f"{log}: no '{name} = ' line")
     try:
         return float(m)
     except ValueError:
-        raise PixcolError(f"{log}: sink_vdsat_mv is not a number: {m!r}") from None
+        raise PixcolError(f"{log}: {name} is not a number: {m!r}") from None
 
 
 def main(argv):
@@ -174,8 +197,8 @@ def main(argv):
     if not run:
         raise PixcolError("no run folder: give it as the argument or set SIGNOFF_DIR")
     cols = read_waves(os.path.join(run, "pixcol.dat"))
-    vdsat = read_vdsat(os.path.join(run, "run.log"))
-    for name, value in figures(cols, vdsat).items():
+    qstep = read_logged(os.path.join(run, "run.log"), "pd_qstep_fc")
+    for name, value in figures(cols, qstep).items():
         print(f"{name} = {value:.6g}")
 
 

@@ -75,6 +75,40 @@ def test_centroids_coincide(built):
         assert (u[2], round(u[0], 3), round(u[1] + sy, 3)) in units, name
 
 
+def test_cs1_in_corners_and_ci1_tree():
+    plan = integ1.array_plan()
+    last = len(integ1.ARRAY) - 1
+    assert {(u[5], u[6]) for n, u in plan.items() if n.startswith("CS1")} == {(0, 0), (2, 0), (0, last), (2, last)}
+    ci = {(u[5], u[6]) for n, u in plan.items() if n.startswith("CI")}
+    edges = integ1.tree(plan)
+    assert len(edges) == len(ci) - 1
+    assert all(a in ci and b in ci and abs(a[0] - b[0]) + abs(a[1] - b[1]) == 1 for a, b in edges)
+    reached, todo = set(), [min(ci)]
+    while todo:
+        s = todo.pop()
+        reached.add(s)
+        todo += [b if a == s else a for a, b in edges if s in (a, b) and (b if a == s else a) not in reached]
+    assert reached == ci
+
+
+def test_top_plates_clear_of_other_m5(built):
+    """In the array, TopMetal1 lies over Metal5 only on a unit's own plate or at a drop's via."""
+    _, cell = flat(built["sc1"], "sc1")
+
+    def layer(ly):
+        return [p for p in cell.polygons if (p.layer, p.datatype) == ly]
+    mims = [b for b in (p.bounding_box() for p in layer((36, 0)))
+            if {round(b[1][0] - b[0][0], 3), round(b[1][1] - b[0][1], 3)} in ({integ1.UNIT}, {integ1.CF})]
+    inside = gdstk.rectangle((min(b[0][0] for b in mims), min(b[0][1] for b in mims)),
+                             (max(b[1][0] for b in mims), max(b[1][1] for b in mims)))
+    over = gdstk.boolean(gdstk.boolean(layer((126, 0)), layer((67, 0)), "and"), inside, "and")
+    own = [gdstk.rectangle((a - 0.6, b - 0.6), (c + 0.6, d + 0.6)) for (a, b), (c, d) in mims]
+    vias = [gdstk.rectangle((a - 0.5, b - 0.5), (c + 0.5, d + 0.5)) for (a, b), (c, d) in
+            (p.bounding_box() for p in layer((125, 0)))]
+    left = gdstk.boolean(over, own + vias, "not")
+    assert sum(p.area() for p in left) < 1e-6, [p.bounding_box() for p in left][:3]
+
+
 def test_cell_sizes_match_netlists():
     sc1 = devices("sc1")
     assert sum(1 for d in sc1.values() if d.get("w") == integ1.UNIT) == 20

@@ -1,6 +1,7 @@
 """Tests of meas/pixcol.py on synthetic column waveforms with known answers."""
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -29,10 +30,10 @@ def p1d_at(t):
 
 
 def write_case(folder, a_sel=0.05, tau_sel=100e-9, a_pd=0.06, tau_pd=50e-9, gain=0.8,
-               drift=0.0, vdsat_mv=70.0, tstop=6.4e-6):
+               drift=0.0, pd_slope=0.0, qstep_fc=0.9, tstop=6.4e-6):
     """COL: 0 before SEL, then V0 + a_sel exp(-(t - T_SEL)/tau_sel); after the step it falls by
     gain x 75 mV with a_pd = the size of the fall (tau_pd). PD falls 75 mV at the step. A linear
-    drift (V/s) rides on COL from SEL on."""
+    drift (V/s) rides on COL from SEL on; PD falls at pd_slope (V/s) from SEL on."""
     path = os.path.join(folder, "pixcol.dat")
     n = int(round(tstop / 0.5e-9))
     with open(path, "w") as fh:
@@ -47,19 +48,19 @@ def write_case(folder, a_sel=0.05, tau_sel=100e-9, a_pd=0.06, tau_pd=50e-9, gain
                 col = 0.0
             else:
                 col = V0 + a_sel * math.exp(-(t - T_SEL) / tau_sel) + drift * (t - T_SEL)
-            pd = 1.0
+            pd = 1.0 - pd_slope * max(0.0, t - T_SEL)
             if t >= T_STEP:
                 col -= a_pd * (1.0 - math.exp(-(t - T_STEP) / tau_pd))
-                pd = 1.0 - a_pd / gain
+                pd -= a_pd / gain
             fh.write(f"{t:.6e} {col:.9e} {p1d_at(t):.6e} {sel:.6e} {pd:.9e} {mark:.6e}\n")
     with open(os.path.join(folder, "run.log"), "w") as fh:
-        fh.write(f"sink_margin_mv = 29.8\nsink_vdsat_mv = {vdsat_mv}\n")
+        fh.write(f"sink_ua = 10.5\npd_qstep_fc = {qstep_fc}\n")
     return folder
 
 
 def run(folder):
     cols = pixcol.read_waves(os.path.join(folder, "pixcol.dat"))
-    return pixcol.figures(cols, pixcol.read_vdsat(os.path.join(folder, "run.log")))
+    return pixcol.figures(cols, pixcol.read_logged(os.path.join(folder, "run.log"), "pd_qstep_fc"))
 
 
 def test_known_answer(tmp_path):
@@ -73,7 +74,7 @@ def test_known_answer(tmp_path):
     assert f["col_reset_v"] == pytest.approx(V0, abs=1e-6)
     assert f["sf_gain"] == pytest.approx(0.8, rel=1e-4)
     assert f["pd_step_mv"] == pytest.approx(75.0, rel=1e-4)
-    assert f["sink_margin_swing_mv"] == pytest.approx((V0 - 0.15) * 1e3 - 70.0, abs=1e-3)
+    assert f["pd_drift_fa"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_time_constant_doubled_is_seen(tmp_path):
@@ -139,11 +140,48 @@ def test_missing_vector_fails(tmp_path):
         run(folder)
 
 
-def test_log_without_vdsat_fails(tmp_path):
+def test_pd_drift_known_answer(tmp_path):
+    # 20 V/s on PD: with C = 0.9 fC / 75 mV = 12 fF that is 0.24 pA drawn out of PD
+    f = run(write_case(str(tmp_path), pd_slope=20.0))
+    c = 0.9e-15 / (f["pd_step_mv"] * 1e-3)
+    assert f["pd_drift_fa"] == pytest.approx(1e15 * c * 20.0, rel=1e-3)
+    assert f["pd_drift_fa"] == pytest.approx(240.0, rel=0.01)
+
+
+def test_pd_drift_sign(tmp_path):
+    # PD rising: current into PD, negative
+    f = run(write_case(str(tmp_path), pd_slope=-20.0))
+    assert f["pd_drift_fa"] < 0
+
+
+def test_log_without_qstep_fails(tmp_path):
     folder = write_case(str(tmp_path))
     open(os.path.join(folder, "run.log"), "w").write("nothing here\n")
-    with pytest.raises(pixcol.PixcolError, match="sink_vdsat_mv"):
+    with pytest.raises(pixcol.PixcolError, match="pd_qstep_fc"):
         run(folder)
+
+
+def test_deck_echoes_its_injected_charge():
+    # the deck prints pd_qstep_fc by hand: it must equal its .param qstep
+    deck = open(os.path.join(ROOT, "benches", "pixcol.sp")).read()
+    param = re.search(r"^\.param .*\bqstep=([0-9.]+)f\b", deck, re.M)
+    echoed = re.search(r"^let qfc = 1e15 \* ([0-9.eE+-]+)$", deck, re.M)
+    assert param and echoed
+    assert float(param.group(1)) * 1e-15 == pytest.approx(float(echoed.group(1)))
+
+
+def test_off_pixels_match_the_pixel():
+    # benches/offpix.inc repeats the pixel's SF and select: same devices, same sizes
+    def devices(path, names):
+        text = open(os.path.join(ROOT, path)).read()
+        out = {}
+        for name in names:
+            m = re.search(r"^" + name + r" \S+ \S+ \S+ \S+ (\S+) (w=\S+) (l=\S+)", text, re.M)
+            assert m, f"{name} not found in {path}"
+            out[name] = m.groups()
+        return out
+    assert devices("cells/pixel.sp", ["XMSF", "XMSEL"]) == devices("benches/offpix.inc",
+                                                                    ["XMSF", "XMSEL"])
 
 
 def test_script_exits_nonzero_with_message(tmp_path):
@@ -160,4 +198,4 @@ def test_script_prints_figures(tmp_path):
     assert done.returncode == 0, done.stderr
     names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
     assert names == ["settle_sel_ns", "settle_pd_ns", "settle_ns", "col_reset_v", "sf_gain",
-                     "pd_step_mv", "sink_margin_swing_mv"]
+                     "pd_step_mv", "pd_drift_fa"]

@@ -256,4 +256,39 @@ names a `signoff sim` run; "now" figures are `signoff sim signoff/mimcol.toml BE
   so its bar lies below the row (55.7 deg); rows reordered so that d1/d2, s5/s6 and d6/s8 sit in
   neighbouring rows (58.5); bar pitch 0.8 to 1.1 um (58.8, dropped); MK1/MK2 as four rows of one
   6-finger piece (60.02). Extracted, signoff run signoff/integ1.toml: tt 60.02, ss 63.56,
-  ff 70.38 deg: met with no margin at tt.
+  ff 70.38 deg: met with no margin at tt. Later, with ota1.sp's new bias sizes (MB1, MB1D, MB2,
+  MTA1/2) and the d1 and d2 buses kept 3 um apart (d1-d2 5.0 -> 2.8 fF): tt 60.67, ss 63.43,
+  ff 70.20 deg (`signoff run` of a copy of integ1.toml whose ota1 schematic leaves out ota1.sp's
+  XW wire estimates, which LVS refuses in a drawn cell).
+- **sc1's extracted wiring moved a1 by -0.5 %** (bench int1tr, sc1 extracted, tt: gain error
+  -0.556 % against -0.044 % on the schematic; +/-0.2 % asked). Cause: Ci1's vo plates were joined
+  on M5 right under the vg TopMetal1 bridges (vg-vo 14.4 fF beside Ci1's 800 fF), and the ts M4
+  lines ran under three Ci1 units (ts-vo 7.4 fF, in parallel with Ci1 in P2) and past the Cs1
+  plates (ts-bp 4.6 fF, in parallel with Cs1). What a1 sees is E = (vg-vo + ts-vo) - 4 ts-bp:
+  Magic gives each unit 0.33 fF between its own plates and each TM1 bridge or drop 0.22-0.27 fF,
+  which cancel in E only if both capacitors get them in proportion. Fix: Cs1 in the corners, ts
+  dropped into the ring's gaps and joined on M2 under the ring; vg on one 1.8 um TM1 bridge per
+  pair of a 15-bridge tree, vo on M5 at the gap's other end; GAPX 1.5 -> 1.8 um (vo-vss 26 ->
+  20 fF, bp-vo 18 -> 15 fF); the ts pads' M4 reaches TRIM = -0.29 um from the Cs1 MIM edge, under
+  its bp plate, which sets E. Extracted now: vg-vo 10.4, ts-vo 0.5, ts-bp 2.87 fF, E = -0.59 fF
+  (a1 +0.07 %, which offsets the loads' own -0.03 to -0.08 % at tt and ff).
+- **Magic couples an M4 line to M5 plate edges 2-4 um away, through the ring's own M5.** ts on M4 in
+  the middle of the side strips (2.35 um from the corner plates) gave ts-bp +0.87 fF; at the
+  strip's outer edge +0.1 fF. A bp line down the ring beside the ts line (tried to take bp from
+  under the Ci1 columns: bp-vo 15 -> 7.5 fF) added 0.6-0.8 fF of ts-bp, beyond what TRIM can take
+  back: dropped.
+- **The extracted residue came from bp-vg** (int1tr tt: qerr_rms 397 uV against 226 on the
+  schematic). The extracted deck rerun by hand without one group of sc1's caps at a time: no bp-vg
+  (1.6 fF) 236 uV, no bp-vo 391, no ts-vss 388. bp-vg came from vg's TM1 bridges over the bp M4
+  lines and vg's bus beside bp's. Fix: row-to-row bridges on the side away from the column's bp
+  line, M5 (vo) over the bp line in every gap between two Ci1 units, the bp join on M2 under vg's
+  bus: 0.82 fF, tt residue 224 uV (schematic 218).
+- **int1_gain at ss with sc1 extracted: +0.686 % (schematic +0.050 %; +/-0.2 % asked): unmet.**
+  Runs: `signoff sim build/w_lay2/mimcol_lay2.toml int1tr --corner ss` (sc1 extracted) against
+  `signoff sim signoff/mimcol.toml int1tr --corner ss --schematic`, same cells. The extracted ss
+  deck rerun by hand: only the three ratio caps kept +0.163 %, without vo's other loads +0.333,
+  without bp-vo alone (15 fF) +0.533, without vg's and ts's loads +0.524: sc1's loads on vo and
+  vg slow ota1's P2 transfer at ss/-20 C, where tt and ff hardly move (-0.015 and -0.189 %).
+  Tried: (1) GAPX 1.5 -> 1.8 um (vo-vss 26 -> 20 fF, bp-vo 18 -> 15 fF), (2) ts on M2 and
+  shortened (ts-vss 30 -> 18 fF), (3) bp down the ring (bp-vo 7.5 fF, dropped: ts-bp). Each is
+  worth a few hundredths of a percent at ss; about 0.5 % would need ota1 faster at ss/-20 C.
