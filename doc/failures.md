@@ -157,6 +157,13 @@ names a `signoff sim` run; "now" figures are `signoff sim signoff/mimcol.toml BE
   tail boost 0.62x (MTA 3.5 um), 259 uV at ss with bcs. Cause of what is left: large falls kick
   x1 to 0.58 V and leave charge on vg at the end of P2. Stays in signoff/pending.
 
+- **Extracted, ota1's phase margin at ff/-20 C/1.32 V fell to 57.4 deg (P1; P2 59.4 deg), against
+  61.0 deg on the schematic and the 60 deg of the project row ota1_pm_cold.** Cause: the drawn
+  wiring on d1/d2 and d6/s8 (220 fF in all in ota1). Tried: the d1/d2 buses 3 um apart (+0.6 deg
+  at tt); the output mirror ratio B from 0.71 to 0.65 (59.4 deg) and to 0.60 (60.9 deg, but the
+  first integrator's gain error at ss went to +0.58 % and its charge residue at ff to 1065 uV,
+  bench int1tr, extracted). Kept at 0.71; listed in signoff/pending.
+
 ## colsink
 - **The vbp branch carried 1.55 uA instead of 1 uA.** Cause: DIBL at L = 1 um, with the branch at
   VDS 0.7 V against the diode's 0.18 V. Fix: an rhigh resistor (about 180 kohm) from iref to the diode
