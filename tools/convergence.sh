@@ -12,8 +12,8 @@ git ls-files --cached --others --exclude-standard | tar -cf - -T - | tar -xf - -
 setting='^\.options reltol=1e-3 chgtol=1e-16 abstol=1e-15 method=trap$'
 grep -q "$setting" "$out/half/benches/dcms64.sp" || { echo "convergence: dcms64.sp has another setting" >&2; exit 1; }
 sed -i "s/$setting/.options reltol=5e-4 chgtol=5e-17 abstol=5e-16 vntol=5e-7 method=trap/" "$out/half/benches/dcms64.sp"
-make -s cosim
-(cd "$out/half" && make -s cosim)
+make -s cosim layout
+(cd "$out/half" && make -s cosim layout)
 signoff sim signoff/mimcol.toml dcms64 --corner tt,ss,ff -j 3 --out "$out/base" > "$out/base.log" 2>&1 &
 (cd "$out/half" && signoff sim signoff/mimcol.toml dcms64 --corner tt,ss,ff -j 3 --out runs > ../half.log 2>&1) &
 wait

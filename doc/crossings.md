@@ -94,7 +94,10 @@ only mismatch rows and runs in the mismatch group; clk_current (typical only) is
 | sc1_sw_nmos (30, 3 sigma) | <= 10 kohm | 5.01 (ss_bcs) | none |
 | cmp_offset (30, sigma; sf and fs only) | <= 10 mV | 2.26 (sf_hot) | none |
 
-What the crossings add to the pending list: ota1's window gain and yield fail hot on fast NMOS at
-1.08 V and with wcs passives (ff_hot_lowv, ff_wcs, fs_hot), and its current exceeds 12 uA at
-ff_wcs; int1_gain at ff_hot_lowv is already the project row int1_gain_hot_lowv. These belong to
-ota1's owner, who adds the rows with `at` or the fix.
+What the crossings add: ota1's window gain and yield fail hot on fast NMOS at 1.08 V and with wcs
+passives (ff_hot_lowv, ff_wcs, fs_hot), and its current exceeds 12 uA at ff_wcs. The crossing that
+`at` reaches became the row ota1_gain_window_lowv (ff, vdd 1.08 V), pending with
+ota1_gain_window's cause and attempts; ff_wcs and fs_hot, which no `at` reaches (passives and the
+fs process), stand in signoff/pending as crossing_ff_wcs and crossing_fs_hot. int1_gain at
+ff_hot_lowv is the row int1_gain_hot_lowv. These runs are on the schematic: the drawn ota1 and sc1
+were not run at the crossings.
