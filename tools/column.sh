@@ -1,12 +1,12 @@
 #!/usr/bin/env bash
 # `make column`: the whole column at tt on transistors, one DCMS row at ratio 255 (bench col255),
-# with a line as each conversion ends. One ngspice run of about 16 minutes on one core.
+# with a line as each conversion ends. One ngspice run of about 25 minutes on one core.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=build/column
 log=$out/spec/col255/tt/run.log
 rm -rf "$out"
-echo "column: col255 at tt (schematic), the reset conversion then the signal conversion, about 16 minutes"
+echo "column: col255 at tt (ota1 and sc1 extracted, the rest schematic), the reset conversion then the signal conversion, about 25 minutes"
 signoff sim signoff/mimcol.toml col255 --corner tt -j 1 --out "$out" > "$out.log" 2>&1 &
 sim=$!
 while [ ! -f "$log" ] && kill -0 "$sim" 2>/dev/null; do sleep 2; done

@@ -1,10 +1,14 @@
 #!/usr/bin/env bash
 # The whole-column decks' simulator settings against the same with every tolerance halved (R3-1),
 # outside CI: dcms64 at each corner in both, and each run's codes side by side.
-# Usage: tools/convergence.sh [OUT]   (default build/convergence; about 30 minutes on 6 cores)
+# Usage: tools/convergence.sh [OUT]          (default build/convergence; about 20 minutes on 6 cores)
+#        tools/convergence.sh --table [OUT]  the table again from the runs already in OUT
 set -euo pipefail
 cd "$(dirname "$0")/.."
+table_only=0
+if [ "${1:-}" = "--table" ]; then table_only=1; shift; fi
 out=${1:-build/convergence}
+if [ "$table_only" = 0 ]; then
 rm -rf "$out"
 mkdir -p "$out/half"
 # a copy of the tree as it stands (tracked and new files), the deck's tolerances halved
@@ -15,8 +19,14 @@ sed -i "s/$setting/.options reltol=5e-4 chgtol=5e-17 abstol=5e-16 vntol=5e-7 met
 make -s cosim layout
 (cd "$out/half" && make -s cosim layout)
 signoff sim signoff/mimcol.toml dcms64 --corner tt,ss,ff -j 3 --out "$out/base" > "$out/base.log" 2>&1 &
+base=$!
 (cd "$out/half" && signoff sim signoff/mimcol.toml dcms64 --corner tt,ss,ff -j 3 --out runs > ../half.log 2>&1) &
-wait
+half=$!
+status=0
+wait "$base" || status=$?
+wait "$half" || status=$?
+[ "$status" = 0 ] || echo "convergence: a run ended with status $status (the table below says which codes are missing)" >&2
+fi
 python3 - "$out" <<'PY'
 import re, sys, pathlib
 out = pathlib.Path(sys.argv[1])

@@ -54,7 +54,7 @@ in `doc/results.md`. Rows not met or not measured are in `signoff/pending` with 
 
 The main job, the whole column on transistors at tt (one DCMS row at ratio 255: pixel reset, the
 reset conversion whose code goes to the memory, the signal conversion preloaded with it). It runs
-for about 30 minutes on one core and prints a line as each conversion ends, then D_R as `d_r`, D_S
+for about 25 minutes on one core and prints a line as each conversion ends, then D_R as `d_r`, D_S
 as `d_s1`, D_R - D_S as `code1`, and the decimator-weighted column-line difference `dcol1_mv` with
 the code `exp1` that it is judged against:
 
