@@ -52,4 +52,6 @@ for corner in sorted(base):
     print(f"| {corner} | chosen | " + " | ".join(str(b[n]) for n in names) + " | |")
     print(f"| {corner} | halved | " + " | ".join(str(h[n]) for n in names) + f" | {diff} |")
 print(f"largest difference: {worst} LSB")
+if worst > 0.5:
+    sys.exit("convergence: the codes do not agree within 0.5 LSB")
 PY
