@@ -10,7 +10,8 @@ abstol is set for PD's currents of 0.1-8 pA (R3-14).
 
 `make convergence` (tools/convergence.sh) runs dcms64 at tt, ss and ff twice on one tree: with the
 setting above, and on a copy whose dcms64 deck has reltol 5e-4, chgtol 5e-17 C, abstol 5e-16 A and
-vntol 5e-7 V. Tree: commit af751f9 (ota1 and sc1 extracted, the other cells schematic), run on
+vntol 5e-7 V. Tree: commit af751f9 with uncommitted changes to docs and scripts only (ota1 and sc1
+extracted, the other cells schematic), run on
 2026-12-22; `tools/convergence.sh --table` printed the table from those runs.
 
 | corner | setting | d_r | code1 | code2 | code3 | largest difference (counts) |
