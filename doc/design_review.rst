@@ -6,7 +6,9 @@ of the whole column at typical (R3-1 to R3-14) and the finds made while closing 
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it with its figure. Figures name their run and say whether they come from the
 schematic (kit transistors, computed junction areas, estimated wire loads), the extracted layout
-(ota1 and sc1, capacitance only) or the model. @@RUN@@
+(ota1 and sc1, capacitance only) or the model. Unless a row says otherwise, figures are from
+`signoff run signoff/mimcol.toml` in the clean-clone CI run (`bash .ci/run`, empty HOME) of commit 9157a4c on 2026-12-22, with ota1 and sc1 extracted
+and the other cells schematic; doc/results.md holds that run's whole table.
 
 .. list-table::
    :header-rows: 1
@@ -17,4 +19,144 @@ schematic (kit transistors, computed junction areas, estimated wire loads), the 
      - severity
      - fix, or why none
      - test or run (figure)
-@@ROWS@@
+   * - DR1
+     - The proportional path had the wrong sign and the loop was unstable: x1 ran to the rails.
+     - serious
+     - Cf is a switched branch on sc1's shared bottom plate that dumps into ota2's summing node in P2: y = x2 + (kf/a1) x1.
+     - colfs at 0.85 of full scale: largest settled abs(x1 - VCM) 122.7 / 119.4 / 117.4 mV and abs(y - VCM) 131.9 / 123.3 / 142.6 mV at tt / ss / ff (150 mV asked); the model's loop waits for the model (issue of the model).
+   * - DR2
+     - Which clock edge captures which decision was not fixed: the first bit was stale, the last lost.
+     - serious
+     - DCLK = CLK inverted registers b[n] at the start of P2; RST released inside the first P1; exactly M captures; the accumulator adds the updated count.
+     - Decimator bench (Icarus): failures 0, unknown outputs after reset 0; planted fault dec_old_count caught; colfs conversion 3 (VIN at VREFN).
+   * - DR3
+     - Breaking the loop at the OTA's output moved part of the load to the probe: a true 72 deg read 56 deg.
+     - serious
+     - Tian's two injections at the OTA output port, 1 Gohm across Ci, P1, P2 and reset held.
+     - ota1pm with ota1 and sc1 extracted: 60.7 / 63.4 / 70.2 deg, reset 56.5 / 59.4 / 66.7 deg; ota2pm 68.3 / 69.6 / 66.6 deg; tests/test_tian.py.
+   * - DR4
+     - The ideal-code identity lacked 1/a2: off by up to 3 LSB.
+     - serious
+     - D = M(M+1)/2 (u - VREFN)/S - (x1/a1 + x2/(a1 a2))/S.
+     - meas/dcms.py judges codes against the identity's signal term (tests/test_dcms.py); the model's identity test to 1e-9 waits for the model.
+   * - DR5
+     - The photodiode node must hold its charge for 66 ms, and thin-oxide devices leak.
+     - serious
+     - Reset through sg13_hv_pmos, SF drain on VRST, SF 1.2/0.13 um with select 0.5/0.3 um (R3-4); shortened benches inject the full-delay leakage charge.
+     - pixleak: PD-node current at 0.99 V 0.256 / 0.241 fA (tt / ss), 0.446 fA at ff/27 C (0.5 fA asked); 66 ms drift at 85 C 5.97 % (ff), 7.9 % (ff, 1.08 V, vrow 1.35 V), 2.04 % (ss) (10 % asked).
+   * - DR6
+     - Mid-rail switches are weak at ss/-20 C/1.08 V.
+     - serious
+     - VCM = 0.3 V, PMOS-input OTAs and comparator, NMOS switches but the VREFP transmission gate.
+     - sw, 30 samples at ss/-20 C with sc1 extracted: VREFP gate 13.8 kohm (15 asked), VIN switch 4.99 kohm (10 asked), mean + 3 sigma (7.35 and 5.01 on the schematic).
+   * - DR7
+     - Overload, recovery and black sun had no bench.
+     - serious
+     - RST clears a railed integrator; the decimator's sat and dr_min.
+     - ovl (new): a reset conversion right after a conversion at 0.02 V, against the same after a clean start: 0 / 0 / 0 LSB at tt / ss / ff (1 asked), x1 railed in the overload; decimator bench for black sun and sat. The model's photocurrent sweep waits for the model.
+   * - DR8
+     - Mode changes across the 66 ms pipeline mixed ratios.
+     - serious
+     - osr_255 latched at start; the datasheet says the first frame after power-up or a ratio change is not valid.
+     - Decimator bench: ratio 64 then 255, toggles mid-conversion, negative codes, preload 32640 (failures 0).
+   * - DR9
+     - At M = 64 the spread row measures the quantiser.
+     - serious
+     - The spread bench runs the model at M = 255 and prints the unquantised gain too.
+     - Not run: the spread bench needs the model (signoff/pending: mimcol:spec:gain_spread).
+   * - R2-1
+     - The first integrator's layout was specified work with no part.
+     - serious
+     - layout/integ1.py draws ota1 and sc1 (IHP PCells, common-centroid capacitor array with a dummy ring, 31.96 um wide); signoff/integ1.toml of kind analog; mimcol simulates both extracted.
+     - signoff run signoff/integ1.toml: SIGNOFF PASS (DRC, LVS, extraction of both cells; ota1pm worst phase 60.7 / 63.4 / 70.2 deg at tt / ss / ff extracted); planted fault ci1_top_plate_on_ts caught by LVS; tests/test_layout.py.
+   * - R2-2
+     - The sign of code and its full scale were unstated.
+     - lesser
+     - code is 17-bit two's complement; full scale +M(M+1)/2.
+     - Decimator bench cases (dark -10 reads 1FFF6 hex; black sun +32640 with sat).
+   * - R3-1
+     - The whole-column decks stepped over 1-3 fF logic edges (default chgtol): ss stopped, ff gave 2.17 LSB.
+     - serious
+     - One setting for dcms64, col255, colfs and ovl: trap, reltol 1e-3, chgtol 1e-16 C, abstol 1e-15 A; failure notes corrected.
+     - dcms64 runs at every corner: INL 0.647 / 0.615 / 0.0977 LSB at tt / ss / ff; halved tolerances (make convergence, doc/convergence.md): codes equal at ss, D_R - D_S within one count at tt and ff (D_R two counts at ff): not within the 0.5 LSB asked, so R3-1 stays open in part.
+   * - R3-2
+     - At ff P1D's edge kicked VCM 1.3 ns before the strobe: 16 % of decisions went against sign(y - VCM).
+     - serious
+     - The comparator's reference is its own unswitched line (column port vcmc); clk prints the strobe's clearance (cmp_clear_ns).
+     - dcms64 and colfs count decisions against sign(y - VCM) beyond 5 mV at the strobe, tt / ss / ff: 0 / 0 / 0 and 0 / 0 / 0 (rows cmp_ref_dcms64, cmp_ref_colfs, 0 asked); dr1_y_swing at ff 142.6 mV (was 180).
+   * - R3-3
+     - RST_N's high level at vdd left the reset PMOS 80 mV above its source: 212 % drift at ff/85 C/1.08 V.
+     - serious
+     - RST_N swings to the row driver's supply vrow in every bench.
+     - pixleak: 7.9 % at ff/85 C/1.08 V/vrow 1.35 V, 2.04 % at ss/85 C (10 % asked).
+   * - R3-4
+     - The SF's gate leaked 1.08 fA at ff/27 C against the 0.5 fA budget.
+     - serious
+     - SF 1.2/0.13 um, select 0.5/0.3 um: the unselected SF's source no longer sags; row pix_leak_dark_ff.
+     - pixleak at ff/27 C: 0.446 fA; SF 1/f through the DCMS transfer 85.7 / 83.0 / 86.2 uV at tt / ss / ff, 27 C (pixdc; 100 uV budget).
+   * - R3-5
+     - Off pixels as pixel m=599: m on a project subcircuit can be dropped and shares one draw.
+     - lesser
+     - benches/offpix.inc: the off pixels' SF and select as kit devices with the kit's m=599.
+     - tools/offpix_check.sh tt: against 599 generated instances, reset level within 0.016 mV, settling within 0.004 % (doc/crossings.md).
+   * - R3-6
+     - ota1 missed 40 dB over its window at ff/85 C (39.1 dB) and its margin at ff/-20 C was 60.5 deg, a crossing no row judged.
+     - serious
+     - ota1 re-biased (bias branch L, tail boost); rows ota1_pm_cold and ota1_gain_window_lowv added.
+     - ota1dc window 49.1 / 57.0 / 37.5 dB at tt / ss / ff extracted: ff unmet, pending after six attempts; ota1pm at ff/-20 C 57.4 deg extracted: unmet, pending after three attempts; int1_gain at ff/85 C/1.08 V -0.175 %.
+   * - R3-7
+     - The first integrator's charge residue was 173-494 uV against 120 uV.
+     - serious
+     - Slew booster retuned over both passive corners (tail boost 5.6x to 3.5x); layout coupling cut.
+     - int1tr extracted: 544.7 / 550.8 / 423.5 uV at tt / ss / ff: still open, pending with its attempts (doc/failures.md).
+   * - R3-8
+     - Operating points failed at crossings (clk at sf/-20 C, pixcol at ss with bcs): NaN.
+     - lesser
+     - clk, cmp, cmpofs, sw, ota1pm, ota2pm, int1tr, pixcol and the whole-column decks start from a defined state (.ic with uic, or .nodeset).
+     - clk at sf/-20 C gives figures (gap 4.22 ns); pixcol at ss_bcs gives figures (doc/crossings.md). Still open: in the CI run ota2pm and sw reached their operating points only by ngspice's transient fallback (signoff's note), sw with sc1 extracted; their figures are met (signoff/pending: op_fallback).
+   * - R3-9
+     - Cells carried their design history (ota1.sp 68 comment lines).
+     - lesser
+     - Cells keep labels and size reasons; history in doc/failures.md.
+     - Read: ota1, ota2, comparator, clkgen, sc2, pixel, colsink rewritten; sc1's header kept (how it works).
+   * - R3-10
+     - The review table was not where the brief asks.
+     - lesser
+     - This table, doc/design_review.rst.
+     - This file.
+   * - R3-11
+     - Blocks were measured at another bias than the column runs at (+14 %).
+     - serious
+     - One IREF fixture, benches/iref.inc (1 uA, 10 Mohm to vdd), in every bench.
+     - ota1 current 10.4 / 9.54 / 11.9 uA (tt / ss / ff) at the column's bias (12 asked).
+   * - R3-12
+     - sink_margin could not fail in weak inversion; the sink's current moved 35 % over the swing.
+     - serious
+     - Sink L = 2 um; row sink_sat (gds/ID at 0.10 V minus at 0.20 V, at most 0.9 /V, from the plan's 20 mV to spare); PD-to-COL gain printed.
+     - pixdc: sink_sat 0.84 / 0.305 /V at tt / ss (0.9 asked); sink current moves 10.6-15.6 % over the swing.
+   * - R3-13
+     - VIN was sampled at P1D's fall, the charge is fixed at P1's fall.
+     - lesser
+     - meas/dcms.py samples at P1's fall, as int1tr.py does.
+     - tests/test_dcms.py (edge test on P1); every whole-column run.
+   * - R3-14
+     - PD's currents sat below ngspice's current tolerance; pixcol's PD drifted 2 pA.
+     - lesser
+     - abstol 1e-15 A in the whole-column decks and pixcol.
+     - pixcol: the 2 pA came from its failed operating point, not abstol: with the .ic start PD drifts by the SF's gate current (227 fA at tt), the same at abstol 1e-12, 1e-15 and 1e-16 (233, 227, 227 fA).
+   * - P-1
+     - Extracted, ota1's margin at ff/-20 C is 57.4 deg.
+     - serious
+     - Not fixed: a lower mirror ratio trades it for int1_gain at ss.
+     - Pending (ota1_pm_cold), three attempts in doc/failures.md.
+   * - P-2
+     - y still moves after the strobe (ota2 settling into P1), up to 15 mV at ff.
+     - lesser
+     - None needed: decisions against y at the strobe are 0, and a late y acts as comparator noise that the loop shapes.
+     - dcms64 and colfs print y_late_mv.
+   * - P-3
+     - The drawn sc1's coupling moved a1 by 1-3 %.
+     - serious
+     - Cs1 in the array's corners, ts on M2 under the ring, vg on narrow top-metal bridges away from vo.
+     - int1tr extracted: int1_gain -0.129 / -0.00654 / -0.0501 % at tt / ss / ff (0.2 asked).
+

@@ -30,24 +30,25 @@ flow). Its `code` is 17-bit two's complement; full scale is the positive value M
 
 ## Results
 
-From `signoff run signoff/mimcol.toml` at commit 33d40ce (2026-12-22), on the schematic: kit
-transistors with computed junction areas and estimated wire loads; no layout is extracted yet and
-the model is not built. The worst corner is named; the whole table, every project row included, is
-in `doc/results.md`. Rows not met or not measured are in `signoff/pending` with their reasons.
+From `signoff run signoff/mimcol.toml` in the clean-clone CI run of commit 9157a4c (2026-12-22):
+ota1 and sc1 extracted from their layout (capacitance), the other cells schematic; the model is not
+built. The worst corner is named; the whole table, every project row included, is in
+`doc/results.md`. Rows not met or not measured are in `signoff/pending` with their reasons.
+`signoff run signoff/integ1.toml` (the drawn first integrator) ended SIGNOFF PASS in that run.
 
 | row (specification) | limit | figure (worst) | where | status |
 |---|---|---|---|---|
-| DCMS INL, ratio 64, three levels, one shared reset conversion | <= 2 LSB | 0.47 LSB at tt; 2.17 LSB at ff; no value at ss (ngspice stopped) | dcms64 | open |
-| D_R - D_S error at the 75 mV level, ratio 64 (function, every corner) | <= 2 % | 0.32 % at tt, 0.007 % at ff; no value at ss | dcms64 | open |
-| D_R - D_S against decimator-weighted column samples, ratio 255, photocurrent on (function at tt) | <= 2 % | 0.49 % | col255, tt | met |
-| column power at tt, 1.2 V, 27 C, 5 MHz | <= 80 uW | 38.0 uW | col255, tt | met |
+| DCMS INL, ratio 64, three levels, one shared reset conversion | <= 2 LSB | 0.65 LSB (tt); 0.62 ss, 0.10 ff | dcms64 | met |
+| D_R - D_S error at the 75 mV level, ratio 64 (function, every corner) | <= 2 % | 0.94 % (tt); 0.57 ss, 0.37 ff | dcms64 | met |
+| D_R - D_S against decimator-weighted column samples, ratio 255 (function at tt) | <= 2 % | 0.46 % | col255, tt | met |
+| column power at tt, 1.2 V, 27 C, 5 MHz | <= 80 uW | 37.3 uW | col255, tt | met |
 | first OTA yield, 40 dB over the swing, ss at -20 and 85 C | >= 28 of 30 | 30 of 30 at both | ota1dc, 30 samples | met |
-| first OTA phase margin in integrator feedback | >= 60 deg | 62.4 deg (tt) | ota1pm | met on the schematic; extracted figure waits for the layout |
-| second OTA phase margin | >= 60 deg | 66.9 deg (ff) | ota2pm | met |
+| first OTA phase margin in integrator feedback, extracted | >= 60 deg | 60.7 deg (tt) | ota1pm | met |
+| second OTA phase margin | >= 60 deg | 66.6 deg (ff) | ota2pm | met |
 | noise with DCMS at ratio 255 (model) | <= 250 uV | not measured | noise | model not built |
 | column gain spread, 30 samples (model) | <= 0.3 % | not measured | spread | model not built |
 | model against transistors | <= 2 LSB | not measured | agree | model not built |
-| decimator bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 (57 checks) | dec, Icarus | met |
+| decimator bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | dec, Icarus | met |
 | decimator routing violations / setup / hold slack (slow and fast, 5 % derate) | 0 / >= 0 / >= 0 | 0 / 156.1 ns / 0.21 ns | flow, OpenROAD | met |
 
 ## Two commands on a fresh machine

@@ -1,20 +1,22 @@
 # CI times
 
-From one run of `.ci/run` (`bash .ci/run` with an empty HOME, CI=true) on a clean clone of commit
-caea68d, on this 8-core machine, 2026-12-22: 23 min 27 s in all (`signoff run
-signoff/mimcol.toml`: spec 1288 s, faults 108 s; pytest 7 s). Each bench's time at tt, from its run
-folder's first and last files (bench start to last write), in seconds. The benches run side by side,
-so the whole-column col255 (one row at ratio 255, 800 clock cycles on transistors) sets the length
+From one run of `.ci/run` (`bash .ci/run` with an empty HOME, CI=true, no standard input) on a
+clean clone of commit 9157a4c with ../shared beside it, on this 8-core machine, 2026-12-22: 26 min
+11 s wall in all, 162 min 22 s of user CPU time (bash `time` around `.ci/run`), which bounds the
+sum of every bench's run time. Two single-core convergence runs (tools/convergence.sh) shared the
+machine for the first few minutes. The benches run side by side; col255 with ota1 and sc1 extracted
+(24 minutes alone on one core, `signoff sim signoff/mimcol.toml col255 --corner tt`) sets the length
 of the run.
 
-| bench at tt | s |
+That run ended SIGNOFF FAIL on the faults check alone: the top_plate_phase patch no longer applied
+to cells/sc1.sp. The patch was remade (and now changes the drawing too, so that the extracted sc1
+carries the slip); `signoff run signoff/mimcol.toml --only faults` then gave int1_gain errors of
+-92 to -94 % on the patched copy. cmp_offset was judged at tt alone in that run; it now runs its 30
+samples at tt, ss and ff (about 60 more samples of 8-10 s each, about 9 CPU minutes more). The
+whole CI was not run again after these two changes.
+
+| part | time |
 |---|---|
-| col255 | 1260 |
-| colfs | 522 |
-| dcms64 | 292 (ff: 345; ss: 54, where ngspice stops at 10.4 us) |
-| flow (OpenROAD, decimator) | 151 |
-| int1tr | 100 |
-| cmp (nominal; its 30 mismatch samples run beside it) | 66 |
-| pixcol | 45 |
-| clk | 30 |
-| ota1pm, ota2pm, ota1dc, sw, pixleak, dec | 3 or less each |
+| pytest (79 cases) | 9 s |
+| layout and `signoff run signoff/integ1.toml` | under 1 min |
+| `signoff run signoff/mimcol.toml` | about 25 min |
