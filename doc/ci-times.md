@@ -12,8 +12,9 @@ That run ended SIGNOFF FAIL on the faults check alone: the top_plate_phase patch
 to cells/sc1.sp. The patch was remade (and now changes the drawing too, so that the extracted sc1
 carries the slip); `signoff run signoff/mimcol.toml --only faults` then gave int1_gain errors of
 -92 to -94 % on the patched copy. cmp_offset was judged at tt alone in that run; it now runs its 30
-samples at tt, ss and ff (about 60 more samples of 8-10 s each, about 9 CPU minutes more). The
-whole CI was not run again after these two changes.
+samples at tt, ss and ff (about 60 more samples of 8-10 s each, about 9 CPU minutes more). A second clean-clone run of commit 432a70b (same way, 2026-12-22) passed: 26 min 13 s wall, 166 min
+28 s of user CPU; integ1 SIGNOFF PASS; mimcol SIGNOFF OPEN (spec 52 of 59, every miss pending;
+faults 2 of 2); exit 0.
 
 | part | time |
 |---|---|
