@@ -150,7 +150,7 @@ and the other cells schematic; doc/results.md holds that run's whole table.
      - Not fixed: a lower mirror ratio trades it for int1_gain at ss.
      - Pending (ota1_pm_cold), three attempts in doc/failures.md.
    * - P-2
-     - y still moves after the strobe (ota2 settling into P1), up to 15 mV at ff.
+     - y still moves after the strobe (ota2 settling into P1): up to 17 mV at ff (y_late_mv of colfs and dcms64, CI run of 432a70b).
      - lesser
      - None needed: decisions against y at the strobe are 0, and a late y acts as comparator noise that the loop shapes.
      - dcms64 and colfs print y_late_mv.

@@ -59,7 +59,7 @@ has every row.
 | ota2 phase margin, worst phase / reset | 68.3 / 67.2 deg | 69.6 / 68.5 deg | 66.6 / 65.4 deg | ota2pm |
 | ota2 DC gain at VCM / least over y's swing | 49.0 / 40.8 dB | 50.1 / 46.8 dB | 47.5 / 33.8 dB | ota2dc |
 | comparator decision at 1 mV / kick on y / loaded threshold | 4.32 ns / 1.27 mV / 0.532 mV | 7.02 ns / 0.954 mV / 0.194 mV | 3.38 ns / 1.72 mV / 0.913 mV | cmp |
-| comparator offset sigma, 30 samples | 2.28 mV | not run (tt only in that run); 2.06 mV at 85 C | not run | cmpofs |
+| comparator offset sigma, 30 samples (CI run of 432a70b) | 2.28 mV | 1.89 mV; 2.06 mV at 85 C | 3.02 mV | cmpofs |
 | non-overlap gap / CMP delay after P1 / clock generator current | 4.13 ns / 6.85 ns / 4.69 uA | 4.63 ns / 9.38 ns | 4.21 ns / 5.45 ns; gap 2.95 ns at -20 C | clk |
 | VREFP transmission gate / VIN switch, mean + 3 sigma | - | 13.8 / 4.99 kohm (sc1 extracted) | - | sw, 30 samples |
 | decimator setup / hold slack (slow and fast, 5 % derate), routing violations | 156.1 ns / 0.213 ns, 0 | | | flow |

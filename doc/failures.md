@@ -243,7 +243,8 @@ names a `signoff sim` run; "now" figures are `signoff sim signoff/mimcol.toml BE
   shared bottom plate, and its charge kicks the switched VCM line (1 kohm, no decoupling), which
   was also the comparator's reference. Fix: the comparator's reference is its own unswitched line
   (port vcmc); dcms64 and colfs count decisions against sign(y - VCM) at the strobe (dec_wrong).
-  y itself still moves up to 8 mV after the strobe at ff (y_late_mv): ota2 settling into P1.
+  y itself still moves up to 17 mV after the strobe at ff (y_late_mv, CI run of 432a70b): ota2
+  settling into P1; decisions judged at the strobe are right.
 - **The planted Cf-phase fault could not be caught.** Cause: on the patched copy colfs stopped at
   'timestep too small' with gear, and a crash is no catch. Fix: the circuit fault is a top-plate
   switch on the wrong phase, which int1tr catches (gain error -99.97 %).
