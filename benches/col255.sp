@@ -49,7 +49,7 @@ ileak pd 0 {ileak}
 * against chgtol; the clock generator's 1-3 fF logic nets swing only 1-4 fC, below the default
 * 1e-14 C, which let the steps jump over clock edges (R3-1). xtrtol keeps the default 7 (XSPICE's
 * bridges would cut trtol to 1). abstol: PD's currents are 0.1-8 pA, below the default 1 pA
-* (R3-14). Halved tolerances move no code by 0.5 LSB: doc/convergence.md.
+* (R3-14). Halved tolerances move the resolved D_R - D_S of dcms64 by 0.24 LSB at most (doc/convergence.md).
 .options reltol=1e-3 chgtol=1e-16 abstol=1e-15 method=trap
 .control
 set xtrtol=7

@@ -41,6 +41,9 @@ rrn vrns vrefn 1k
 XOTA vcm vg2 oo vbp vdd vss ota2
 XSC x1 vcm vg2 y p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst vdd vss sc2
 rdc vg2 y 1g
+* sc1's CX1 plate floats in P2 (its P1 switch open): 1 Gohm to VCM gives the operating point a
+* DC path (R3-8; without it ss reached its OP only by the transient fallback)
+rcx xsc1.cx vcms 1g
 XCMP y vcm vss q qb vdd vss comparator
 * sc1 with q = 0: P2P low, P2N = P2D; rst low (sc1's reset shorts ota1's Ci1, not ota2's)
 XSC1 col vrefp vrefn vcm vg1 x1 vg2 p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b vss vdd p2d p2d_b

@@ -1,8 +1,8 @@
 * sw: on-resistance of sc1's switches against node voltage (DR6)
 * Simulates two sc1 instances with static phases (one mismatch draw each per run):
-* - XN: P1D high, so the VIN switch (NMOS 3/0.13 um, the NMOS switch with the widest range of
+* - XN: P1 and P1D high, so the VIN switch (NMOS 3/0.13 um, the NMOS switch with the widest range of
 *   levels, 0.05-0.45 V) joins vin to the shared bottom plate bp;
-* - XT: P2P high (p2p = vdd, p2p_b = 0), so the VREFP transmission gate joins vrefp to bp.
+* - XT: P2P high (p2p = vdd, p2p_b = 0) and P1 high, so the VREFP transmission gate joins vrefp to bp.
 * Both ends of the switch sit at the node voltage V (vin or vrefp from a source, bp from a source
 * on the inner net); an AC run at 10 Hz (the capacitors on bp are open there) gives the switch
 * conductance, R = 1/|i|. V steps 0.05..0.45 V by 0.05 for the NMOS; 0.55 V (VREFP) for the gate.
@@ -11,8 +11,8 @@
 .include ../cells/sc1.sp
 
 Vdd vdd 0 dc {vdd}
-* NMOS switch (P1D on): sc1 pins vin vrefp vrefn vcm vg vo vg2, phases, rst, vdd, vss
-XN nvin nrp nrn ncm nvg nvo nvg2 0 vdd vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 sc1
+* NMOS switch (P1 and P1D on): sc1 pins vin vrefp vrefn vcm vg vo vg2, phases, rst, vdd, vss
+XN nvin nrp nrn ncm nvg nvo nvg2 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 sc1
 Vnv nvin 0 dc 0.3
 Vnb xn.bp 0 dc 0.3 ac 1
 * the other pins of XN at quiet levels through 1 kohm
@@ -23,8 +23,11 @@ Rn4 nvg ncms 1k
 Rn5 nvo ncms 1k
 Rn6 nvg2 ncms 1k
 Vncm ncms 0 dc 0.3
-* transmission gate (P2P on)
-XT tvin tvrp tvrn tcm tvg tvo tvg2 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 0 vdd 0 vdd 0 sc1
+* transmission gate (P2P on, and P1)
+* P1 on in both holds the top plates and CX1 at VCM and vo: with those switches open the plates
+* float and the operating point was found only by the transient fallback (R3-8). At 10 Hz the
+* capacitors pass no current, so the switch's conductance is unchanged.
+XT tvin tvrp tvrn tcm tvg tvo tvg2 vdd 0 0 vdd 0 vdd 0 vdd vdd 0 0 vdd 0 vdd 0 sc1
 Vtr tvrp 0 dc {vrefp}
 Vtb xt.bp 0 dc {vrefp} ac 1
 Rt1 tvin tcms 1k
@@ -34,8 +37,6 @@ Rt4 tvg tcms 1k
 Rt5 tvo tcms 1k
 Rt6 tvg2 tcms 1k
 Vtcm tcms 0 dc 0.3
-* start state (R3-8): the top plates and CX1, isolated by open switches in both instances
-.nodeset v(xn.ts)=0.3 v(xn.tf)=0.3 v(xn.cx)=0.3 v(xt.ts)=0.3 v(xt.tf)=0.3 v(xt.cx)=0.3
 
 .control
 set rlist = ( )

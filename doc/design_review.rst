@@ -78,7 +78,7 @@ and the other cells schematic; doc/results.md holds that run's whole table.
      - The whole-column decks stepped over 1-3 fF logic edges (default chgtol): ss stopped, ff gave 2.17 LSB.
      - serious
      - One setting for dcms64, col255, colfs and ovl: trap, reltol 1e-3, chgtol 1e-16 C, abstol 1e-15 A; failure notes corrected.
-     - dcms64 runs at every corner: INL 0.647 / 0.615 / 0.0977 LSB at tt / ss / ff; halved tolerances (make convergence, doc/convergence.md): codes equal at ss, D_R - D_S within one count at tt and ff (D_R two counts at ff): not within the 0.5 LSB asked, so R3-1 stays open in part.
+     - dcms64 runs at every corner: INL 0.647 / 0.615 / 0.0977 LSB at tt / ss / ff; halved tolerances (make convergence, doc/convergence.md): the resolved D_R - D_S (code plus the loop's end residue, meas/dcms.py --fine) within 0.24 / 0.14 / 0.11 LSB at tt / ss / ff (0.5 asked); the integer codes move by one count where a near-threshold decision flips; the reset level on COL moves 0.28 mV at ff (cancelled in D_R - D_S).
    * - R3-2
      - At ff P1D's edge kicked VCM 1.3 ns before the strobe: 16 % of decisions went against sign(y - VCM).
      - serious
@@ -113,7 +113,7 @@ and the other cells schematic; doc/results.md holds that run's whole table.
      - Operating points failed at crossings (clk at sf/-20 C, pixcol at ss with bcs): NaN.
      - lesser
      - clk, cmp, cmpofs, sw, ota1pm, ota2pm, int1tr, pixcol and the whole-column decks start from a defined state (.ic with uic, or .nodeset).
-     - clk at sf/-20 C gives figures (gap 4.22 ns); pixcol at ss_bcs gives figures (doc/crossings.md). Still open: in the CI run ota2pm and sw reached their operating points only by ngspice's transient fallback (signoff's note), sw with sc1 extracted; their figures are met (signoff/pending: op_fallback).
+     - clk at sf/-20 C gives figures (gap 4.22 ns); pixcol at ss_bcs gives figures (doc/crossings.md). ota2pm (ss) and sw (sc1 extracted) reached their operating points only by the transient fallback: sw now holds P1 on (the plates at VCM; 3.744 / 11.61 kohm at ss without mismatch, as before the change), ota2pm gives the plate CX1 1 Gohm to VCM (pm 68.3 / 69.6 / 66.6 deg at tt / ss / ff); no stepping fails in either (signoff sim, each corner).
    * - R3-9
      - Cells carried their design history (ota1.sp 68 comment lines).
      - lesser

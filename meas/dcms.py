@@ -35,6 +35,13 @@ prints dec_wrong: the decisions against sign(y - VCM) where |y - VCM| > 5 mV, y 
 (CMP's rise in each sampling P1) and q at that P1's fall, over every sample instant of every
 conversion; dec_judged, how many decisions had |y - VCM| > 5 mV; and y_late_mv, the largest
 |y at P1's fall - y at the strobe| (how far y still moved after the comparator took it).
+With --fine (and --vcm, x1 and y in the record) it also prints each conversion's code with its
+residue: the loop's identity D = M(M+1)/2 (u - VREFN)/S - (x1/a1 + x2/(a1 a2))/S, with
+x2 = y - (kf/a1) x1 (DR1), gives the resolved code F = D + (x1/a1 + x2/(a1 a2))/S, x1 and y taken
+from VCM 3 ns before RST rises at the conversion's end (after its M-th integration). It prints
+fine_d_r and fineJ = codeJ + residue_R - residue_J, which move smoothly where a code moves by a
+whole count when one decision near the threshold flips (doc/convergence.md). a1, a2, kf are the
+design's ratios 0.25, 0.15, 0.1125.
 Any missing, garbled or short input is an error: the script exits non-zero and says why.
 
 Usage: dcms.py --m M [--data FILE] [--log FILE] [--vdd V] [--s VOLTS]
@@ -188,6 +195,38 @@ def recovery(codes, chosen, conversions):
     return {"recover_lsb": max(abs(codes[k] - reference) for k in chosen[1:])}
 
 
+def end_states(times, x1, y, rst, vdd, vcm, before=3e-9):
+    """x1 and y from VCM at each conversion's end: just before RST rises after each RST fall."""
+    falls = crossings(times, rst, vdd / 2, falling=True)
+    rises = crossings(times, rst, vdd / 2, falling=False)
+    out = []
+    for start in falls:
+        later = [t for t in rises if t > start]
+        if not later:
+            raise MeasureError(f"the conversion starting at {start * 1e6:.3f} us never ends (RST stays low)")
+        t = later[0] - before
+        out.append((value_at(times, x1, t) - vcm, value_at(times, y, t) - vcm))
+    return out
+
+
+def residue_counts(x1, y, s, a1=0.25, a2=0.15, kf=0.1125):
+    """(x1/a1 + x2/(a1 a2))/S with x2 = y - (kf/a1) x1: the identity's residue, in counts."""
+    x2 = y - (kf / a1) * x1
+    return (x1 / a1 + x2 / (a1 * a2)) / s
+
+
+def fine_codes(codes, ends, s):
+    """fine_d_r and fineJ: each code with the residue of its own conversion and of the reset one."""
+    d_r, signal = codes
+    if len(ends) != len(signal) + 1:
+        raise MeasureError(f"{len(ends)} conversions in the record but {len(signal) + 1} codes in the log")
+    res = [residue_counts(x1, y, s) for x1, y in ends]
+    out = {"fine_d_r": d_r + res[0]}
+    for j, code in enumerate(signal, 1):
+        out[f"fine{j}"] = code + res[0] - res[j]
+    return out
+
+
 def weights(m):
     """The decimator's weights of the samples u_1..u_M: M+1-n."""
     return [m + 1 - n for n in range(1, m + 1)]
@@ -238,6 +277,7 @@ def main(argv=None):
     parser.add_argument("--vcm", type=float, help="with x1 and y in the record: print their settled swings")
     parser.add_argument("--swing", help="conversions whose settled swings count, as 1,2 (default: all)")
     parser.add_argument("--recover", help="reference conversion, then those judged against it, as 0,2,3")
+    parser.add_argument("--fine", action="store_true", help="with x1 and y: each code with its residue (fine_d_r, fineJ)")
     parser.add_argument("--decisions", action="store_true", help="with q in the record: count decisions against sign(y - VCM)")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", "")
@@ -252,6 +292,8 @@ def main(argv=None):
             raise MeasureError("give --data, --log, --vdd and --s, or run as a post script under signoff")
         if args.m not in (64, 255):
             raise MeasureError(f"M = {args.m}: the decimator runs at 64 or 255")
+        if args.fine and args.vcm is None:
+            raise MeasureError("--fine needs --vcm")
         if args.decisions and args.vcm is None:
             raise MeasureError("--decisions needs --vcm")
         waves = 7 if args.decisions else 5 if args.vcm is not None else 3
@@ -289,6 +331,8 @@ def main(argv=None):
                 instants = [instants[j] for j in chosen]
             out["x1_dev_mv"] = settled_swing(times, columns[3], instants, args.vcm)
             out["y_dev_mv"] = settled_swing(times, columns[4], instants, args.vcm)
+        if args.fine:
+            out |= fine_codes(read_codes(args.log), end_states(times, columns[3], columns[4], rst, args.vdd, args.vcm), args.s)
         if args.decisions:
             every = sample_times(times, p1, rst, args.m, args.vdd)
             wrong, judged, late = wrong_decisions(times, columns[4], columns[5], columns[6], every, args.vcm, args.vdd)

@@ -298,3 +298,30 @@ def test_recovery_garbled_input_fails():
         dcms.recovery([100, 7, 101, 98], [0], 4)
     with pytest.raises(dcms.MeasureError):
         dcms.recovery([100, 7, 101], [0, 2], 4)
+
+
+def test_residue_counts_known_answer():
+    # x1 = 0.05 V, y = 0.0675 V: x2 = y - 0.45 x1 = 0.045 V; (0.05/0.25 + 0.045/0.0375)/0.5 = 2.8
+    assert dcms.residue_counts(0.05, 0.0675, 0.5) == pytest.approx(2.8)
+    # a factor of 2 in S or a swapped x1/y is seen
+    assert dcms.residue_counts(0.0675, 0.05, 0.5) != pytest.approx(2.8, abs=0.1)
+
+
+def test_fine_codes_use_reset_and_own_residue():
+    ends = [(0.0, 0.0375 * 0.5), (0.0, 0.0)]        # reset conversion: residue 1.0 count
+    assert dcms.fine_codes((100, [40]), ends, 0.5) == pytest.approx({"fine_d_r": 101.0, "fine1": 41.0})
+    ends = [(0.0, 0.0), (0.0, 0.0375 * 0.5)]        # signal conversion's residue subtracts
+    assert dcms.fine_codes((100, [40]), ends, 0.5)["fine1"] == pytest.approx(39.0)
+    with pytest.raises(dcms.MeasureError):
+        dcms.fine_codes((100, [40, 50]), ends, 0.5)
+
+
+def test_end_states_before_rst_rises():
+    times = [0, 10e-9, 11e-9, 100e-9, 101e-9, 200e-9]
+    rst = [VDD, VDD, 0, 0, VDD, VDD]
+    x1 = [0.3, 0.3, 0.3, 0.35, 0.30, 0.30]          # reset to VCM as RST rises
+    y = [0.3, 0.3, 0.3, 0.28, 0.30, 0.30]
+    (dx, dy), = dcms.end_states(times, x1, y, rst, VDD, 0.3)
+    assert dx == pytest.approx(0.05, abs=2e-3) and dy == pytest.approx(-0.02, abs=2e-3)
+    with pytest.raises(dcms.MeasureError):
+        dcms.end_states(times[:4], x1[:4], y[:4], rst[:4], VDD, 0.3)

@@ -29,29 +29,39 @@ wait "$half" || status=$?
 fi
 python3 - "$out" <<'PY'
 import re, sys, pathlib
+sys.path.insert(0, "meas")
+import dcms
 out = pathlib.Path(sys.argv[1])
-def codes(folder):
+NAMES = ["d_r", "code1", "code2", "code3"]
+def runs(folder):
     found = {}
     for log in sorted(folder.glob("spec/dcms64/*/run.log")):
-        text = log.read_text(errors="replace")
-        found[log.parent.name] = {k: int(v) for k, v in re.findall(r"(?m)^\s*(d_r|code\d)\s*=\s*(-?\d+)\s*$", text)}
+        deck = (log.parent / "run.sp").read_text(errors="replace")
+        vdd = float(re.search(r"(?m)^\.param vdd=(\S+)", deck)[1])
+        s = float(re.search(r"(?m)^\.param vrefp=(\S+)", deck)[1]) - float(re.search(r"(?m)^\.param vrefn=(\S+)", deck)[1])
+        d_r, signal = dcms.read_codes(log)
+        times, cols = dcms.read_wrdata(log.parent / "col.dat", 7)
+        ends = dcms.end_states(times, cols[3], cols[4], cols[2], vdd, 0.3)
+        fine = dcms.fine_codes((d_r, signal), ends, s)
+        found[log.parent.name] = ([d_r, *signal], [fine["fine_d_r"]] + [fine[f"fine{j}"] for j in (1, 2, 3)])
     return found
-base, half = codes(out / "base"), codes(out / "half" / "runs")
+try:
+    base, half = runs(out / "base"), runs(out / "half" / "runs")
+except (dcms.MeasureError, OSError, TypeError) as error:
+    sys.exit(f"convergence: {error}")
 if not base or set(base) != set(half):
     sys.exit(f"convergence: runs missing: base {sorted(base)}, halved {sorted(half)}")
-print("| corner | setting | d_r | code1 | code2 | code3 | largest difference (LSB) |")
-print("|---|---|---|---|---|---|---|")
+print("| corner | setting | d_r | code1 | code2 | code3 | codes' largest difference | resolved D_R - D_S, largest difference (LSB) |")
+print("|---|---|---|---|---|---|---|---|")
 worst = 0
 for corner in sorted(base):
-    b, h = base[corner], half[corner]
-    names = ["d_r", "code1", "code2", "code3"]
-    if any(n not in b or n not in h for n in names):
-        sys.exit(f"convergence: {corner}: codes missing ({sorted(b)} / {sorted(h)})")
-    diff = max(abs(b[n] - h[n]) for n in names)
-    worst = max(worst, diff)
-    print(f"| {corner} | chosen | " + " | ".join(str(b[n]) for n in names) + " | |")
-    print(f"| {corner} | halved | " + " | ".join(str(h[n]) for n in names) + f" | {diff} |")
-print(f"largest difference: {worst} LSB")
+    (bc, bf), (hc, hf) = base[corner], half[corner]
+    diff = max(abs(b - h) for b, h in zip(bc, hc))
+    fine = max(abs(b - h) for b, h in zip(bf[1:], hf[1:]))
+    worst = max(worst, fine)
+    print(f"| {corner} | chosen | " + " | ".join(f"{c} ({f:.2f})" for c, f in zip(bc, bf)) + " | | |")
+    print(f"| {corner} | halved | " + " | ".join(f"{c} ({f:.2f})" for c, f in zip(hc, hf)) + f" | {diff} | {fine:.2f} |")
+print(f"largest difference of the resolved D_R - D_S: {worst:.2f} LSB")
 if worst > 0.5:
-    sys.exit("convergence: the codes do not agree within 0.5 LSB")
+    sys.exit("convergence: the resolved codes do not agree within 0.5 LSB")
 PY

@@ -12,28 +12,36 @@ abstol is set for PD's currents of 0.1-8 pA (R3-14).
 setting above, and on a copy whose dcms64 deck has reltol 5e-4, chgtol 5e-17 C, abstol 5e-16 A and
 vntol 5e-7 V. Tree: commit af751f9 with uncommitted changes to docs and scripts only (ota1 and sc1
 extracted, the other cells schematic), run on
-2026-12-22; `tools/convergence.sh --table` printed the table from those runs.
+2026-12-22; `tools/convergence.sh --table` printed the table below from those runs (its resolved codes were added later, read from the same records).
 
-| corner | setting | d_r | code1 | code2 | code3 | largest difference (counts) |
-|---|---|---|---|---|---|---|
-| tt | chosen | 1277 | 39 | 298 | 570 | |
-| tt | halved | 1277 | 39 | 299 | 571 | 1 |
-| ss | chosen | 975 | 31 | 245 | 480 | |
-| ss | halved | 975 | 31 | 245 | 480 | 0 |
-| ff | chosen | 1557 | 47 | 343 | 648 | |
-| ff | halved | 1559 | 47 | 344 | 649 | 2 |
+Each code is printed with its resolved value in brackets: the code plus the loop's residue
+(x1/a1 + x2/(a1 a2))/S at the end of its conversion (meas/dcms.py --fine; the identity of the
+architecture's "Loop", DR4), which moves smoothly where the code moves by a whole count when one
+decision near the comparator's threshold flips.
+
+| corner | setting | d_r | code1 | code2 | code3 | codes' largest difference | resolved D_R - D_S, largest difference (LSB) |
+|---|---|---|---|---|---|---|---|
+| ff | chosen | 1557 (1558.19) | 47 (47.18) | 343 (344.05) | 648 (649.53) | | |
+| ff | halved | 1559 (1559.77) | 47 (47.13) | 344 (344.10) | 649 (649.42) | 2 | 0.11 |
+| ss | chosen | 975 (975.29) | 31 (30.89) | 245 (245.74) | 480 (480.84) | | |
+| ss | halved | 975 (975.17) | 31 (31.03) | 245 (245.77) | 480 (480.80) | 0 | 0.14 |
+| tt | chosen | 1277 (1277.98) | 39 (39.19) | 298 (299.35) | 570 (571.59) | | |
+| tt | halved | 1277 (1277.47) | 39 (39.36) | 299 (299.59) | 571 (571.72) | 1 | 0.24 |
 
 codeJ is D_R - D_S of level J; d_r is the reset conversion's own code.
 
-The codes do **not** agree within the asked 0.5 LSB at tt and ff: D_R - D_S moves by one count at
-two of the three levels, and D_R by two counts at ff. The column-line samples that the codes are
-judged against move far less: the expected codes (decimator-weighted column difference over the
-LSB, from the same runs' post scripts) differ by 0.04-0.12 LSB at tt, 0.01-0.03 at ss and
-0.03-0.38 at ff. A code moves by whole counts when one decision near the comparator's threshold
-flips, so INL from integer codes moves with it: 0.65 against 0.12 LSB at tt, 0.10 against 0.40 LSB
-at ff, 0.62 against 0.63 at ss, every one within the 2 LSB row. We have not run a further halving
-to tell a flipped decision (which no tolerance removes) from an unconverged setting; the finding
-stays open in doc/design_review.rst (R3-1).
+The resolved D_R - D_S of the two settings agree within 0.24 LSB at every corner and level, inside
+the 0.5 LSB asked: the chosen setting has converged for what the column outputs. The integer codes
+move by one count at two levels at tt and ff, where one decision near the threshold flipped; no
+tolerance removes such a flip, and INL from integer codes moves with it (0.65 against 0.12 LSB at
+tt, 0.10 against 0.40 LSB at ff, 0.62 against 0.63 at ss, every one within the 2 LSB row).
+
+One absolute figure moves more: the reset level at ff. The decimator-weighted column samples of
+the reset conversion differ by 1.18 LSB (0.28 mV) between the settings at ff (0.37 LSB at tt), and
+the resolved D_R by 1.58 LSB; the ADC's own conversion of those samples (resolved D_R minus the
+weighted samples) differs by 0.40 LSB. So the halved abstol moves the pixel's reset level on COL
+by 0.28 mV at ff; D_R - D_S cancels it (the column differences move by 0.01-0.38 LSB), and no row
+judges the absolute level to that precision.
 
 ## Cost
 

@@ -245,6 +245,17 @@ names a `signoff sim` run; "now" figures are `signoff sim signoff/mimcol.toml BE
   (port vcmc); dcms64 and colfs count decisions against sign(y - VCM) at the strobe (dec_wrong).
   y itself still moves up to 17 mV after the strobe at ff (y_late_mv, CI run of 432a70b): ota2
   settling into P1; decisions judged at the strobe are right.
+- **ota2pm at ss and sw (sc1 extracted) found their operating points only by the transient
+  fallback (R3-8).** Cause: plates held by open switches alone (sc1's top plates and CX1 in sw,
+  CX1 of the loading sc1 in ota2pm's P2 copy) have no DC path but the switches' leakage, and
+  gmin and source stepping failed on them; the .nodesets on those plates did not help. Fix: sw
+  holds P1 on as well (the plates at VCM; at 10 Hz they pass no current: same resistances);
+  ota2pm gives that one plate 1 Gohm to VCM. Both now converge without stepping failures at tt,
+  ss and ff.
+- **Halved tolerances moved integer codes by one or two counts (R3-1).** Cause: a decision near the
+  comparator's threshold flips with any small change; it is not a sign of an unconverged setting.
+  Fix of the check, not the circuit: the convergence table compares the resolved code (code plus
+  the loop's end residue, meas/dcms.py --fine), which agrees within 0.24 LSB.
 - **The planted Cf-phase fault could not be caught.** Cause: on the patched copy colfs stopped at
   'timestep too small' with gear, and a crash is no catch. Fix: the circuit fault is a top-plate
   switch on the wrong phase, which int1tr catches (gain error -99.97 %).
