@@ -30,6 +30,14 @@ dec:
 flow:
 	flow/run.sh build/flow
 
+# The routed decimator's picture, doc/img/decimator.png, from the flow's final GDS.
+FLOW_GDS := build/flow/results/ihp-sg13g2/mimcol_decimator/base/6_final.gds
+.PHONY: decimator-png
+decimator-png: $(FLOW_GDS)
+	$(PYTHON) flow/layout_png.py $(FLOW_GDS) doc/img/decimator.png
+$(FLOW_GDS): $(RTL) flow/config.mk flow/constraint.sdc flow/make_tracks.tcl flow/fastroute.tcl
+	flow/run.sh build/flow
+
 # The first integrator's core drawn (ota1, sc1, integ1 in build/gds) and its picture.
 layout:
 	$(PYTHON) layout/integ1.py --out build/gds --png doc/img/integ1.png

@@ -4,7 +4,9 @@
 #   route_violations  detailed-route DRC violations left in the final layout (from the flow's report)
 #   setup_slack_ns    worst setup slack over the slow and fast corners, 5% derate, routed parasitics
 #   hold_slack_ns     worst hold slack over the same
-# Exits non-zero when the flow or the timing run fails, or a figure can't be read.
+#   width_um, height_um, area_um2   the routed die (core_*, cell_area_um2 beside them; flow/area.tcl)
+#   gl_failures, gl_unknown_after_reset   benches/dec/tb_decimator.sv on 6_final.v (flow/gl_sim.sh)
+# Exits non-zero when the flow, the timing or the gate-level run fails, or a figure can't be read.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${1:-$root/build/flow}
@@ -12,7 +14,7 @@ mkdir -p "$work"
 work=$(cd "$work" && pwd)
 export MIMCOL_ROOT=$root
 export TMPDIR=/tmp            # yosys-abc hangs on a long TMPDIR
-cores=$(nproc)
+cores=${FLOW_CORES:-$(nproc)}   # FLOW_CORES limits it on a shared machine
 log=$work/flow.log
 if ! make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
       WORK_HOME="$work" FLOW_VARIANT=base NUM_CORES="$cores" > "$log" 2>&1; then
@@ -45,3 +47,9 @@ for corner in slow:sg13g2_stdcell_slow_1p08V_125C fast:sg13g2_stdcell_fast_1p32V
 done
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
+ODB=$odb openroad -exit -no_init "$root/flow/area.tcl" > "$work/area.log" 2>&1 \
+  || { tail -n 20 "$work/area.log" >&2; echo "flow: the area run failed" >&2; exit 1; }
+for name in width_um height_um area_um2 core_width_um core_height_um cell_area_um2; do
+  grep -E "^$name = [0-9.]+$" "$work/area.log" || { echo "flow: no $name in $work/area.log" >&2; exit 1; }
+done
+"$root/flow/gl_sim.sh" "$results/6_final.v" "$work/gl"
