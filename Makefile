@@ -7,7 +7,7 @@ export PDK ?= ihp-sg13g2
 COSIM   := build/cosim
 RTL     := rtl/decimator.sv
 
-.PHONY: all cosim gmid dec flow layout column convergence pytest signoff test clean crossings
+.PHONY: all cosim gmid dec flow layout column convergence pytest signoff test clean crossings budget
 
 all: cosim
 
@@ -35,7 +35,7 @@ FLOW_GDS := build/flow/results/ihp-sg13g2/mimcol_decimator/base/6_final.gds
 .PHONY: decimator-png
 decimator-png: $(FLOW_GDS)
 	$(PYTHON) flow/layout_png.py $(FLOW_GDS) doc/img/decimator.png
-$(FLOW_GDS): $(RTL) flow/config.mk flow/constraint.sdc flow/make_tracks.tcl flow/fastroute.tcl
+$(FLOW_GDS): $(RTL) flow/config.mk flow/constraint.sdc flow/make_tracks.tcl flow/fastroute.tcl flow/pdn_strip.tcl flow/pins.tcl
 	flow/run.sh build/flow
 
 # The first integrator's core drawn (ota1, sc1, integ1 in build/gds) and its picture.
@@ -51,6 +51,12 @@ column: cosim
 # (outside CI; doc/convergence.md records its table).
 convergence: cosim
 	tools/convergence.sh build/convergence
+
+# The noise terms through the DCMS transfer at tt, 27 C: cells as schematics under
+# benches/noise.py's own tt header (signoff's noise bench runs the same decks at every corner with
+# ota1 and sc1 extracted), printed against the 250 uV limit and the 150 uV stretch.
+budget:
+	$(PYTHON) benches/noise.py --own build/budget --table
 
 pytest:
 	$(PYTHON) -m pytest -q tests

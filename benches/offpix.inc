@@ -6,6 +6,6 @@
 * tools/offpix_check.sh shows both equal on COL (doc/crossings.md).
 .subckt offpix pd vrst sel col vss
 XMSF vrst pd ns vss sg13_lv_nmos w=1.2u l=0.13u m=599
-XMSEL ns sel col vss sg13_lv_nmos w=0.5u l=0.3u m=599
+XMSEL ns sel col vss sg13_lv_nmos w=0.4u l=0.3u m=599
 XW2 ns vss cparasitic c=599f
 .ends offpix

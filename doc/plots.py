@@ -9,9 +9,16 @@ Writes, each a generated file (this script says so in its title line):
   column_states.png  dcms64 at tt: the column line, x1 and y through the reset conversion and the
                      first signal conversion
   dcms_codes.png     dcms64 at each corner whose run finished: D_R - D_S against the
-                     decimator-weighted column-line difference, with the ideal line M(M+1)/2 / S
+                     decimator-weighted column-line difference, with the ideal line M(M+1)/2 / S,
+                     and each code's error against its expected code (INL in the legend)
+  noise_terms.png    noise bench at each corner: the terms and the total (model: .noise estimate)
+  gain_spread.png    spread bench, ss at -20 and 85 C: histogram of the gain of each sample (model)
+  ota1_margin.png    ota1pm's worst phase at every corner, and at the crossings where
+                     `make crossings` left its runs in build/crossings/blocks
+  power_blocks.png   supply current by block at tt (pixcol, ota1dc, ota2dc, clk) beside col255's total
 Exits non-zero, naming the file, when a run folder or file is missing.
 """
+import glob
 import os
 import re
 import sys
@@ -93,7 +100,7 @@ def column_states(runs, out):
 
 
 def dcms_codes(runs, out):
-    fig, ax = plt.subplots(figsize=(6, 4))
+    fig, (ax, ay) = plt.subplots(1, 2, figsize=(9, 3.8))
     shown = 0
     for corner in ("tt", "ss", "ff"):
         folder = os.path.join(runs, "dcms64", corner)
@@ -104,28 +111,136 @@ def dcms_codes(runs, out):
             print(f"plots: dcms64 at {corner} gave no codes (its run stopped); left out of dcms_codes.png")
             continue
         shown += 1
-        dcol = dict(re.findall(r"(?m)^dcol(\d)_mv = (\S+)", open(post).read()))
+        text = open(post).read()
+        dcol = dict(re.findall(r"(?m)^dcol(\d)_mv = (\S+)", text))
+        exp = dict(re.findall(r"(?m)^exp(\d) = (\S+)", text))
+        inl = re.search(r"(?m)^inl_lsb = (\S+)", text)
         codes = dict(re.findall(r"(?m)^code(\d) = (\S+)", open(log).read()))
         x = [float(dcol[k]) for k in sorted(dcol)]
         y = [int(codes[k]) for k in sorted(dcol)]
+        e = [int(codes[k]) - float(exp[k]) for k in sorted(dcol)]
         ax.plot(x, y, "o", label=corner)
+        ay.plot(x, e, "o-", label=f"{corner}: INL {float(inl[1]):.2f} LSB" if inl else corner)
     if not shown:
         sys.exit("plots: no dcms64 run gave codes")
     line = np.linspace(0, 150, 10)
     ax.plot(line, line * 1e-3 * 2080 / 0.5, "k-", lw=0.5, label="M(M+1)/2 / S")
-    ax.set_xlabel("decimator-weighted column-line difference (mV)")
+    ax.set_xlabel("weighted column-line difference (mV)")
     ax.set_ylabel("D_R - D_S (LSB, M = 64)")
-    ax.legend()
-    ax.set_title("DCMS codes on transistors, one shared reset conversion\n" + NOTE, fontsize=9)
+    ax.legend(fontsize=8)
+    ay.axhline(0, color="k", lw=0.5)
+    ay.set_xlabel("weighted column-line difference (mV)")
+    ay.set_ylabel("code - expected code (LSB)")
+    ay.legend(fontsize=8)
+    fig.suptitle("DCMS codes on transistors (dcms64), one shared reset conversion\n" + NOTE, fontsize=9)
     fig.tight_layout()
-    fig.savefig(os.path.join(out, "dcms_codes.png"), dpi=90)
+    fig.savefig(os.path.join(out, "dcms_codes.png"), dpi=80)
+
+
+def values(path, wanted=None):
+    """'name = number' lines of a run's log."""
+    if not os.path.exists(path):
+        sys.exit(f"plots: no {path}")
+    found = {k: float(v) for k, v in re.findall(r"(?m)^\s*([A-Za-z_]\w*) = (-?[0-9.]+(?:e[-+]?\d+)?)\s*$", open(path).read())}
+    if wanted and any(k not in found for k in wanted):
+        sys.exit(f"plots: {path} lacks {[k for k in wanted if k not in found]}")
+    return found
+
+
+def noise_terms(runs, out):
+    terms = ["dark_shot_uv", "pd_leak_uv", "buf_1f_uv", "ota1_uv", "ktc_uv", "buf_thermal_uv", "quant_uv"]
+    fig, ax = plt.subplots(figsize=(7, 3.6))
+    corners = [c for c in ("tt", "ss", "ff") if os.path.exists(os.path.join(runs, "noise", c, "command.log"))]
+    if not corners:
+        sys.exit("plots: no noise run")
+    width = 0.8 / len(corners)
+    for k, corner in enumerate(corners):
+        v = values(os.path.join(runs, "noise", corner, "command.log"), terms + ["total_uv"])
+        ax.bar(np.arange(len(terms)) + k * width, [v[t] for t in terms], width,
+               label=f"{corner}: total {v['total_uv']:.0f} uV")
+    ax.set_xticks(np.arange(len(terms)) + 0.4 - width / 2)
+    ax.set_xticklabels([t[:-3].replace("_", " ") for t in terms], fontsize=8)
+    ax.set_ylabel("uV rms at COL (M = 255, DCMS, 66 ms)")
+    ax.legend(fontsize=8)
+    ax.set_title("Noise terms from .noise through the DCMS transfer (noise bench, 27 C)\n" + NOTE, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "noise_terms.png"), dpi=80)
+
+
+def gain_spread(runs, out):
+    fig, ax = plt.subplots(figsize=(6, 3.4))
+    shown = 0
+    for temp in ("-20", "85"):
+        logs = sorted(glob.glob(os.path.join(runs, "spread", f"ss_temp_{temp}_sample_*", "command.log")))
+        if not logs:
+            continue
+        gains = np.array([values(log, ["gain"])["gain"] for log in logs])
+        shown += 1
+        ax.hist(100 * (gains / gains.mean() - 1), bins=12, alpha=0.6,
+                label=f"ss, {temp} C: sigma/mean {100 * gains.std(ddof=1) / gains.mean():.4f} % ({len(gains)} samples)")
+    if not shown:
+        sys.exit("plots: no spread run")
+    ax.set_xlabel("gain of D_R - D_S against the mean (%)")
+    ax.set_ylabel("samples")
+    ax.legend(fontsize=8)
+    ax.set_title("Column gain spread, M = 255, 75 mV (model fed by transistor block runs)\n" + NOTE, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "gain_spread.png"), dpi=80)
+
+
+def ota1_margin(runs, out):
+    """ota1pm's worst phase at every corner of the run, and at the crossings where their run exists
+    (build/crossings/blocks/spec, `make crossings`)."""
+    points = []
+    for base, kind in ((runs, "corner"), ("build/crossings/blocks/spec", "crossing (schematic)")):
+        for post in sorted(glob.glob(os.path.join(base, "ota1pm", "*", "post.log"))):
+            v = values(post)
+            if "pm_deg" in v:
+                points.append((os.path.basename(os.path.dirname(post)), v["pm_deg"], kind))
+    if not points:
+        sys.exit("plots: no ota1pm run")
+    fig, ax = plt.subplots(figsize=(7, 3.6))
+    for kind, colour in (("corner", "C0"), ("crossing (schematic)", "C1")):
+        mine = [(n, p) for n, p, k in points if k == kind]
+        ax.barh([f"{n} ({'c' if kind == 'corner' else 'x'})" for n, _ in mine], [p for _, p in mine], color=colour,
+                label=kind + (", ota1 and sc1 extracted" if kind == "corner" else ""))
+    ax.axvline(60, color="k", lw=0.8)
+    ax.set_xlim(40, 80)
+    ax.set_xlabel("ota1 phase margin, worse of P1 and P2 (deg); 60 asked")
+    ax.tick_params(axis="y", labelsize=7)
+    ax.legend(fontsize=7)
+    ax.set_title("First OTA in integrator feedback (ota1pm, Tian)\n" + NOTE, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "ota1_margin.png"), dpi=80)
+
+
+def power_blocks(runs, out):
+    """Supply current by block at tt, 1.2 V, 27 C, from the block benches (pixcol, ota1dc, ota2dc, clk), beside col255's total."""
+    tt = {name: values(os.path.join(runs, bench, "tt", log))
+          for name, bench, log in (("sink", "pixcol", "run.log"), ("ota1", "ota1dc", "run.log"),
+                                   ("ota2", "ota2dc", "run.log"), ("clk", "clk", "run.log"),
+                                   ("col255", "col255", "run.log"))}
+    vdd = 1.2
+    parts = {"column sink": tt["sink"].get("sink_ua"), "ota1": tt["ota1"].get("idd_ua"),
+             "ota2": tt["ota2"].get("idd_ua"), "clock generator": tt["clk"].get("avg_ua")}
+    if any(v is None for v in parts.values()) or "power_uw" not in tt["col255"]:
+        sys.exit(f"plots: a block current is missing: {parts}")
+    fig, ax = plt.subplots(figsize=(6, 3.2))
+    names = list(parts)
+    ax.barh(names, [vdd * parts[n] for n in names])
+    ax.set_xlabel("uW at 1.2 V (block benches at tt)")
+    ax.set_title(f"Power by block; whole column (col255, tt) {tt['col255']['power_uw']:.1f} uW, 80 asked\n" + NOTE,
+                 fontsize=9)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "power_blocks.png"), dpi=80)
 
 
 def main():
     runs = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/mimcol/spec"
     out = sys.argv[2] if len(sys.argv) > 2 else "doc/img"
     os.makedirs(out, exist_ok=True)
-    for plot in (clock_phases, ota1_loop, column_states, dcms_codes):
+    for plot in (clock_phases, ota1_loop, column_states, dcms_codes, noise_terms, gain_spread, ota1_margin,
+                 power_blocks):
         plot(runs, out)
         print(f"plots: {plot.__name__}")
 

@@ -11,11 +11,20 @@ export SDC_FILE        = $(MIMCOL_ROOT)/flow/constraint.sdc
 export CORNERS         = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
-# ihp-sg13g2: the power ring wants a core of 100 um or more, 20 um inside the die.
-# About 6600 um2 of cells after synthesis: a 180 um core keeps them near 20% of it.
-export DIE_AREA        = 0 0 220 220
-export CORE_AREA       = 20 20 200 200
-export PLACE_DENSITY   = 0.4
+# One column strip: 31.68 um wide (66 Metal2 tracks), 0.32 um to the next strip at the
+# 32 um pitch; 62 sites of 0.48 um, 0.96 um to each side; one row spare at top and bottom.
+# 70 rows, cells at 90 % of the core and Metal2 at 80 %: 67 rows did not route.
+export DIE_AREA        = 0 0 31.68 272.16
+export CORE_AREA       = 0.96 3.78 30.72 268.38
+export PLACE_DENSITY   = 0.96
+
+# No ring: rails and two TopMetal1 straps (flow/pdn_strip.tcl).
+export PDN_TCL         = $(MIMCOL_ROOT)/flow/pdn_strip.tcl
+
+# Inputs at the top edge, outputs at the bottom (flow/pins.tcl), on Metal2 and Metal4.
+export IO_CONSTRAINTS  = $(MIMCOL_ROOT)/flow/pins.tcl
+export IO_PLACER_V     = Metal2 Metal4
+export PLACE_PINS_ARGS = -min_distance 2 -min_distance_in_tracks -corner_avoidance 1.0
 
 # ihp-sg13g2: the platform's tracks miss the cells' grid; 0.48 um in x and 0.42 um in y on
 # Metal1 to Metal5, with a global-route layer adjustment of 0.3 (signoff help closing).

@@ -1,0 +1,116 @@
+// Sequences run on the column model (model/column.sv), chosen by +seq=NAME:
+//   dcms64   the dcms64 bench's sequence: pixel reset, reset conversion, three charge steps on PD,
+//            each followed by a signal conversion preloaded with D_R (prints d_r, code1..code3,
+//            dcolJ_mv)
+//   spread   M = 255: reset conversion at the column's reset level, signal conversion 75 mV
+//            below it (prints code, gain = code x LSB / 75 mV)
+//   noise    M = 255, +rows=N rows of reset and signal conversions 66 ms apart, dark pixel, with
+//            the noise terms of +noise=FILE (prints model_total_uv, the rms of D_R - D_S at COL)
+//   weights  the decimator driven with one decision at a time: w_n for n = 1..M (+m=M)
+//   ideal    ideal blocks, +m=M, +levels=N column levels across 0.85 of full scale; each
+//            conversion's code and end states x1, y (for the identity and the ideal line)
+// Block figures from +blocks=FILE (blocks.txt), except for weights and ideal; references and the
+// supply from +vrefp= +vrefn= +vrst= +vdd= (defaults: the typical corner); +seed=S.
+`timescale 1ns / 1ps
+module bench;
+  column col ();
+
+  reg [8*256-1:0] seq, blocks, noise;
+  integer seed_value, rows, m, levels;
+  real v;
+
+  task automatic header();
+    if ($value$plusargs("vrefp=%f", v)) col.vrefp = v;
+    if ($value$plusargs("vrefn=%f", v)) col.vrefn = v;
+    if ($value$plusargs("vrst=%f", v)) col.vrst = v;
+    if ($value$plusargs("vdd=%f", v)) col.vdd = v;
+    if (!$value$plusargs("seed=%d", seed_value)) seed_value = 1;
+    col.seed(seed_value);
+  endtask
+
+  task automatic need_blocks();
+    if (!$value$plusargs("blocks=%s", blocks)) $fatal(1, "bench: give +blocks=FILE (blocks.txt of the block runs)");
+    col.load_blocks(blocks);
+  endtask
+
+  // the column level with PD at pd
+  function automatic real column_at(input real pd);
+    column_at = col.follower(pd);
+  endfunction
+
+  integer d_r, code, j, n, k;
+  real pd, lsb, ucol, dq, sum, sum2, diff, steps [1:3];
+
+  initial begin
+    header();
+    if (!$value$plusargs("seq=%s", seq)) $fatal(1, "bench: give +seq=dcms64|spread|noise|weights|ideal");
+    col.power_up();
+    if (seq == "dcms64") begin
+      need_blocks();
+      // the dcms64 deck's charge steps: gstep x vdd x 2 us x (1.5, 9.7, 9.7) with
+      // gstep = 0.0125 x 10 fF / (1.2 V x 2 us), into PD's whole capacitance
+      steps[1] = 1.5; steps[2] = 9.7; steps[3] = 9.7;
+      pd = col.vrst;
+      ucol = column_at(pd);
+      col.convert(64, 0, 0, ucol, d_r);
+      $display("d_r = %0d", d_r);
+      $display("col_reset_v = %.6f", ucol);
+      for (j = 1; j <= 3; j = j + 1) begin
+        dq = 0.0125 * 10e-15 / 1.2 * col.vdd * steps[j];
+        pd = pd - dq / col.pd_cap;
+        col.convert(64, 1, d_r, column_at(pd), code);
+        $display("code%0d = %0d", j, code);
+        $display("dcol%0d_mv = %.6f", j, 1e3 * (ucol - column_at(pd)));
+      end
+    end else if (seq == "spread") begin
+      need_blocks();
+      ucol = column_at(col.vrst);
+      lsb = (col.vrefp - col.vrefn) / (255.0 * 256.0 / 2.0);
+      col.convert(255, 0, 0, ucol, d_r);
+      col.convert(255, 1, d_r, ucol - 0.075, code);
+      $display("d_r = %0d", d_r);
+      $display("code = %0d", code);
+      $display("gain = %.8f", code * lsb / 0.075);
+    end else if (seq == "noise") begin
+      need_blocks();
+      if (!$value$plusargs("noise=%s", noise)) $fatal(1, "bench: give +noise=FILE");
+      if (!$value$plusargs("rows=%d", rows)) rows = 400;
+      col.load_noise(noise);
+      ucol = column_at(col.vrst);
+      lsb = (col.vrefp - col.vrefn) / (255.0 * 256.0 / 2.0);
+      sum = 0.0; sum2 = 0.0;
+      for (k = 0; k < rows; k = k + 1) begin
+        col.convert(255, 0, 0, ucol, d_r);
+        // reset and signal conversions 66 ms apart (start to start), one row's worth
+        col.wait_noise(66e-3 - 256 * 200e-9);
+        col.convert(255, 1, d_r, ucol + col.held_sigma * col.normal(), code);
+        diff = code * lsb;
+        sum = sum + diff; sum2 = sum2 + diff * diff;
+        // the next row's reset conversion comes one row time (110 us) later
+        col.wait_noise(110e-6 - 256 * 200e-9);
+      end
+      $display("model_rows = %0d", rows);
+      $display("model_mean_uv = %.4f", 1e6 * sum / rows);
+      $display("model_total_uv = %.4f", 1e6 * $sqrt((sum2 - sum * sum / rows) / (rows - 1)));
+    end else if (seq == "weights") begin
+      if (!$value$plusargs("m=%d", m)) m = 64;
+      col.ideal_blocks();
+      for (n = 1; n <= m; n = n + 1) begin
+        col.decimate_one(m, n, code);
+        $display("w_%0d = %0d", n, code);
+      end
+    end else if (seq == "ideal") begin
+      if (!$value$plusargs("m=%d", m)) m = 64;
+      if (!$value$plusargs("levels=%d", levels)) levels = 101;
+      col.ideal_blocks();
+      for (k = 0; k < levels; k = k + 1) begin
+        // 0.85 of full scale around mid-window: 0.3 V +/- 0.2125 V
+        ucol = 0.3 - 0.2125 + 0.425 * k / (levels - 1);
+        col.convert(m, 0, 0, ucol, code);
+        $display("level %.9f code %0d x1 %.12e y %.12e", ucol, code, col.x1, col.y);
+      end
+    end else
+      $fatal(1, "bench: unknown sequence %0s", seq);
+    $finish;
+  end
+endmodule

@@ -1,0 +1,319 @@
+// mimcol column, real-number model: pixel source follower, the two switched-capacitor
+// integrators with finite gain and charge error, the comparator with offset, and the decimator
+// RTL itself (rtl/decimator.sv, instantiated, not copied). The block figures come from the block
+// runs of the same corner and mismatch seed (model/blocks.py writes blocks.txt); the noise terms
+// from the noise bench's .noise runs (benches/noise.py writes noise.txt). Units: V, s, F.
+`timescale 1ns / 1ps
+module column;
+  localparam real TS = 200e-9;          // 5 MHz
+  localparam integer TABLE = 64;
+
+  // ---- references and corner ----
+  real vrefp = 0.55, vrefn = 0.05, vrst = 1.0, vdd = 1.2;
+
+  // ---- block figures ----
+  real a1, a2, kf;                      // Cs1/Ci1, Cs2/Ci2, Cf/Ci2
+  real cmp_offset;                      // decides 1 when y > offset (y from VCM)
+  integer n1, n2, ninj, nsf;
+  real ota1_x [0:TABLE-1], ota1_a [0:TABLE-1];
+  real ota2_x [0:TABLE-1], ota2_a [0:TABLE-1];
+  real inj_u [0:TABLE-1], inj_e0 [0:TABLE-1], inj_e1 [0:TABLE-1];
+  real sf_pd [0:TABLE-1], sf_col [0:TABLE-1];
+  real pd_cap;                          // PD's whole capacitance, charge to PD volts
+
+  // ---- noise (off unless noise.txt is read) ----
+  integer noisy = 0;
+  real white_sigma;                     // per sample at VIN: buffer thermal, kT/C, ota1 thermal
+  real held_sigma;                      // at COL, once per row: PD charge held over the delay
+  localparam integer NF = 24;           // first-order processes, 3 a decade, 0.1 Hz to 10 MHz
+  real nf_sigma, nf_tau [0:NF-1], nf_state [0:NF-1];
+
+  // ---- loop state, from VCM ----
+  real x1 = 0.0, y = 0.0;
+  integer decisions [1:255];
+
+  // ---- the decimator RTL ----
+  logic dclk = 0, rst_n = 0, osr_255 = 0, start = 0, sub = 0, bit_in = 0;
+  logic [16:0] preload = '0;
+  wire  [16:0] code;
+  wire         done, sat;
+  decimator dec (.clk(dclk), .rst_n(rst_n), .osr_255(osr_255), .start(start), .sub(sub),
+                 .bit_in(bit_in), .preload(preload), .dr_min(17'd0), .code(code), .done(done),
+                 .sat(sat));
+
+  // ---- seeded normal numbers: xorshift64*, Box-Muller ----
+  logic [63:0] rng = 64'h9E3779B97F4A7C15;
+  task automatic seed(input integer s);
+    rng = 64'h9E3779B97F4A7C15 ^ {32'd0, s[31:0]} * 64'd2654435761;
+    if (rng == 0) rng = 1;
+  endtask
+  function automatic real uniform();
+    rng = rng ^ (rng >> 12); rng = rng ^ (rng << 25); rng = rng ^ (rng >> 27);
+    uniform = ((rng * 64'h2545F4914F6CDD1D) >> 11) / 9007199254740992.0 + 1.0e-17;
+  endfunction
+  function automatic real normal();
+    real r, t;
+    r = $sqrt(-2.0 * $ln(uniform()));
+    t = 6.283185307179586 * uniform();
+    normal = r * $cos(t);
+  endfunction
+
+  // ---- tables: linear between points, held flat beyond the ends ----
+  function automatic real lookup1(input real x);
+    integer k;
+    lookup1 = ota1_a[0];
+    if (x >= ota1_x[n1-1]) lookup1 = ota1_a[n1-1];
+    else for (k = 1; k < n1; k = k + 1)
+      if (x >= ota1_x[k-1] && x < ota1_x[k])
+        lookup1 = ota1_a[k-1] + (ota1_a[k] - ota1_a[k-1]) * (x - ota1_x[k-1]) / (ota1_x[k] - ota1_x[k-1]);
+  endfunction
+  function automatic real lookup2(input real x);
+    integer k;
+    lookup2 = ota2_a[0];
+    if (x >= ota2_x[n2-1]) lookup2 = ota2_a[n2-1];
+    else for (k = 1; k < n2; k = k + 1)
+      if (x >= ota2_x[k-1] && x < ota2_x[k])
+        lookup2 = ota2_a[k-1] + (ota2_a[k] - ota2_a[k-1]) * (x - ota2_x[k-1]) / (ota2_x[k] - ota2_x[k-1]);
+  endfunction
+  function automatic real charge_error(input real u, input integer b);
+    integer k;
+    real e0, e1;
+    e0 = inj_e0[0]; e1 = inj_e1[0];
+    if (u >= inj_u[ninj-1]) begin e0 = inj_e0[ninj-1]; e1 = inj_e1[ninj-1]; end
+    else for (k = 1; k < ninj; k = k + 1)
+      if (u >= inj_u[k-1] && u < inj_u[k]) begin
+        e0 = inj_e0[k-1] + (inj_e0[k] - inj_e0[k-1]) * (u - inj_u[k-1]) / (inj_u[k] - inj_u[k-1]);
+        e1 = inj_e1[k-1] + (inj_e1[k] - inj_e1[k-1]) * (u - inj_u[k-1]) / (inj_u[k] - inj_u[k-1]);
+      end
+    charge_error = b ? e1 : e0;
+  endfunction
+  function automatic real follower(input real pd);
+    integer k;
+    follower = sf_col[0];
+    if (pd >= sf_pd[nsf-1]) follower = sf_col[nsf-1];
+    else for (k = 1; k < nsf; k = k + 1)
+      if (pd >= sf_pd[k-1] && pd < sf_pd[k])
+        follower = sf_col[k-1] + (sf_col[k] - sf_col[k-1]) * (pd - sf_pd[k-1]) / (sf_pd[k] - sf_pd[k-1]);
+  endfunction
+
+  // ---- one clock of the loop ----
+  // P1: VIN sampled on Cs1 and Cf, x1 on Cs2; the comparator takes y: b = (y > offset).
+  // P2: the shared bottom plate goes to VREF(b); with finite gain A at the output it reaches,
+  //   x1' = p1 x1 + g1/g1(0) a1 (u - VREF + e_b(u)),  p = (1 + 1/A)/(1 + (1 + a)/A), g = 1/(1 + (1 + a)/A)
+  //   y'  = p2 y  + g2 (a2 x1 + kf (u - VREF))
+  // e_b(u), the first integrator's charge error per cycle referred to VIN, was measured from VCM
+  // (with the gain there), so only the move of g1 over the swing is added to it.
+  task automatic cycle(input real u, output integer b);
+    real vref, q1, aa, p1, g1, g10, x1n, q2, p2, g2, yn;
+    b = (y > cmp_offset) ? 1 : 0;
+    vref = b ? vrefp : vrefn;
+    q1 = a1 * (u - vref + charge_error(u, b));
+    g10 = 1.0 / (1.0 + (1.0 + a1) / lookup1(0.0));
+    aa = lookup1(x1 + q1);
+    p1 = (1.0 + 1.0 / aa) / (1.0 + (1.0 + a1) / aa);
+    g1 = 1.0 / (1.0 + (1.0 + a1) / aa);
+    x1n = p1 * x1 + g1 / g10 * q1;
+    q2 = a2 * x1 + kf * (u - vref);
+    aa = lookup2(y + q2);
+    p2 = (1.0 + 1.0 / aa) / (1.0 + (1.0 + a2 + kf) / aa);
+    g2 = 1.0 / (1.0 + (1.0 + a2 + kf) / aa);
+    yn = p2 * y + g2 * q2;
+    x1 = x1n;
+    y = yn;
+  endtask
+
+  // ---- noise at one sample: white terms and the buffer's 1/f, advanced by dt ----
+  // Each first-order process moves exactly over dt: s <- s r + sigma sqrt(1 - r^2) n, r = exp(-dt/tau);
+  // r and its partner are kept for dt = TS, the step inside a conversion.
+  real nf_r [0:NF-1], nf_q [0:NF-1];
+  real spare = 0.0;
+  integer have_spare = 0;
+  function automatic real normal2();          // Box-Muller, both values used
+    real r, t;
+    if (have_spare) begin
+      have_spare = 0;
+      normal2 = spare;
+    end else begin
+      r = $sqrt(-2.0 * $ln(uniform()));
+      t = 6.283185307179586 * uniform();
+      spare = r * $sin(t);
+      have_spare = 1;
+      normal2 = r * $cos(t);
+    end
+  endfunction
+  function automatic real flicker(input real dt);
+    integer k;
+    real r;
+    flicker = 0.0;
+    for (k = 0; k < NF; k = k + 1) begin
+      if (dt == TS)
+        nf_state[k] = nf_state[k] * nf_r[k] + nf_q[k] * normal2();
+      else begin
+        r = $exp(-dt / nf_tau[k]);
+        nf_state[k] = nf_state[k] * r + nf_sigma * $sqrt(1.0 - r * r) * normal2();
+      end
+      flicker = flicker + nf_state[k];
+    end
+  endfunction
+  real since = 0.0;                      // time since the 1/f processes last moved
+  function automatic real sample_noise();
+    sample_noise = 0.0;
+    if (noisy) begin
+      sample_noise = white_sigma * normal2() + flicker(since + TS);
+      since = 0.0;
+    end
+  endfunction
+
+  // ---- one conversion: start (preload, direction), then M clocks on the column level ucol ----
+  task automatic convert(input integer m, input integer subtract, input integer pre,
+                         input real ucol, output integer result);
+    integer n, b;
+    osr_255 = (m == 255); sub = subtract; preload = pre[16:0]; start = 1;
+    #50 dclk = 1; #100 dclk = 0; #50;
+    start = 0;
+    since = since + TS;
+    x1 = 0.0; y = 0.0;                  // integrators leave reset inside the first P1
+    for (n = 1; n <= m; n = n + 1) begin
+      cycle(ucol + sample_noise(), b);
+      decisions[n] = b;
+      bit_in = b;
+      #50 dclk = 1; #100 dclk = 0; #50;
+    end
+    if (!done) $fatal(1, "column: the decimator is not done after %0d clocks", m);
+    result = $signed(code);
+  endtask
+
+  // the decimator alone, with one decision: b[n] = 1 at capture `one`, else 0
+  task automatic decimate_one(input integer m, input integer one, output integer result);
+    integer n;
+    osr_255 = (m == 255); sub = 0; preload = '0; start = 1;
+    #50 dclk = 1; #100 dclk = 0; #50;
+    start = 0;
+    for (n = 1; n <= m; n = n + 1) begin
+      bit_in = (n == one);
+      #50 dclk = 1; #100 dclk = 0; #50;
+    end
+    if (!done) $fatal(1, "column: the decimator is not done after %0d clocks", m);
+    result = $signed(code);
+  endtask
+
+  // a conversion's time in the noise processes: M clocks plus the start clock
+  task automatic wait_noise(input real t);
+    since = since + t;
+  endtask
+
+  // ---- block figures from blocks.txt: "name value" lines ----
+  integer fd, got;
+  reg [8*32-1:0] key, extra;
+  reg [8*256-1:0] text;
+  real value;
+  localparam integer KEYS = 512;
+  reg [8*32-1:0] keys [0:KEYS-1];
+  real values [0:KEYS-1];
+  integer nkeys;
+
+  function automatic [7:0] first_char(input reg [8*32-1:0] word);
+    integer k;
+    first_char = 8'd0;
+    for (k = 0; k < 32; k = k + 1)
+      if (word[8*k +: 8] != 8'd0) first_char = word[8*k +: 8];
+  endfunction
+
+  task automatic read_pairs(input reg [8*256-1:0] path);
+    integer line;
+    nkeys = 0; line = 0;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "column: can't open %0s", path);
+    while ($fgets(text, fd)) begin
+      line = line + 1;
+      extra = "";
+      got = $sscanf(text, "%s %f %s", key, value, extra);
+      if (got <= 0 || first_char(key) == "#") continue;      // blank line or comment
+      if (got != 2 || extra != "") $fatal(1, "column: %0s line %0d: not a 'name value' pair", path, line);
+      if (value != value || value > 1.0e300 || value < -1.0e300)
+        $fatal(1, "column: %0s line %0d: %0s is not a finite number", path, line, key);
+      if (nkeys == KEYS) $fatal(1, "column: %0s: more than %0d values", path, KEYS);
+      keys[nkeys] = key; values[nkeys] = value; nkeys = nkeys + 1;
+    end
+    $fclose(fd);
+  endtask
+  function automatic real pick(input reg [8*32-1:0] name, input reg [8*256-1:0] path);
+    integer k, found;
+    found = 0; pick = 0.0;
+    for (k = 0; k < nkeys; k = k + 1)
+      if (keys[k] == name) begin pick = values[k]; found = 1; end
+    if (!found) $fatal(1, "column: %0s has no %0s", path, name);
+  endfunction
+  function automatic reg [8*32-1:0] indexed(input reg [8*32-1:0] stem, input integer k);
+    reg [8*32-1:0] s;
+    $sformat(s, "%0s_%0d", stem, k);
+    indexed = s;
+  endfunction
+  function automatic integer count(input reg [8*32-1:0] name, input reg [8*256-1:0] path);
+    real c;
+    c = pick(name, path);
+    if (c < 2 || c > TABLE || c != $rtoi(c)) $fatal(1, "column: %0s: %0s = %g is not a table length of 2 to %0d", path, name, c, TABLE);
+    count = $rtoi(c);
+  endfunction
+
+  task automatic load_blocks(input reg [8*256-1:0] path);
+    integer k;
+    read_pairs(path);
+    a1 = pick("a1", path); a2 = pick("a2", path); kf = pick("kf", path);
+    cmp_offset = pick("cmp_offset", path);
+    pd_cap = pick("pd_cap", path);
+    n1 = count("ota1_n", path); n2 = count("ota2_n", path);
+    ninj = count("inj_n", path); nsf = count("sf_n", path);
+    for (k = 0; k < n1; k = k + 1) begin
+      ota1_x[k] = pick(indexed("ota1_x", k), path); ota1_a[k] = pick(indexed("ota1_a", k), path);
+    end
+    for (k = 0; k < n2; k = k + 1) begin
+      ota2_x[k] = pick(indexed("ota2_x", k), path); ota2_a[k] = pick(indexed("ota2_a", k), path);
+    end
+    for (k = 0; k < ninj; k = k + 1) begin
+      inj_u[k] = pick(indexed("inj_u", k), path);
+      inj_e0[k] = pick(indexed("inj_e0", k), path); inj_e1[k] = pick(indexed("inj_e1", k), path);
+    end
+    for (k = 0; k < nsf; k = k + 1) begin
+      sf_pd[k] = pick(indexed("sf_pd", k), path); sf_col[k] = pick(indexed("sf_col", k), path);
+    end
+    for (k = 1; k < n1; k = k + 1) if (ota1_x[k] <= ota1_x[k-1]) $fatal(1, "column: %0s: ota1_x not rising", path);
+    for (k = 1; k < n2; k = k + 1) if (ota2_x[k] <= ota2_x[k-1]) $fatal(1, "column: %0s: ota2_x not rising", path);
+    for (k = 1; k < ninj; k = k + 1) if (inj_u[k] <= inj_u[k-1]) $fatal(1, "column: %0s: inj_u not rising", path);
+    for (k = 1; k < nsf; k = k + 1) if (sf_pd[k] <= sf_pd[k-1]) $fatal(1, "column: %0s: sf_pd not rising", path);
+  endtask
+
+  // ideal blocks: the design's ratios, a gain of 1e12, no charge error, no offset
+  task automatic ideal_blocks();
+    a1 = 0.25; a2 = 0.15; kf = 0.1125; cmp_offset = 0.0; pd_cap = 10e-15;
+    n1 = 2; ota1_x[0] = -1.0; ota1_x[1] = 1.0; ota1_a[0] = 1e12; ota1_a[1] = 1e12;
+    n2 = 2; ota2_x[0] = -1.0; ota2_x[1] = 1.0; ota2_a[0] = 1e12; ota2_a[1] = 1e12;
+    ninj = 2; inj_u[0] = 0.0; inj_u[1] = 1.0; inj_e0[0] = 0; inj_e0[1] = 0; inj_e1[0] = 0; inj_e1[1] = 0;
+    nsf = 2; sf_pd[0] = 0.0; sf_pd[1] = 1.5; sf_col[0] = 0.0; sf_col[1] = 1.5;
+  endtask
+
+  // noise.txt: white terms as one per-sample deviation, the held charge, and N_f of the buffer
+  // and ota1 (input-referred, the same transfer) for the 1/f
+  task automatic load_noise(input reg [8*256-1:0] path);
+    integer k;
+    real fc;
+    read_pairs(path);
+    white_sigma = $sqrt(pick("white_sample_v2", path));
+    held_sigma = $sqrt(pick("pd_held_v2", path));
+    // a sum of first-order processes, 3 a decade, has S(f) = sigma^2 (3 / ln 10) / f
+    nf_sigma = $sqrt((pick("buf_nf", path) + pick("ota1_nf", path)) * $ln(10.0) / 3.0);
+    for (k = 0; k < NF; k = k + 1) begin
+      fc = 0.1 * (10.0 ** (k / 3.0));
+      nf_tau[k] = 1.0 / (6.283185307179586 * fc);
+      nf_r[k] = $exp(-TS / nf_tau[k]);
+      nf_q[k] = nf_sigma * $sqrt(1.0 - nf_r[k] * nf_r[k]);
+      nf_state[k] = nf_sigma * normal2();
+    end
+    noisy = 1;
+  endtask
+
+  // reset the decimator
+  task automatic power_up();
+    rst_n = 0; #10 rst_n = 1; #10;
+  endtask
+endmodule

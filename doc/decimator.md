@@ -4,11 +4,11 @@
 then sign-off timing, the routed outline and a gate-level run of the routed netlist, all from one
 command:
 
-    FLOW_CORES=2 signoff sim signoff/mimcol.toml flow --corner tt -j 2 --out build/w_flow/flow
+    FLOW_CORES=2 signoff sim signoff/mimcol.toml flow --corner tt -j 2 --out build/w_pitch/flow
 
 (the `flow` bench is `flow/run.sh`; `make flow` runs the same script into build/flow.) The figures
-below are from that run on 2026-12-22. The flow's slow and fast corners are inside the one run;
-there is no analog corner.
+below are from that run on 2026-12-22, with the column-strip floorplan of `flow/config.mk`. The
+flow's slow and fast corners are inside the one run; there is no analog corner.
 
 ## Routed outline
 
@@ -16,25 +16,43 @@ Read from the final database `6_final.odb` by `flow/area.tcl`, not from config.m
 
 | figure | value |
 |---|---|
-| die width x height (`width_um`, `height_um`) | 220.00 x 220.00 um |
-| die area (`area_um2`) | 48400 um2 |
-| core (rows) width x height | 179.52 x 173.88 um |
-| cell area, fill excluded (`cell_area_um2`) | 7016 um2 (22.5 % of the core) |
+| die width x height (`width_um`, `height_um`) | 31.68 x 272.16 um |
+| die area (`area_um2`) | 8622 um2 |
+| core (rows) width x height | 29.76 x 264.60 um (62 sites x 70 rows) |
+| cell area, fill excluded (`cell_area_um2`) | 7100 um2 (90.2 % of the core) |
 | routing violations | 0 |
-| setup / hold slack, slow and fast, 5 % derate | 156.1 ns / 0.213 ns |
+| setup / hold slack, slow and fast, 5 % derate | 156.2 ns / 0.221 ns |
 
 ![routed decimator](img/decimator.png)
 
-Top level of `6_final.gds` (`make decimator-png`): routing and power grid, each cell as its outline.
+Top level of `6_final.gds` (`FLOW_CORES=2 make decimator-png`, a second run of the same
+config into build/flow with the same figures): routing and power grid, each cell as its outline.
 
 ## Against the 32 um column pitch
 
-The die is 220 um wide, 6.9 column pitches, so it does not fit one column. As routed, we place the
-decimators of 7 columns (224 um) in a stack of 7 blocks under them: 7 x 220 = 1540 um of height,
-a strip of 32 x 1540 um per column. The size is set by the platform's power ring, which wants
-a core of 100 um or more, not by the logic: the cells fill 22.5 % of the core. A strip 32 um wide
-holding the same 7016 um2 of cells at 60 % density would be about 365 um tall plus its rails; that
-is an estimate from the figures above, not a routed run, and it needs a floorplan without the ring.
+The block is one column's strip: 31.68 um wide (66 Metal2 tracks of 0.48 um), so strips placed at
+the 32 um pitch leave 0.32 um between dies. Rows, cells and Metal1 rails keep 0.96 um from each
+side; in the routed GDS the wires come no nearer than 0.335 um to the die's sides (Metal3,
+measured on build/flow's `6_final.gds` with KLayout), so two neighbouring strips' wires are at least
+0.99 um apart (Metal2 to Metal5 space 0.21 um). The strip is 272.16 um tall: 70 rows of 3.78 um
+and one spare row at the top and the bottom.
+
+| item | floorplan |
+|---|---|
+| die | 0 0 31.68 272.16 (`DIE_AREA`) |
+| core | 0.96 3.78 30.72 268.38 (`CORE_AREA`), `PLACE_DENSITY` 0.96 |
+| power | `flow/pdn_strip.tcl`: Metal1 rails, one VSS and one VDD TopMetal1 strap (2.2 um wide, from x = 6.82 and 22.82 um) from the bottom edge to the top, which are the supply pins; no ring |
+| inputs (40) | top edge, Metal2 and Metal4, 2 tracks apart (`flow/pins.tcl`) |
+| outputs (19) | bottom edge, Metal2 |
+| clock tree | as before (`CTS_CLUSTER_SIZE` 8, `CTS_BUF_DISTANCE` 100); three buffers deep |
+
+Without the ring, the platform's 100 um core is not needed; the height is set by routing. The rows
+hold the cells at 90 % (94 % in global placement with the pins' area); global routing used 80 % of
+Metal2, 45 % of Metal3, 50 % of Metal4 and 0.3 % of Metal5: the tall strip runs its nets upright, so
+vertical tracks run out first. 67 rows failed global routing (doc/failures.md); 68 and 69 were not
+tried. Runs with 95, 84 and 76 rows also closed (`flow/run.sh build/w_pitch/tryN` by hand: setup
+156.0 to 156.1 ns, hold 0.222 to 0.225 ns); 76 rows (294.84 um) would leave room for a later change
+of the RTL at 22 um more per column.
 
 ## Gate-level run
 
@@ -44,8 +62,8 @@ is an estimate from the figures above, not a routed run, and it needs a floorpla
 so the bench takes it unchanged; no wrapper.
 
 - Zero delay: Icarus drops the models' specify blocks without `-gspecify`, and their delays are
-  0.0 anyway. The bench drives and reads on the falling edge. All 37 flops sit two clock buffers
-  from `clk` (`flow/clock_depth.py`, `gl_clock_depth = 2`); the script stops on unequal depths,
+  0.0 anyway. The bench drives and reads on the falling edge. All 37 flops sit three clock buffers
+  from `clk` (`flow/clock_depth.py`, `gl_clock_depth = 3`); the script stops on unequal depths,
   where a zero-delay run could race.
 - Power pins: the flow writes `6_final.v` without them (no `-include_pwr_gnd`, physical-only cells
   removed) and the models have none; the script stops on a netlist that connects VDD or VSS.

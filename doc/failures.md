@@ -225,6 +225,25 @@ names a `signoff sim` run; "now" figures are `signoff sim signoff/mimcol.toml BE
 - **The leakage bench's first PD current had the wrong sign.** Cause: ngspice's source-current
   convention misread. Fix: the negated source current.
 
+## noise (benches/noise.py, model/noise.py)
+- **The noise row missed at ff/27 C: 264 uV (250 asked; tt 174, ss 139).** Cause: PD-node current
+  noise, 229 uV of it: the unselected SF's gate tunnels to its floating source and from its drain
+  (ngspice's igs and igd noise, 1.2e-8 V^2/Hz each at PD at 1 Hz: 1.02 fA of shot noise although the
+  DC currents cancel to 0.006 fA), and the selected gate draws 0.52 pA for an effective 41 us.
+  Tried, each with `signoff sim signoff/mimcol.toml noise --corner ff` (ota1, sc1 extracted):
+  (1) SF W 1.2 -> 0.8 um: pd_leak 227 uV, the buffer's 1/f 113 uV, total 270 uV, and COL 0.248 V
+  at ss (0.25 asked): dropped. (2) select W 0.5 -> 0.3 um: total 230 uV, but pixcol stopped at
+  ss (timestep too small); W 0.3, L 0.2 um: 230 uV, COL 0.233 V at ss: dropped; W 1.0 um: 318 uV.
+  (3) select W 0.4 um, L 0.3 um: total 248.4 uV at ff, COL 0.255 V at ss, pixleak rows met (dark
+  0.30 fA at ff/27 C, hot 6.2 %, hot at 1.08 V 8.1 %). Kept: both margins are thin (0.6 % and 2 %).
+- **The PD current read from the DC operating point understated its shot noise 3-160 times.**
+  Cause: currents of both signs cancel in DC, not in noise. Fix: the bench takes the larger of the
+  DC current and the .noise current noise at PD, read below 1/T_d (up to 150 Hz the column's own
+  noise reached PD through the selected SF: 0.66 fA against 0.31 fA).
+- **The buffer's 1/f read 6-18 times high at 15 Hz.** Cause: .noise keeps the pixel selected for
+  ever, so PD follows the SF's source below 100-300 Hz, which a 55 us selection never allows. Fix:
+  N_f is fitted between 1 and 20 kHz.
+
 ## whole column (benches)
 - **The whole-column operating point failed to converge (gmin and source stepping, then the
   transient fallback).** Cause: the XSPICE dac bridges that carry the bench controller's outputs;
@@ -311,3 +330,34 @@ names a `signoff sim` run; "now" figures are `signoff sim signoff/mimcol.toml BE
   Tried: (1) GAPX 1.5 -> 1.8 um (vo-vss 26 -> 20 fF, bp-vo 18 -> 15 fF), (2) ts on M2 and
   shortened (ts-vss 30 -> 18 fF), (3) bp down the ring (bp-vo 7.5 fF, dropped: ts-bp). Each is
   worth a few hundredths of a percent at ss; about 0.5 % would need ota1 faster at ss/-20 C.
+
+## block runs of the model (model/decks, model/blocks.py)
+- **inj's steps moved by up to 0.22 mV of x1 with the block benches' setting (gear, reltol 1e-4)**
+  against gear at reltol 1e-5 (hand runs of inj's first form, 9 steps, tt, ota1 and sc1
+  extracted). Cause: the default chgtol (1e-14 C) against 1-3 fF nodes, as R3-1. Fix: the
+  whole-column setting (trap, reltol 1e-3, chgtol 1e-16, abstol 1e-15): within 0.12 mV of the
+  1e-5 run and 2.5x faster (11.7 s against 30 s for 1.9 us). The cmp deck keeps reltol 1e-4:
+  at 1e-3 its threshold moved by 1.2 mV.
+- **Steps read back to back varied with the step before (0.5 mV of x1, 2 mV at VIN).** Cause:
+  ota1 leaves charge on vg at the end of P2 (R3-7), so each step carries the last one's residue;
+  the table's slope against VIN came out of the history. Fix: every step starts from a reset
+  inside a long P1 (read at its 98th ns, reset, sample), so P2 and the read are as at 5 MHz.
+- **A 40 ns reset left x1 ringing and still moving 0.7 mV in the last 10 ns before P1 fell.**
+  Fix: 75 ns of reset and 75 ns of settling: start levels within 0.1 mV.
+- **At ss x1 was read after RST had begun** (step errors of 20-50 mV at VIN). Cause: clkgen's
+  delay at ss puts P1's 98th ns past CLK + 105 ns. Fix: RST from CLK + 120 ns, and the deck
+  prints RST at each read, which blocks.py checks.
+- **Operating points failed at ss: caps fell back to a transient op, and inj (mismatch
+  samples) failed outright.** Cause: CX1's plate floats in P2. Fix: caps puts 1 Gohm from it to
+  VCM (16 Mohm at its 100 kHz); inj starts in P1, where every plate is driven.
+
+## decimator floorplan
+
+- **Core's lower edge moved by the floorplan.** `CORE_AREA` from y = 2.52 um gave IFP-0028 (snapped
+  to 3.78): rows start on multiples of the 3.78 um row height from the die's origin. Fix: the core
+  from y = 3.78, one spare row at the bottom and one at the top.
+- **67 rows did not route.** `flow/run.sh build/w_pitch/try5` (die 31.68 x 260.82 um,
+  `PLACE_DENSITY` 0.99, 98 % in global placement) stopped at global routing with GRT-0116:
+  overflow 23 on Metal2 and 32 on Metal4 (Metal2 at 89 %), Metal5 at 2 %. The strip's nets run
+  upright and its vertical tracks run out first. Fix: 70 rows (die 272.16 um tall), which route
+  with Metal2 at 80 % and no violations.
