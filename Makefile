@@ -7,7 +7,7 @@ export PDK ?= ihp-sg13g2
 COSIM   := build/cosim
 RTL     := rtl/decimator.sv
 
-.PHONY: all cosim gmid dec flow layout column convergence pytest signoff test clean crossings budget
+.PHONY: all cosim gmid dec flow layout column convergence pytest signoff test clean crossings budget model
 
 all: cosim
 
@@ -51,6 +51,12 @@ column: cosim
 # (outside CI; doc/convergence.md records its table).
 convergence: cosim
 	tools/convergence.sh build/convergence
+
+# The real-number model (model/column.sv with the decimator RTL) in Icarus, and its tests.
+model:
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -o build/model/bench.vvp rtl/decimator.sv model/column.sv model/bench.sv
+	$(PYTHON) -m pytest -q tests/test_model.py tests/test_blocks.py tests/test_noise.py
 
 # The noise terms through the DCMS transfer at tt, 27 C: cells as schematics under
 # benches/noise.py's own tt header (signoff's noise bench runs the same decks at every corner with

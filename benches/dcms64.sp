@@ -37,8 +37,9 @@ dcms64: the whole column on transistors at ratio 64, one shared reset conversion
 
 * defaults for a run by hand; signoff's corner parameters come later and win
 .param vdd=1.2 vrst=1.0 vrefp=0.55 vrefn=0.05 vrow=1.5
-* photocurrent off; dark current 0.1 fA; the charge steps: inj is high for 10 cycles (2 us), and
-* gstep (A/V of the inj node) sets the step: 1.2 V x 2 us x gstep / 10 fF on PD
+* photocurrent off; dark current 0.1 fA; the charge steps: inj is high for 9 cycles (1.8 us: the
+* controller's INJ = 10 gap cycles less the first, in which the conversion still counts as
+* running), and gstep (A/V of the inj node) sets the step: vdd x 1.8 us x gstep x gstepJ into PD
 .param iph=0 idark=0.1f gstep='0.0125*10f/(1.2*2u)'
 .param gstep1=1.5 gstep2=9.7 gstep3=9.7
 * time of the run: 17 + 4 x 66 + 3 x 20 cycles of 200 ns and a little more

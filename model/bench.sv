@@ -47,24 +47,34 @@ module bench;
     col.power_up();
     if (seq == "dcms64") begin
       need_blocks();
-      // the dcms64 deck's charge steps: gstep x vdd x 2 us x (1.5, 9.7, 9.7) with
-      // gstep = 0.0125 x 10 fF / (1.2 V x 2 us), into PD's whole capacitance
+      // the dcms64 deck's charge steps: gstep x vdd x 1.8 us x (1.5, 9.7, 9.7) with
+      // gstep = 0.0125 x 10 fF / (1.2 V x 2 us) (inj is high for 9 cycles of the bench
+      // controller's 10), into PD's whole capacitance
+      // PD starts where the reset switch leaves it (the rst block run); the bench controller's
+      // timing: PD released from reset at clock 7, the reset conversion
+      // started at clock 17; after each conversion a gap of 20 clocks, the charge step in its
+      // first clocks. PD moves every clock by its own currents (the pixel's, dark 0.1 fA).
       steps[1] = 1.5; steps[2] = 9.7; steps[3] = 9.7;
-      pd = col.vrst;
-      ucol = column_at(pd);
-      col.convert(64, 0, 0, ucol, d_r);
+      col.use_pixel = 1;
+      col.pd = col.pd_reset;
+      ucol = column_at(col.pd);
+      col.pd_wait(10);
+      col.convert(64, 0, 0, 0.0, d_r);
       $display("d_r = %0d", d_r);
       $display("col_reset_v = %.6f", ucol);
       for (j = 1; j <= 3; j = j + 1) begin
-        dq = 0.0125 * 10e-15 / 1.2 * col.vdd * steps[j];
-        pd = pd - dq / col.pd_cap;
-        col.convert(64, 1, d_r, column_at(pd), code);
+        col.pd_wait(1);
+        dq = 0.0125 * 10e-15 / (1.2 * 2e-6) * col.vdd * 1.8e-6 * steps[j];
+        col.pd_charge(dq);
+        col.pd_wait(19);
+        pd = col.pd;
+        col.convert(64, 1, d_r, 0.0, code);
         $display("code%0d = %0d", j, code);
         $display("dcol%0d_mv = %.6f", j, 1e3 * (ucol - column_at(pd)));
       end
     end else if (seq == "spread") begin
       need_blocks();
-      ucol = column_at(col.vrst);
+      ucol = column_at(col.pd_reset);
       lsb = (col.vrefp - col.vrefn) / (255.0 * 256.0 / 2.0);
       col.convert(255, 0, 0, ucol, d_r);
       col.convert(255, 1, d_r, ucol - 0.075, code);
@@ -76,7 +86,7 @@ module bench;
       if (!$value$plusargs("noise=%s", noise)) $fatal(1, "bench: give +noise=FILE");
       if (!$value$plusargs("rows=%d", rows)) rows = 400;
       col.load_noise(noise);
-      ucol = column_at(col.vrst);
+      ucol = column_at(col.pd_reset);
       lsb = (col.vrefp - col.vrefn) / (255.0 * 256.0 / 2.0);
       sum = 0.0; sum2 = 0.0;
       for (k = 0; k < rows; k = k + 1) begin

@@ -20,10 +20,11 @@ from decimal import Decimal
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "model", "decks")
-ORDER = ("caps", "ota1", "ota2", "sf", "cmp", "inj")
+ORDER = ("caps", "ota1", "ota2", "sf", "rst", "cmp", "inj")
 CELLS = ("pixel", "colsink", "ota1", "sc1", "ota2", "sc2", "comparator", "clkgen")
-SCALARS = ("a1", "a2", "kf", "cmp_offset", "cmp_kick", "sink_rout", "pd_cap")
-TABLES = {"ota1": ("x", "a"), "ota2": ("x", "a"), "inj": ("u", "e0", "e1"), "sf": ("pd", "col")}
+SCALARS = ("a1", "a2", "kf", "cmp_offset", "cmp_kick", "sink_rout", "pd_cap", "pd_reset")
+TABLES = {"ota1": ("x", "a"), "ota2": ("x", "a"), "inj": ("u", "e0", "e1"), "sf": ("pd", "col"),
+          "pdc": ("pd", "c", "i")}
 # the inj deck's steps: (VIN level, reference bit) of each, in its order
 INJ_STEPS = ((0.05, 0), (0.55, 1), (0.3, 0), (0.3, 1), (0.55, 0), (0.05, 1))
 
@@ -129,10 +130,12 @@ def collect(logs):
     sf, sp = logs["sf"]
     flat["sink_rout"] = need(sf, "sink_rout", sp)
     flat["pd_cap"] = need(sf, "pd_cap", sp)
+    flat["pd_reset"] = need(logs["rst"][0], "pd_reset", logs["rst"][1])
     tables = {
         "ota1": table(logs["ota1"][0], "ota1", TABLES["ota1"], logs["ota1"][1]),
         "ota2": table(logs["ota2"][0], "ota2", TABLES["ota2"], logs["ota2"][1]),
         "sf": table(sf, "sf", TABLES["sf"], sp),
+        "pdc": table(sf, "pdc", TABLES["pdc"], sp),
         "inj": inj_table(logs["inj"][0], a1, logs["inj"][1]),
     }
     for name, rows in tables.items():

@@ -19,7 +19,13 @@ module column;
   real ota2_x [0:TABLE-1], ota2_a [0:TABLE-1];
   real inj_u [0:TABLE-1], inj_e0 [0:TABLE-1], inj_e1 [0:TABLE-1];
   real sf_pd [0:TABLE-1], sf_col [0:TABLE-1];
-  real pd_cap;                          // PD's whole capacitance, charge to PD volts
+  real pd_cap;                          // PD's whole capacitance at the reset level
+  real pd_reset;                        // PD after the reset switch opens
+  integer npd;                          // PD's capacitance and the pixel's current, by PD level
+  real pdc_pd [0:TABLE-1], pdc_c [0:TABLE-1], pdc_i [0:TABLE-1];
+  real idark = 0.1e-15, iph = 0.0;      // the bench photodiode's currents, out of PD
+  real pd = 1.0;                        // the PD node
+  integer use_pixel = 0;                // 1: conversions read COL from PD, which moves each clock
 
   // ---- noise (off unless noise.txt is read) ----
   integer noisy = 0;
@@ -96,19 +102,49 @@ module column;
         follower = sf_col[k-1] + (sf_col[k] - sf_col[k-1]) * (pd - sf_pd[k-1]) / (sf_pd[k] - sf_pd[k-1]);
   endfunction
 
+  function automatic real pd_lookup(input real v, input integer which);
+    integer k;
+    real lo, hi;
+    pd_lookup = which ? pdc_i[0] : pdc_c[0];
+    if (v >= pdc_pd[npd-1]) pd_lookup = which ? pdc_i[npd-1] : pdc_c[npd-1];
+    else for (k = 1; k < npd; k = k + 1)
+      if (v >= pdc_pd[k-1] && v < pdc_pd[k]) begin
+        lo = which ? pdc_i[k-1] : pdc_c[k-1];
+        hi = which ? pdc_i[k] : pdc_c[k];
+        pd_lookup = lo + (hi - lo) * (v - pdc_pd[k-1]) / (pdc_pd[k] - pdc_pd[k-1]);
+      end
+  endfunction
+
+  // ---- the PD node: C(PD) dPD/dt = -(I_pixel(PD) + I_dark + I_ph) ----
+  task automatic pd_clock();
+    pd = pd - (pd_lookup(pd, 1) + idark + iph) * TS / pd_lookup(pd, 0);
+  endtask
+  // a charge dq taken from PD, through C(PD) in small parts
+  task automatic pd_charge(input real dq);
+    integer k;
+    for (k = 0; k < 20; k = k + 1) pd = pd - dq / 20.0 / pd_lookup(pd, 0);
+  endtask
+  task automatic pd_wait(input integer clocks);
+    integer k;
+    for (k = 0; k < clocks; k = k + 1) pd_clock();
+  endtask
+
   // ---- one clock of the loop ----
   // P1: VIN sampled on Cs1 and Cf, x1 on Cs2; the comparator takes y: b = (y > offset).
   // P2: the shared bottom plate goes to VREF(b); with finite gain A at the output it reaches,
-  //   x1' = p1 x1 + g1/g1(0) a1 (u - VREF + e_b(u)),  p = (1 + 1/A)/(1 + (1 + a)/A), g = 1/(1 + (1 + a)/A)
+  //   x1' = p1 x1 + (g1 / g1m) a1 (u - VREF + e_b(u))
   //   y'  = p2 y  + g2 (a2 x1 + kf (u - VREF))
-  // e_b(u), the first integrator's charge error per cycle referred to VIN, was measured from VCM
-  // (with the gain there), so only the move of g1 over the swing is added to it.
+  // with p = (1 + 1/A) / (1 + (1 + a)/A) and g = 1 / (1 + (1 + a)/A), a the integrator's input
+  // ratios (a1; a2 + kf), and g1m the g1 at x1 = a1 (u - VREF).
+  // e_b(u), the first integrator's charge error per cycle referred to VIN, was measured on one step
+  // from VCM (x1 from 0 to a1 (u - VREF), with the gain there), so g1 enters only as its move
+  // from that level to the one reached here, and the leak p1 as it acts on x1.
   task automatic cycle(input real u, output integer b);
     real vref, q1, aa, p1, g1, g10, x1n, q2, p2, g2, yn;
     b = (y > cmp_offset) ? 1 : 0;
     vref = b ? vrefp : vrefn;
     q1 = a1 * (u - vref + charge_error(u, b));
-    g10 = 1.0 / (1.0 + (1.0 + a1) / lookup1(0.0));
+    g10 = 1.0 / (1.0 + (1.0 + a1) / lookup1(a1 * (u - vref)));
     aa = lookup1(x1 + q1);
     p1 = (1.0 + 1.0 / aa) / (1.0 + (1.0 + a1) / aa);
     g1 = 1.0 / (1.0 + (1.0 + a1) / aa);
@@ -168,13 +204,20 @@ module column;
   task automatic convert(input integer m, input integer subtract, input integer pre,
                          input real ucol, output integer result);
     integer n, b;
+    real u_now;
     osr_255 = (m == 255); sub = subtract; preload = pre[16:0]; start = 1;
     #50 dclk = 1; #100 dclk = 0; #50;
     start = 0;
     since = since + TS;
     x1 = 0.0; y = 0.0;                  // integrators leave reset inside the first P1
+    if (use_pixel) pd_clock();
     for (n = 1; n <= m; n = n + 1) begin
-      cycle(ucol + sample_noise(), b);
+      if (use_pixel) begin
+        u_now = follower(pd);
+        pd_clock();
+      end else
+        u_now = ucol;
+      cycle(u_now + sample_noise(), b);
       decisions[n] = b;
       bit_in = b;
       #50 dclk = 1; #100 dclk = 0; #50;
@@ -262,8 +305,10 @@ module column;
     a1 = pick("a1", path); a2 = pick("a2", path); kf = pick("kf", path);
     cmp_offset = pick("cmp_offset", path);
     pd_cap = pick("pd_cap", path);
+    pd_reset = pick("pd_reset", path);
     n1 = count("ota1_n", path); n2 = count("ota2_n", path);
     ninj = count("inj_n", path); nsf = count("sf_n", path);
+    npd = count("pdc_n", path);
     for (k = 0; k < n1; k = k + 1) begin
       ota1_x[k] = pick(indexed("ota1_x", k), path); ota1_a[k] = pick(indexed("ota1_a", k), path);
     end
@@ -277,6 +322,12 @@ module column;
     for (k = 0; k < nsf; k = k + 1) begin
       sf_pd[k] = pick(indexed("sf_pd", k), path); sf_col[k] = pick(indexed("sf_col", k), path);
     end
+    for (k = 0; k < npd; k = k + 1) begin
+      pdc_pd[k] = pick(indexed("pdc_pd", k), path);
+      pdc_c[k] = pick(indexed("pdc_c", k), path); pdc_i[k] = pick(indexed("pdc_i", k), path);
+      if (pdc_c[k] <= 0) $fatal(1, "column: %0s: pdc_c_%0d is not a capacitance", path, k);
+    end
+    for (k = 1; k < npd; k = k + 1) if (pdc_pd[k] <= pdc_pd[k-1]) $fatal(1, "column: %0s: pdc_pd not rising", path);
     for (k = 1; k < n1; k = k + 1) if (ota1_x[k] <= ota1_x[k-1]) $fatal(1, "column: %0s: ota1_x not rising", path);
     for (k = 1; k < n2; k = k + 1) if (ota2_x[k] <= ota2_x[k-1]) $fatal(1, "column: %0s: ota2_x not rising", path);
     for (k = 1; k < ninj; k = k + 1) if (inj_u[k] <= inj_u[k-1]) $fatal(1, "column: %0s: inj_u not rising", path);
@@ -285,11 +336,13 @@ module column;
 
   // ideal blocks: the design's ratios, a gain of 1e12, no charge error, no offset
   task automatic ideal_blocks();
-    a1 = 0.25; a2 = 0.15; kf = 0.1125; cmp_offset = 0.0; pd_cap = 10e-15;
+    a1 = 0.25; a2 = 0.15; kf = 0.1125; cmp_offset = 0.0; pd_cap = 10e-15; pd_reset = vrst;
     n1 = 2; ota1_x[0] = -1.0; ota1_x[1] = 1.0; ota1_a[0] = 1e12; ota1_a[1] = 1e12;
     n2 = 2; ota2_x[0] = -1.0; ota2_x[1] = 1.0; ota2_a[0] = 1e12; ota2_a[1] = 1e12;
     ninj = 2; inj_u[0] = 0.0; inj_u[1] = 1.0; inj_e0[0] = 0; inj_e0[1] = 0; inj_e1[0] = 0; inj_e1[1] = 0;
     nsf = 2; sf_pd[0] = 0.0; sf_pd[1] = 1.5; sf_col[0] = 0.0; sf_col[1] = 1.5;
+    npd = 2; pdc_pd[0] = 0.0; pdc_pd[1] = 1.5; pdc_c[0] = 10e-15; pdc_c[1] = 10e-15;
+    pdc_i[0] = 0.0; pdc_i[1] = 0.0;
   endtask
 
   // noise.txt: white terms as one per-sample deviation, the held charge, and N_f of the buffer

@@ -227,12 +227,15 @@ def logs_of_a_run():
     cmp_ = {"cmp_check": 1, "cmp_offset": -0.0012, "cmp_kick": 0.0013}
     sf = {"sink_rout": 120842.0, "pd_cap": 1.2085e-14, "sf_n": 3,
           "sf_pd_0": 0.55, "sf_col_0": 0.037, "sf_pd_1": 0.775, "sf_col_1": 0.183,
-          "sf_pd_2": 1.0, "sf_col_2": 0.3436}
+          "sf_pd_2": 1.0, "sf_col_2": 0.3436, "pdc_n": 2,
+          "pdc_pd_0": 0.55, "pdc_c_0": 1.232e-14, "pdc_i_0": 1.7e-14,
+          "pdc_pd_1": 1.05, "pdc_c_1": 1.209e-14, "pdc_i_1": 2.0e-13}
     ota = lambda name: {f"{name}_n": 2, f"{name}_x_0": -0.1496, f"{name}_a_0": 284.3,  # noqa
                         f"{name}_x_1": 0.15, f"{name}_a_1": 1280.7}
     return {"caps": (caps, "caps.log"), "cmp": (cmp_, "cmp.log"), "sf": (sf, "sf.log"),
             "ota1": (ota("ota1"), "ota1.log"), "ota2": (ota("ota2"), "ota2.log"),
-            "inj": (inj_values([0.0037, 0.0041, 0.0033, 0.0045, 0.0031, 0.0056]), "inj.log")}
+            "inj": (inj_values([0.0037, 0.0041, 0.0033, 0.0045, 0.0031, 0.0056]), "inj.log"),
+            "rst": ({"pd_reset": 1.0144, "col_reset": 0.3419}, "rst.log")}
 
 
 def test_round_trip(tmp_path):
@@ -245,6 +248,7 @@ def test_round_trip(tmp_path):
     back = blocks.read(str(path))
     assert back["inj_n"] == 3 and back["inj_e1_0"] == pytest.approx(0.0056, abs=1e-11)
     assert back["a1"] == A1 and back["ota2_a_1"] == 1280.7 and back["sf_col_2"] == 0.3436
+    assert back["pd_reset"] == 1.0144 and back["pdc_n"] == 2 and back["pdc_i_1"] == 2.0e-13
 
 
 def test_comparator_check_fails():

@@ -81,9 +81,9 @@ def test_dcms64_sequence_on_written_blocks(image):
     done = vvp(image, "+seq=dcms64", f"+blocks={CASES}/model_blocks.txt")
     assert done.returncode == 0, done.stdout + done.stderr
     v = model_run.parse(done.stdout, "dcms64")
-    # SF gain 0.55 (the written table), 10 fF x 0.0125 x (1.5, 11.2, 20.9) / 11.5 fF on PD
+    # SF gain 0.55 (the written table), 10 fF x 0.0125 x 0.9 x (1.5, 11.2, 20.9) / 11.5 fF on PD
     for j, total in ((1, 1.5), (2, 11.2), (3, 20.9)):
-        dcol = 0.55 * 0.0125 * total * 10 / 11.5
+        dcol = 0.55 * 0.0125 * 0.9 * total * 10 / 11.5
         assert v[f"dcol{j}_mv"] == pytest.approx(1e3 * dcol, rel=1e-4)
         assert v[f"code{j}"] == pytest.approx(dcol / (S / 2080), abs=4)
 

@@ -34,8 +34,8 @@ xsink colsk iref vbn vbp 0 vdd colsink
 
 .control
 set num_threads=1
-* PD 0.55 to 1.0 V
-dc vpd 0.55 1.0 0.025
+* PD 0.55 to 1.05 V (above VRST: the reset switch's edge lifts PD)
+dc vpd 0.55 1.05 0.025
 let n = length(v(col))
 let k = 0
 while k < n
@@ -57,6 +57,23 @@ alter @vpd[acmag] = 1
 ac lin 1 1e5 1e5
 let cp = imag(-i(vpd))/(2*pi*1e5) + 10f
 echo pd_cap = $&cp
+* PD's capacitance (100 kHz, with the 10 fF junction) and the current that the selected pixel's
+* devices draw from it (the SF gate's tunnelling), against PD's level
+* (each analysis makes a new plot, so the loop counts by its own words)
+foreach idx 0 1 2 3 4 5 6 7 8 9 10
+  let lv = 0.55 + 0.05 * $idx
+  echo pdc_pd_$idx = $&lv
+  alter vpd dc = $&lv
+  op
+  let ip = -i(vpd)
+  echo pdc_i_$idx = $&ip
+  ac lin 1 1e5 1e5
+  let cq = imag(-i(vpd))/(2*pi*1e5) + 10f
+  echo pdc_c_$idx = $&cq
+end
+echo pdc_n = 11
+alter vpd dc = 0.99
+op
 * the sink's output resistance there: COL over its current, AC at 10 Hz
 ac lin 1 10 10
 let r = real(v(col)/i(vmsk))
