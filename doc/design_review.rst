@@ -2,7 +2,8 @@ mimcol design review table
 ==========================
 
 One short row per finding: the plan's review (DR1-DR9), its second review (R2-1, R2-2), the review
-of the whole column at typical (R3-1 to R3-14) and the finds made while closing that review (P-).
+of the whole column at typical (R3-1 to R3-14), the finds made while closing that review (P-) and
+those made while building the model, its rows and the decimator's floorplan (M-).
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it with its figure. Figures name their run and say whether they come from the
 schematic (kit transistors, computed junction areas, estimated wire loads), the extracted layout
@@ -88,12 +89,12 @@ and the other cells schematic; doc/results.md holds that run's whole table.
      - RST_N's high level at vdd left the reset PMOS 80 mV above its source: 212 % drift at ff/85 C/1.08 V.
      - serious
      - RST_N swings to the row driver's supply vrow in every bench.
-     - pixleak: 7.9 % at ff/85 C/1.08 V/vrow 1.35 V, 2.04 % at ss/85 C (10 % asked).
+     - pixleak: 7.9 % at ff/85 C/1.08 V/vrow 1.35 V, 2.04 % at ss/85 C (10 % asked); with the select device 0.4 um wide (M-1), 8.15 % and 2.06 % in the CI run of 6160cb3.
    * - R3-4
      - The SF's gate leaked 1.08 fA at ff/27 C against the 0.5 fA budget.
      - serious
      - SF 1.2/0.13 um, select 0.5/0.3 um: the unselected SF's source no longer sags; row pix_leak_dark_ff.
-     - pixleak at ff/27 C: 0.446 fA; SF 1/f through the DCMS transfer 85.7 / 83.0 / 86.2 uV at tt / ss / ff, 27 C (pixdc; 100 uV budget).
+     - pixleak at ff/27 C: 0.446 fA, and 0.299 fA with the select device 0.4 um wide (M-1, CI run of 6160cb3); SF 1/f through the DCMS transfer 85.7 / 83.0 / 86.2 uV at tt / ss / ff, 27 C (pixdc; 100 uV budget).
    * - R3-5
      - Off pixels as pixel m=599: m on a project subcircuit can be dropped and shares one draw.
      - lesser
@@ -159,4 +160,39 @@ and the other cells schematic; doc/results.md holds that run's whole table.
      - serious
      - Cs1 in the array's corners, ts on M2 under the ring, vg on narrow top-metal bridges away from vo.
      - int1tr extracted: int1_gain -0.129 / -0.00654 / -0.0501 % at tt / ss / ff (0.2 asked).
+   * - M-1
+     - The noise estimate missed at ff/27 C: 264 uV (250 asked), 229 uV of it PD-node current noise: the SF gate's tunnelling to its floating source and from its drain (1.02 fA of shot noise while the DC currents cancel to 0.006 fA).
+     - serious
+     - Select device 0.5 to 0.4 um wide (it sets where the unselected SF source floats); three trials in doc/failures.md (SF narrower, select 0.3 um, select 0.3/0.2 um).
+     - noise bench in the CI run of 6160cb3: 166.4 / 135.4 / 248.4 uV at tt / ss / ff, 27 C (model; 250 asked), pd_leak 109.8 / 64.8 / 211.3 uV.
+   * - M-2
+     - The PD current read from the DC operating point understated its shot noise 3-160 times.
+     - serious
+     - The noise bench takes the larger of the DC current and the .noise current noise at PD, below 1/T_d.
+     - tests/test_noise.py (both orders); noise bench at every corner.
+   * - M-3
+     - The model's first dcms64 codes were 9-14 % above the transistors'.
+     - serious
+     - Two causes, both mended in the model's inputs, not by a fit: the bench controller holds inj high for 9 clocks of its 10 (the model now applies the bench's charge, and dcms64.sp says so), and PD starts above VRST by the reset switch's edge (block run rst.sp, 10-20 mV) where the SF's slope is lower; PD's capacitance and the pixel's current are tables against PD's level.
+     - agree bench in the CI run of 6160cb3: agree_lsb 1 / 0 / 1 at tt / ss / ff (2 asked); D_R within 3 / 1 / 6 counts.
+   * - M-4
+     - The routed decimator was 220 um square (the power ring), 6.9 column pitches.
+     - lesser
+     - A 31.68 x 272.16 um strip: the platform's rails and two top-metal straps, no ring, pins on the top and bottom edges.
+     - flow bench: 0 routing violations, setup 156.2 ns, hold 0.22 ns, gate-level run 0 failures (doc/decimator.md).
+   * - M-5
+     - ota1's 1/f through the DCMS transfer is about 51 uV, above the architecture's 30 uV line for ota1.
+     - lesser
+     - None in this issue: the total is within 250 uV at every corner with it; ota1 is drawn, and a wider input pair would move its layout and margins.
+     - noise bench, term ota1_uv.
+   * - M-6
+     - The conversion gain is 9.0-9.7 uV/e- (PD about 12.1 fF with the SF gate), not the architecture's 11.8.
+     - lesser
+     - None needed: the noise bench takes the measured capacitance and SF gain at each corner.
+     - noise bench (noise_detail.txt: uv_per_e); block run sf.sp (pdc table).
+   * - M-7
+     - The gain spread is above the architecture's 0.1 % budget line (0.22 % sigma/mean in a first spread run at ss); the block runs' charge-error tables move most over mismatch (e at 0.3 V from -0.8 to 6.2 mV over three ss samples, ota1's offset included), which we take to be the cause; not separated term by term.
+     - lesser
+     - None needed: within the 0.3 % row.
+     - spread bench in the CI run of 6160cb3: 0.227 % (-20 C) and 0.198 % (85 C), 30 samples each (0.3 % asked).
 

@@ -150,12 +150,12 @@ def values(path, wanted=None):
 def noise_terms(runs, out):
     terms = ["dark_shot_uv", "pd_leak_uv", "buf_1f_uv", "ota1_uv", "ktc_uv", "buf_thermal_uv", "quant_uv"]
     fig, ax = plt.subplots(figsize=(7, 3.6))
-    corners = [c for c in ("tt", "ss", "ff") if os.path.exists(os.path.join(runs, "noise", c, "command.log"))]
+    corners = [c for c in ("tt", "ss", "ff") if os.path.exists(os.path.join(runs, "noise", f"{c}_temp_27", "command.log"))]
     if not corners:
         sys.exit("plots: no noise run")
     width = 0.8 / len(corners)
     for k, corner in enumerate(corners):
-        v = values(os.path.join(runs, "noise", corner, "command.log"), terms + ["total_uv"])
+        v = values(os.path.join(runs, "noise", f"{corner}_temp_27", "command.log"), terms + ["total_uv"])
         ax.bar(np.arange(len(terms)) + k * width, [v[t] for t in terms], width,
                label=f"{corner}: total {v['total_uv']:.0f} uV")
     ax.set_xticks(np.arange(len(terms)) + 0.4 - width / 2)

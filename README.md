@@ -30,26 +30,31 @@ flow). Its `code` is 17-bit two's complement; full scale is the positive value M
 
 ## Results
 
-From `signoff run signoff/mimcol.toml` in the clean-clone CI run of commit 9157a4c (2026-12-22):
-ota1 and sc1 extracted from their layout (capacitance), the other cells schematic; the model is not
-built. The worst corner is named; the whole table, every project row included, is in
-`doc/results.md`. Rows not met or not measured are in `signoff/pending` with their reasons.
-`signoff run signoff/integ1.toml` (the drawn first integrator) ended SIGNOFF PASS in that run.
+From `signoff run signoff/mimcol.toml` in the clean-clone CI run of commit 6160cb3 (2026-12-22):
+ota1 and sc1 extracted from their layout (capacitance), the other cells schematic; noise, gain
+spread and model agreement from the model's benches (the real-number model fed by transistor block
+runs at the same corner and seed, and `.noise` through the DCMS transfer). The worst corner is
+named; the whole table, every project row included, is in `doc/results.md`, the datasheet is
+`doc/datasheet.md`. Rows not met are in `signoff/pending` with their reasons. In the same run
+`signoff run signoff/integ1.toml` (the drawn first integrator) ended SIGNOFF PASS, and mimcol
+SIGNOFF OPEN: 58 of 62 specification items met, every miss pending; faults 3 of 3 caught.
 
 | row (specification) | limit | figure (worst) | where | status |
 |---|---|---|---|---|
-| DCMS INL, ratio 64, three levels, one shared reset conversion | <= 2 LSB | 0.65 LSB (tt); 0.62 ss, 0.10 ff | dcms64 | met |
-| D_R - D_S error at the 75 mV level, ratio 64 (function, every corner) | <= 2 % | 0.94 % (tt); 0.57 ss, 0.37 ff | dcms64 | met |
-| D_R - D_S against decimator-weighted column samples, ratio 255 (function at tt) | <= 2 % | 0.46 % | col255, tt | met |
+| DCMS INL, ratio 64, three levels, one shared reset conversion | <= 2 LSB | 0.60 LSB (tt); 0.56 ss, 0.12 ff | dcms64 | met |
+| D_R - D_S error at the 75 mV level, ratio 64 (function, every corner) | <= 2 % | 0.55 % (tt); 0.40 ss, 0.12 ff | dcms64 | met |
+| D_R - D_S against decimator-weighted column samples, ratio 255 (function at tt) | <= 2 % | 0.45 % | col255, tt | met |
 | column power at tt, 1.2 V, 27 C, 5 MHz | <= 80 uW | 37.3 uW | col255, tt | met |
 | first OTA yield, 40 dB over the swing, ss at -20 and 85 C | >= 28 of 30 | 30 of 30 at both | ota1dc, 30 samples | met |
 | first OTA phase margin in integrator feedback, extracted | >= 60 deg | 60.7 deg (tt) | ota1pm | met |
 | second OTA phase margin | >= 60 deg | 66.6 deg (ff) | ota2pm | met |
-| noise with DCMS at ratio 255 (model) | <= 250 uV | not measured | noise | model not built |
-| column gain spread, 30 samples (model) | <= 0.3 % | not measured | spread | model not built |
-| model against transistors | <= 2 LSB | not measured | agree | model not built |
+| noise with DCMS at ratio 255, 66 ms, 27 C (model) | <= 250 uV | 248.4 uV (ff); 166.4 tt, 135.4 ss | noise | met |
+| column gain spread, 30 samples, ss at -20 and 85 C (model) | <= 0.3 % | 0.227 % (-20 C) | spread | met |
+| model against transistors, D_R - D_S, three levels, ratio 64 | <= 2 LSB | 1 LSB (tt, ff); 0 ss | agree | met |
 | decimator bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | dec, Icarus | met |
-| decimator routing violations / setup / hold slack (slow and fast, 5 % derate) | 0 / >= 0 / >= 0 | 0 / 156.1 ns / 0.21 ns | flow, OpenROAD | met |
+| decimator routing violations / setup / hold slack (slow and fast, 5 % derate) | 0 / >= 0 / >= 0 | 0 / 156.2 ns / 0.22 ns | flow, OpenROAD | met |
+| stretch: noise | <= 150 uV | 248.4 uV (ff); met at ss only | noise | printed |
+| stretch: first OTA yield | 30 of 30 | 30 of 30 | ota1dc | met |
 
 ## Two commands on a fresh machine
 
@@ -76,7 +81,9 @@ means that every miss is on the pending list, `signoff/pending`, which CI prints
 
 Other targets: `make cosim` (compiles the decimator and the bench controller for d_cosim),
 `make layout` (ota1, sc1 and integ1 into build/gds, and doc/img/integ1.png), `make dec` (the
-decimator's Icarus bench), `make flow` (the decimator through the stock OpenROAD flow), `make gmid`
+decimator's Icarus bench), `make flow` (the decimator through the stock OpenROAD flow, its routed
+outline and a gate-level run), `make decimator-png`, `make model` (the real-number model in Icarus
+and its tests), `make budget` (the noise terms at tt against 250 uV and 150 uV), `make gmid`
 (the gm/ID tables), `make crossings` (each block's shortest bench at the architecture's crossings,
 outside CI; doc/crossings.md), `make convergence` (the whole-column decks' simulator setting
 against halved tolerances, outside CI; doc/convergence.md), `make pytest`, `make signoff`.
@@ -89,11 +96,12 @@ against halved tolerances, outside CI; doc/convergence.md), `make pytest`, `make
 | `layout/integ1.py` | the first integrator drawn (gdstk with IHP's PCells) |
 | `rtl/decimator.sv` | the decimator |
 | `benches/` | ngspice decks of each bench, `iref.inc` (the one bias fixture), `colctl.sv` (the bench's timing controller and one-word frame memory around the decimator, run through d_cosim), `dec/` (the decimator's self-checking bench) |
+| `model/` | the real-number model (`column.sv`, with the decimator RTL; `bench.sv`, its sequences), the block runs that feed it (`decks/`, `blocks.py`), the DCMS noise transfer (`noise.py`) and the model's benches (`run.py`: agree, spread) |
 | `meas/` | measurement code of the benches' post scripts (DCMS codes against weighted column samples, decisions against sign(y - VCM), Tian phase margin, pixel and column figures), tested in `tests/` |
-| `flow/` | the decimator's flow configuration, SDC and sign-off timing script |
+| `flow/` | the decimator's flow configuration (a 31.68 um strip), SDC, sign-off timing, routed outline, gate-level run and picture |
 | `signoff/` | `mimcol.toml` (the configuration), `mimcol.limits.toml` (the locked limits, an equal copy), `integ1.toml` (the drawn block), `pending` (what is not met or not built) |
 | `crossings/`, `tools/` | the crossings' configurations (generated by `tools/crossings.py`), the off-pixel generator and check, `make column` and `make convergence` scripts |
-| `doc/` | `datasheet.md`, `design_review.rst` (each review finding, its fix and run), `failures.md` (design failures, cause, fix), `crossings.md`, `convergence.md`, `ci-times.md`, `results.md` |
+| `doc/` | `datasheet.md`, `design_review.rst` (each review finding, its fix and run), `failures.md` (design failures, cause, fix), `crossings.md`, `convergence.md`, `ci-times.md`, `results.md`, `dcms-noise.md` (the noise transfer), `decimator.md` |
 | `gmid/` | gm/ID table generator and its generated tables |
 | `tests/` | Python tests; `faults/` holds the planted faults (patches, each a deliberate test bug) |
 

@@ -361,3 +361,17 @@ names a `signoff sim` run; "now" figures are `signoff sim signoff/mimcol.toml BE
   overflow 23 on Metal2 and 32 on Metal4 (Metal2 at 89 %), Metal5 at 2 %. The strip's nets run
   upright and its vertical tracks run out first. Fix: 70 rows (die 272.16 um tall), which route
   with Metal2 at 80 % and no violations.
+
+## model (model/column.sv, model/run.py)
+- **The model's first dcms64 codes were 9-14 % above the transistors' (agree_lsb 63-70).** Cause:
+  the bench controller holds inj high for 9 clocks of its INJ = 10 (in the first gap clock the
+  conversion still counts as running), so the transistor bench injects 10 % less charge than its
+  comment said. Fix: the model applies the charge of 9 clocks, and dcms64.sp's comment says so
+  (agree_lsb 2-6 by hand from the same block runs).
+- **Left 1 % of the largest step (up to 6 LSB at ss).** Cause: PD starts 10-20 mV above VRST, lifted
+  by the reset switch's edge, where the SF's slope is lower; the model started at VRST. Fix: a
+  block run of the reset edge (rst.sp, pd_reset), the SF table to 1.05 V, and PD's capacitance and
+  the pixel's current as tables against PD's level: agree_lsb 1 / 0 / 1 (CI run of 6160cb3).
+- **The model's noise run took 24 s for 100 rows.** Cause: each 1/f process drew exp and sqrt per
+  sample. Fix: the step constants kept for the clock period, both Box-Muller values used, 24
+  processes (3 a decade from 0.1 Hz): 400 rows in 48 s.

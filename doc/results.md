@@ -1,32 +1,32 @@
 # mimcol: the specification table of one sign-off run
 
 Copied unchanged from build/signoff/mimcol/spec/table.md, which `signoff run signoff/mimcol.toml`
-wrote in the clean-clone CI run (`bash .ci/run`, empty HOME) of commit 9157a4c on 2026-12-22 (26
+wrote in the clean-clone CI run (`bash .ci/run`, empty HOME) of commit 6160cb3 on 2026-12-22 (32
 minutes on 8 cores). ota1 and sc1 are simulated extracted from their layout (capacitance); the other
 cells are schematics (kit transistors with computed junction areas and estimated wire loads); the
-table's "on the schematic" marks a bench in which any cell is a schematic. No figure comes from the
-model, which is not built. Rows "not measured" or "missed" are in signoff/pending with their
-reasons. That run's faults check failed on a patch that no longer applied (top_plate_phase, fixed
-after it); cmp_offset was judged at tt alone there (now at every corner).
+table's "on the schematic" marks a bench in which any cell is a schematic. The rows gain_spread,
+model_agree and noise (and noise_model_check) come from the model's benches: the real-number model
+fed by transistor block runs at the row's corner and seed, and the `.noise` estimate through the
+DCMS transfer. Rows "missed" are in signoff/pending with their reasons and attempts.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| DCMS INL, column line to code, two-point fit at three levels, ratio 64, photocurrent off, one shared reset conversion (transistors) | at most 2 | 0.64677 | LSB | tt | 0.097703 | 0.64677 | met on the schematic |
-| Column gain spread of D_R - D_S at 75 mV column-line differential, sigma/mean of 30 samples, untrimmed (model fed by transistor block mismatch) | at most 0.003 |  |  |  |  |  | not measured |
+| DCMS INL, column line to code, two-point fit at three levels, ratio 64, photocurrent off, one shared reset conversion (transistors) | at most 2 | 0.59923 | LSB | tt | 0.11591 | 0.59923 | met on the schematic |
+| Column gain spread of D_R - D_S at 75 mV column-line differential, sigma/mean of 30 samples, untrimmed (model fed by transistor block mismatch) | at most 0.003 | 0.0022705 |  | ss temp=-20, sigma/mean of 30 samples | 0.0019783 | 0.0022705 | met on the schematic |
 | First OTA keeps 40 dB DC gain across the integrator swing at 0.85 of full scale: share of 30 samples (transistors) | at least 0.933 | 1 |  | ss temp=-20, mean of 30 samples | 1 | 1 | met on the schematic |
 | First OTA phase margin in integrator feedback with its real load, worst phase (extracted once drawn) | at least 60 | 60.665 | deg | tt | 60.665 | 70.201 | met on the schematic |
-| Column-line noise with DCMS, ratio 255, 66 ms delay, 0.1 fA dark current: estimate from .noise through the DCMS transfer (model) | at most 250 |  | uV |  |  |  | not measured |
-| Column power: pixel bias, both OTAs, comparator, clock generator and references, 5 MHz, ratio 255 (transistors) | at most 80 | 37.344 | uW | tt | 37.344 | 37.344 | met on the schematic |
-| Model against transistors: largest difference of D_R - D_S over the three levels, ratio 64 | at most 2 |  | LSB |  |  |  | not measured |
-| Whole column, ratio 255, photocurrent on: D_R - D_S against the decimator-weighted column-line samples (transistors) | at most 2 | 0.45911 | % | tt | 0.45911 | 0.45911 | met on the schematic |
-| Whole column, ratio 64: D_R - D_S at the 75 mV level against the measured column-line difference (transistors) | at most 2 | 0.9358 | % | tt | 0.36495 | 0.9358 | met on the schematic |
-| Second OTA phase margin in integrator feedback with its real load, worst phase | at least 60 | 66.592 | deg | ff | 66.592 | 69.552 | met on the schematic |
+| Column-line noise with DCMS, ratio 255, 66 ms delay, 0.1 fA dark current: estimate from .noise through the DCMS transfer (model) | at most 250 | 248.4 | uV | ff temp=27 | 135.4 | 248.4 | met on the schematic |
+| Column power: pixel bias, both OTAs, comparator, clock generator and references, 5 MHz, ratio 255 (transistors) | at most 80 | 37.272 | uW | tt | 37.272 | 37.272 | met on the schematic |
+| Model against transistors: largest difference of D_R - D_S over the three levels, ratio 64 | at most 2 | 1 | LSB | tt | 0 | 1 | met on the schematic |
+| Whole column, ratio 255, photocurrent on: D_R - D_S against the decimator-weighted column-line samples (transistors) | at most 2 | 0.44553 | % | tt | 0.44553 | 0.44553 | met on the schematic |
+| Whole column, ratio 64: D_R - D_S at the 75 mV level against the measured column-line difference (transistors) | at most 2 | 0.54546 | % | tt | 0.11528 | 0.54546 | met on the schematic |
+| Second OTA phase margin in integrator feedback with its real load, worst phase | at least 60 | 66.592 | deg | ff | 66.592 | 69.571 | met on the schematic |
 | Decimator RTL against its reference model, both ratios, preload and subtract: failed checks (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Decimator outputs that are unknown after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Decimator through the kit's OpenROAD flow: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Decimator worst setup slack over the slow and fast corners, 5% derate | at least 0 | 156.15 | ns | tt | 156.15 | 156.15 | met |
-| Decimator worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.2128 | ns | tt | 0.2128 | 0.2128 | met |
-| Column-line noise with DCMS, stretch goal | at most 150 |  | uV |  |  |  | not measured (stretch) |
+| Decimator worst setup slack over the slow and fast corners, 5% derate | at least 0 | 156.24 | ns | tt | 156.24 | 156.24 | met |
+| Decimator worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.2207 | ns | tt | 0.2207 | 0.2207 | met |
+| Column-line noise with DCMS, stretch goal | at most 150 | 248.4 | uV | ff temp=27 | 135.4 | 248.4 | missed on the schematic (stretch) |
 | First OTA yield, stretch goal of 30 of 30 | at least 1 | 1 |  | ss temp=-20, mean of 30 samples | 1 | 1 | met on the schematic (stretch) |
 | DR7: a reset conversion right after a conversion with the column at 0.02 V (below VREFN), against the same conversion after a clean start, ratio 64: largest code difference (transistors) | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | R3-2: decisions against sign(y - VCM) where \|y - VCM\| > 5 mV, over every decision of the dcms64 sequence (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -47,18 +47,18 @@ after it); cmp_offset was judged at tt alone there (now at every corner).
 | Second OTA DC gain with its sc2 and comparator load, y at VCM = 0.3 V, inputs at VCM (the architecture's budget, B2-5) | at least 40 | 47.503 | dB | ff | 47.503 | 50.146 | met on the schematic |
 | Second OTA least DC gain over the settled swing of y, VCM +/- 0.12 V: printed, the architecture budgets A0 at VCM only | at least 40 | 33.843 | dB | ff | 33.843 | 46.771 | missed on the schematic (stretch) |
 | Comparator decision time at 1 mV overdrive about its offset, strobe 50% to q at vdd/2, worse of both signs, 1 kohm sources, 10 fF load | at most 20 | 7.0161 | ns | ss | 3.3794 | 7.0161 | met on the schematic |
-| Comparator input offset, bisection by count, one sigma over 30 mismatch samples, at every corner | at most 10 | 2.2806 | mV | tt, sigma of 30 samples | 2.2806 | 2.2806 | met on the schematic |
+| Comparator input offset, bisection by count, one sigma over 30 mismatch samples, at every corner | at most 10 | 3.018 | mV | ff, sigma of 30 samples | 1.8914 | 3.018 | met on the schematic |
 | Comparator input offset on slow silicon at 1.08 V and 85 C, one sigma over 30 mismatch samples | at most 10 | 2.0556 | mV | ss temp=85, sigma of 30 samples | 2.0556 | 2.0556 | met on the schematic |
 | Comparator supply current with the strobe low and inputs still, averaged over 0.6 us of a transient | at most 0.01 | 0.0065223 | uA | ff | 9.3995e-05 | 0.0065223 | met on the schematic |
-| PD-node current besides dark, 66 ms average (unselected, and selected for the row's 55 us weighted time), PD at the dark level 0.99 V (transistors) | at least -0.5, at most 0.5 | 0.25603 | fA | tt | 0.24101 | 0.25603 | met on the schematic |
-| As pix_leak_dark on fast silicon at 27 C, where the noise row is judged (R3-4) (transistors) | at least -0.5, at most 0.5 | 0.44553 | fA | ff temp=27 | 0.44553 | 0.44553 | met on the schematic |
-| 66 ms drift of the dark level (PD 0.99 V) from PD-node currents besides dark, share of the 0.15 V swing, at 85 C (transistors) | at most 10 | 5.97 | % | ff | 5.97 | 5.97 | met on the schematic |
-| As pix_leak_hot, at 1.08 V with the row driver at its low end: rst_n's off level vrow = 1.35 V is 0.35 V above VRST (transistors) | at most 10 | 7.8988 | % | ff vdd=1.08 vrow=1.35 | 7.8988 | 7.8988 | met on the schematic |
-| As pix_leak_hot, on slow silicon at 85 C (1.08 V, vrow 1.35 V) (transistors) | at most 10 | 2.0395 | % | ss temp=85 | 2.0395 | 2.0395 | met on the schematic |
-| PD-node current besides dark, 66 ms average, at the worse of 0.99 V and 0.85 V (full swing): the SF's gate-drain overlap charges PD at 0.85 V | at least -0.5, at most 0.5 | -4.2866 | fA | tt | -4.2866 | -4.2866 | missed on the schematic (stretch) |
-| Column line at the ADC after pixel reset, 10 uA sink, 2 kohm / 2 pF wire, 599 off pixels (transistors) | at least 0.25, at most 0.45 | 0.26804 | V | ss | 0.26804 | 0.41005 | met on the schematic |
+| PD-node current besides dark, 66 ms average (unselected, and selected for the row's 55 us weighted time), PD at the dark level 0.99 V (transistors) | at least -0.5, at most 0.5 | 0.23012 | fA | ss | 0.21337 | 0.23012 | met on the schematic |
+| As pix_leak_dark on fast silicon at 27 C, where the noise row is judged (R3-4) (transistors) | at least -0.5, at most 0.5 | 0.29944 | fA | ff temp=27 | 0.29944 | 0.29944 | met on the schematic |
+| 66 ms drift of the dark level (PD 0.99 V) from PD-node currents besides dark, share of the 0.15 V swing, at 85 C (transistors) | at most 10 | 6.2268 | % | ff | 6.2268 | 6.2268 | met on the schematic |
+| As pix_leak_hot, at 1.08 V with the row driver at its low end: rst_n's off level vrow = 1.35 V is 0.35 V above VRST (transistors) | at most 10 | 8.1455 | % | ff vdd=1.08 vrow=1.35 | 8.1455 | 8.1455 | met on the schematic |
+| As pix_leak_hot, on slow silicon at 85 C (1.08 V, vrow 1.35 V) (transistors) | at most 10 | 2.0573 | % | ss temp=85 | 2.0573 | 2.0573 | met on the schematic |
+| PD-node current besides dark, 66 ms average, at the worse of 0.99 V and 0.85 V (full swing): the SF's gate-drain overlap charges PD at 0.85 V | at least -0.5, at most 0.5 | -4.3566 | fA | tt | -4.3566 | -4.3566 | missed on the schematic (stretch) |
+| Column line at the ADC after pixel reset, 10 uA sink, 2 kohm / 2 pF wire, 599 off pixels (transistors) | at least 0.25, at most 0.45 | 0.25507 | V | ss | 0.25507 | 0.39772 | met on the schematic |
 | Column sink saturated at COL = 0.10 V with 20 mV to spare: gds/ID at 0.10 V less gds/ID at 0.20 V (R3-12). Limit: a weak-inversion sink at 95 % of its saturated current at 0.08 V (3 Ut) has (ln 20/0.08)/(20^1.25 - 1) = 0.907 /V at 0.10 V; one in strong inversion saturated at 0.08 V has none (transistors) | at most 0.9 | 0.83979 | 1/V | tt | 0.30546 | 0.83979 | met on the schematic |
-| Column sink saturated at the lowest COL of the corner (COL at PD = 0.99 V, less 0.15 V): gds/ID there less gds/ID 0.10 V higher, limit as sink_sat (transistors) | at most 0.9 | 0.093836 | 1/V | ss | 0.086156 | 0.093836 | met on the schematic |
+| Column sink saturated at the lowest COL of the corner (COL at PD = 0.99 V, less 0.15 V): gds/ID there less gds/ID 0.10 V higher, limit as sink_sat (transistors) | at most 0.9 | 0.1792 | 1/V | ss | 0.086555 | 0.1792 | met on the schematic |
 | Column line settled to 0.1 mV at the ADC's sampling instants after SEL rises and after a 75 mV PD step, with the 250 fF switched sampling load (transistors) | at most 400 | 358.96 | ns | ss | 357.52 | 358.96 | met on the schematic |
 | Least non-overlap gap between P1 and P2 and between P1D and P2D (transistors) | at least 2 | 4.1332 | ns | tt | 4.1332 | 4.6339 | met on the schematic |
 | Non-overlap gap at the fastest crossing: ff, -20 C, 1.32 V (transistors) | at least 2 | 2.9531 | ns | ff temp=-20 | 2.9531 | 2.9531 | met on the schematic |
@@ -74,3 +74,6 @@ after it); cmp_offset was judged at tt alone there (now at every corner).
 | As int1_gain, at ff, 85 C, 1.08 V: the OTA's DC gain is least when hot, and the low supply slows the switches (R3-6) | at least -0.2, at most 0.2 | -0.17541 | % | ff vdd=1.08 | -0.17541 | -0.17541 | met on the schematic |
 | First integrator: slope against VIN of the mean per-cycle charge error referred to VIN, i.e. the code gain error it gives the ADC (DCMS removes only the common offset); a tenth of function_corners' 2 % | at least -0.2, at most 0.2 | -0.095043 | % | tt | -0.095043 | 0.046281 | met on the schematic |
 | First integrator: rms per-cycle charge error referred to VIN that neither the gain nor the common offset explains (settling that depends on step size and direction); a code moves by the weighted mean of these, so half an LSB at M = 64 (120 uV) leaves quantisation and the column their share of the 2 LSB INL | at most 120 | 550.77 | uV | ss | 423.51 | 550.77 | missed on the schematic |
+| The model's seeded time-domain noise run (400 rows, M = 255, DCMS, 66 ms) against the .noise estimate through the DCMS transfer, at 27 C: difference of the totals (model) | at most 10 | 3.627 | % | tt temp=27 | 3.627 | 3.627 | met on the schematic |
+| Routed decimator netlist (6_final.v, sg13g2_stdcell Verilog models, zero delay) against the RTL's own bench: failed checks (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routed decimator netlist (zero delay): outputs unknown after reset (Icarus, the RTL's own bench) | at most 0 | 0 |  | tt | 0 | 0 | met |
