@@ -14,15 +14,15 @@ module column;
   // ---- block figures ----
   real a1, a2, kf;                      // Cs1/Ci1, Cs2/Ci2, Cf/Ci2
   real cmp_offset;                      // decides 1 when y > offset (y from VCM)
-  integer n1, n2, ninj, nsf;
-  real ota1_x [0:TABLE-1], ota1_a [0:TABLE-1];
-  real ota2_x [0:TABLE-1], ota2_a [0:TABLE-1];
-  real inj_u [0:TABLE-1], inj_e0 [0:TABLE-1], inj_e1 [0:TABLE-1];
-  real sf_pd [0:TABLE-1], sf_col [0:TABLE-1];
+  // tables, each a first column x and up to two columns y, linear between rows:
+  //   OTA1, OTA2: DC gain against output (from VCM); INJ: charge error against VIN, b = 0 and 1;
+  //   SF: COL against PD; PDC: PD's capacitance and the pixel's current against PD
+  localparam integer OTA1 = 0, OTA2 = 1, INJ = 2, SF = 3, PDC = 4;
+  integer tn [0:4];
+  real tx [0:4][0:TABLE-1];
+  real ty [0:4][0:1][0:TABLE-1];
   real pd_cap;                          // PD's whole capacitance at the reset level
   real pd_reset;                        // PD after the reset switch opens
-  integer npd;                          // PD's capacitance and the pixel's current, by PD level
-  real pdc_pd [0:TABLE-1], pdc_c [0:TABLE-1], pdc_i [0:TABLE-1];
   real idark = 0.1e-15, iph = 0.0;      // the bench photodiode's currents, out of PD
   real pd = 1.0;                        // the PD node
   integer use_pixel = 0;                // 1: conversions read COL from PD, which moves each clock
@@ -64,55 +64,30 @@ module column;
     normal = r * $cos(t);
   endfunction
 
-  // ---- tables: linear between points, held flat beyond the ends ----
-  function automatic real lookup1(input real x);
+  // ---- tables: linear between rows, held flat beyond the ends ----
+  function automatic real interp(input integer id, input integer col, input real x);
     integer k;
-    lookup1 = ota1_a[0];
-    if (x >= ota1_x[n1-1]) lookup1 = ota1_a[n1-1];
-    else for (k = 1; k < n1; k = k + 1)
-      if (x >= ota1_x[k-1] && x < ota1_x[k])
-        lookup1 = ota1_a[k-1] + (ota1_a[k] - ota1_a[k-1]) * (x - ota1_x[k-1]) / (ota1_x[k] - ota1_x[k-1]);
+    interp = ty[id][col][0];
+    if (x >= tx[id][tn[id]-1]) interp = ty[id][col][tn[id]-1];
+    else for (k = 1; k < tn[id]; k = k + 1)
+      if (x >= tx[id][k-1] && x < tx[id][k])
+        interp = ty[id][col][k-1] + (ty[id][col][k] - ty[id][col][k-1])
+                 * (x - tx[id][k-1]) / (tx[id][k] - tx[id][k-1]);
   endfunction
-  function automatic real lookup2(input real x);
-    integer k;
-    lookup2 = ota2_a[0];
-    if (x >= ota2_x[n2-1]) lookup2 = ota2_a[n2-1];
-    else for (k = 1; k < n2; k = k + 1)
-      if (x >= ota2_x[k-1] && x < ota2_x[k])
-        lookup2 = ota2_a[k-1] + (ota2_a[k] - ota2_a[k-1]) * (x - ota2_x[k-1]) / (ota2_x[k] - ota2_x[k-1]);
+  function automatic real lookup1(input real x);        // ota1's gain at x1
+    lookup1 = interp(OTA1, 0, x);
+  endfunction
+  function automatic real lookup2(input real x);        // ota2's gain at y
+    lookup2 = interp(OTA2, 0, x);
   endfunction
   function automatic real charge_error(input real u, input integer b);
-    integer k;
-    real e0, e1;
-    e0 = inj_e0[0]; e1 = inj_e1[0];
-    if (u >= inj_u[ninj-1]) begin e0 = inj_e0[ninj-1]; e1 = inj_e1[ninj-1]; end
-    else for (k = 1; k < ninj; k = k + 1)
-      if (u >= inj_u[k-1] && u < inj_u[k]) begin
-        e0 = inj_e0[k-1] + (inj_e0[k] - inj_e0[k-1]) * (u - inj_u[k-1]) / (inj_u[k] - inj_u[k-1]);
-        e1 = inj_e1[k-1] + (inj_e1[k] - inj_e1[k-1]) * (u - inj_u[k-1]) / (inj_u[k] - inj_u[k-1]);
-      end
-    charge_error = b ? e1 : e0;
+    charge_error = interp(INJ, b, u);
   endfunction
-  function automatic real follower(input real pd);
-    integer k;
-    follower = sf_col[0];
-    if (pd >= sf_pd[nsf-1]) follower = sf_col[nsf-1];
-    else for (k = 1; k < nsf; k = k + 1)
-      if (pd >= sf_pd[k-1] && pd < sf_pd[k])
-        follower = sf_col[k-1] + (sf_col[k] - sf_col[k-1]) * (pd - sf_pd[k-1]) / (sf_pd[k] - sf_pd[k-1]);
+  function automatic real follower(input real v);      // COL with PD at v
+    follower = interp(SF, 0, v);
   endfunction
-
-  function automatic real pd_lookup(input real v, input integer which);
-    integer k;
-    real lo, hi;
-    pd_lookup = which ? pdc_i[0] : pdc_c[0];
-    if (v >= pdc_pd[npd-1]) pd_lookup = which ? pdc_i[npd-1] : pdc_c[npd-1];
-    else for (k = 1; k < npd; k = k + 1)
-      if (v >= pdc_pd[k-1] && v < pdc_pd[k]) begin
-        lo = which ? pdc_i[k-1] : pdc_c[k-1];
-        hi = which ? pdc_i[k] : pdc_c[k];
-        pd_lookup = lo + (hi - lo) * (v - pdc_pd[k-1]) / (pdc_pd[k] - pdc_pd[k-1]);
-      end
+  function automatic real pd_lookup(input real v, input integer which);   // 0: C, 1: current
+    pd_lookup = interp(PDC, which, v);
   endfunction
 
   // ---- the PD node: C(PD) dPD/dt = -(I_pixel(PD) + I_dark + I_ph) ----
@@ -299,6 +274,23 @@ module column;
     count = $rtoi(c);
   endfunction
 
+  // one table NAME_n, NAME_X_I, NAME_Y1_I (and NAME_Y2_I), its x rising
+  task automatic load_table(input integer id, input reg [8*32-1:0] name, input reg [8*32-1:0] x,
+                            input reg [8*32-1:0] y1, input reg [8*32-1:0] y2, input reg [8*256-1:0] path);
+    integer k;
+    reg [8*32-1:0] stem;
+    $sformat(stem, "%0s_n", name);
+    tn[id] = count(stem, path);
+    for (k = 0; k < tn[id]; k = k + 1) begin
+      $sformat(stem, "%0s_%0s", name, x);  tx[id][k] = pick(indexed(stem, k), path);
+      $sformat(stem, "%0s_%0s", name, y1); ty[id][0][k] = pick(indexed(stem, k), path);
+      if (y2 != "") begin
+        $sformat(stem, "%0s_%0s", name, y2); ty[id][1][k] = pick(indexed(stem, k), path);
+      end
+      if (k > 0 && tx[id][k] <= tx[id][k-1]) $fatal(1, "column: %0s: %0s_%0s not rising", path, name, x);
+    end
+  endtask
+
   task automatic load_blocks(input reg [8*256-1:0] path);
     integer k;
     read_pairs(path);
@@ -306,43 +298,26 @@ module column;
     cmp_offset = pick("cmp_offset", path);
     pd_cap = pick("pd_cap", path);
     pd_reset = pick("pd_reset", path);
-    n1 = count("ota1_n", path); n2 = count("ota2_n", path);
-    ninj = count("inj_n", path); nsf = count("sf_n", path);
-    npd = count("pdc_n", path);
-    for (k = 0; k < n1; k = k + 1) begin
-      ota1_x[k] = pick(indexed("ota1_x", k), path); ota1_a[k] = pick(indexed("ota1_a", k), path);
-    end
-    for (k = 0; k < n2; k = k + 1) begin
-      ota2_x[k] = pick(indexed("ota2_x", k), path); ota2_a[k] = pick(indexed("ota2_a", k), path);
-    end
-    for (k = 0; k < ninj; k = k + 1) begin
-      inj_u[k] = pick(indexed("inj_u", k), path);
-      inj_e0[k] = pick(indexed("inj_e0", k), path); inj_e1[k] = pick(indexed("inj_e1", k), path);
-    end
-    for (k = 0; k < nsf; k = k + 1) begin
-      sf_pd[k] = pick(indexed("sf_pd", k), path); sf_col[k] = pick(indexed("sf_col", k), path);
-    end
-    for (k = 0; k < npd; k = k + 1) begin
-      pdc_pd[k] = pick(indexed("pdc_pd", k), path);
-      pdc_c[k] = pick(indexed("pdc_c", k), path); pdc_i[k] = pick(indexed("pdc_i", k), path);
-      if (pdc_c[k] <= 0) $fatal(1, "column: %0s: pdc_c_%0d is not a capacitance", path, k);
-    end
-    for (k = 1; k < npd; k = k + 1) if (pdc_pd[k] <= pdc_pd[k-1]) $fatal(1, "column: %0s: pdc_pd not rising", path);
-    for (k = 1; k < n1; k = k + 1) if (ota1_x[k] <= ota1_x[k-1]) $fatal(1, "column: %0s: ota1_x not rising", path);
-    for (k = 1; k < n2; k = k + 1) if (ota2_x[k] <= ota2_x[k-1]) $fatal(1, "column: %0s: ota2_x not rising", path);
-    for (k = 1; k < ninj; k = k + 1) if (inj_u[k] <= inj_u[k-1]) $fatal(1, "column: %0s: inj_u not rising", path);
-    for (k = 1; k < nsf; k = k + 1) if (sf_pd[k] <= sf_pd[k-1]) $fatal(1, "column: %0s: sf_pd not rising", path);
+    load_table(OTA1, "ota1", "x", "a", "", path);
+    load_table(OTA2, "ota2", "x", "a", "", path);
+    load_table(INJ, "inj", "u", "e0", "e1", path);
+    load_table(SF, "sf", "pd", "col", "", path);
+    load_table(PDC, "pdc", "pd", "c", "i", path);
+    for (k = 0; k < tn[PDC]; k = k + 1)
+      if (ty[PDC][0][k] <= 0) $fatal(1, "column: %0s: pdc_c_%0d is not a capacitance", path, k);
   endtask
 
   // ideal blocks: the design's ratios, a gain of 1e12, no charge error, no offset
   task automatic ideal_blocks();
+    integer k;
     a1 = 0.25; a2 = 0.15; kf = 0.1125; cmp_offset = 0.0; pd_cap = 10e-15; pd_reset = vrst;
-    n1 = 2; ota1_x[0] = -1.0; ota1_x[1] = 1.0; ota1_a[0] = 1e12; ota1_a[1] = 1e12;
-    n2 = 2; ota2_x[0] = -1.0; ota2_x[1] = 1.0; ota2_a[0] = 1e12; ota2_a[1] = 1e12;
-    ninj = 2; inj_u[0] = 0.0; inj_u[1] = 1.0; inj_e0[0] = 0; inj_e0[1] = 0; inj_e1[0] = 0; inj_e1[1] = 0;
-    nsf = 2; sf_pd[0] = 0.0; sf_pd[1] = 1.5; sf_col[0] = 0.0; sf_col[1] = 1.5;
-    npd = 2; pdc_pd[0] = 0.0; pdc_pd[1] = 1.5; pdc_c[0] = 10e-15; pdc_c[1] = 10e-15;
-    pdc_i[0] = 0.0; pdc_i[1] = 0.0;
+    for (k = 0; k < 5; k = k + 1) begin
+      tn[k] = 2; tx[k][0] = -1.0; tx[k][1] = 1.5;
+    end
+    ty[OTA1][0][0] = 1e12; ty[OTA1][0][1] = 1e12; ty[OTA2][0][0] = 1e12; ty[OTA2][0][1] = 1e12;
+    ty[INJ][0][0] = 0.0; ty[INJ][0][1] = 0.0; ty[INJ][1][0] = 0.0; ty[INJ][1][1] = 0.0;
+    ty[SF][0][0] = -1.0; ty[SF][0][1] = 1.5;
+    ty[PDC][0][0] = 10e-15; ty[PDC][0][1] = 10e-15; ty[PDC][1][0] = 0.0; ty[PDC][1][1] = 0.0;
   endtask
 
   // noise.txt: white terms as one per-sample deviation, the held charge, and N_f of the buffer
