@@ -114,21 +114,25 @@ their 1 kohm, the SF's 1/f under switched bias (taken as stationary).
 
 ## Results
 
-`signoff sim build/w_noise/try.toml noise --corner C -j 2` (signoff/mimcol.toml plus the noise
-bench), 27 C at every corner, ota1 and sc1 extracted (capacitance), pixel and colsink schematic.
-`make budget`: tt, all four cells schematic. uV rms at COL.
+`signoff run signoff/mimcol.toml` in the clean-clone CI run of commit 6160cb3 (the noise bench at
+each corner, 27 C; ota1 and sc1 extracted (capacitance), pixel and colsink schematic; the pixel's
+select device 0.4 um wide); `make budget`: tt, all four cells schematic, at the same commit. uV
+rms at COL (model: a `.noise` estimate).
 
 | term | tt | ss | ff | make budget (tt) |
 |---|---|---|---|---|
-| dark_shot | 57.6 | 49.1 | 62.1 | 57.6 |
-| pd_leak | 119.9 | 71.5 | 228.9 | 119.9 |
-| buf_1f | 94.1 | 90.5 | 95.6 | 94.1 |
+| dark_shot | 55.4 | 45.6 | 60.7 | 55.4 |
+| pd_leak | 109.8 | 64.8 | 211.3 | 109.8 |
+| buf_1f | 93.9 | 91.6 | 95.4 | 93.9 |
 | ota1 | 54.3 | 53.9 | 58.2 | 53.0 |
 | ktc | 20.7 | 19.7 | 21.7 | 20.8 |
-| buf_thermal (wire) | 17.2 (7.8) | 17.0 (7.8) | 17.3 (7.8) | 17.2 (7.8) |
-| quant | 7.6 | 7.0 | 11.5 | 7.6 |
-| **total** (limit 250, stretch 150) | **174** | **139** | **264** | **174** |
+| buf_thermal (wire) | 17.7 (7.8) | 17.5 (7.8) | 17.8 (7.8) | 17.6 (7.8) |
+| quant | 7.1 | 7.6 | 10.6 | 7.1 |
+| **total** (limit 250, stretch 150) | **166.4** | **135.4** | **248.4** | **166.0** |
 
-ff misses by 14 uV, all in pd_leak: the unselected SF's gate tunnelling (1.02 fA of shot noise,
-198 uV) and the selected SF's 545 fA over 41 us (115 uV). The total meets 250 uV with pd_leak at
-213 uV or less.
+The model's seeded time-domain run (400 rows at tt, the same noise.txt and that corner's block
+runs) gave 160.4 uV, 3.6 % from the estimate (row noise_model_check, 10 % asked).
+
+ff meets 250 uV by 1.6 uV, nearly all of its margin taken by pd_leak: the unselected SF's gate
+tunnelling and the selected SF's gate current. With the select device 0.5 um wide it read 264 uV
+(pd_leak 229 uV); doc/failures.md ("noise") has the trials.
