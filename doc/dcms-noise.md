@@ -58,15 +58,16 @@ noise gain at M = 64 and 255.
 ## The other terms
 
 - **Held charge at PD.** Charge that PD gathers between a reset sample and its signal sample is
-  read at COL by conv = dV_COL/dQ_PD (`.ac`, 9.0 uV/e- at tt). Shot noise gives q |I| t conv^2. A
+  read at COL by conv = dV_COL/dQ_PD (`.ac`, 8.6 uV/e- at tt in the CI run of 6160cb3). Shot noise gives q |I| t conv^2. A
   moment between reset samples n and n+1 counts with C_n = w_1 + ... + w_n, one between signal
   samples with 1 - C_n, so the selected time weighs t_head + t_tail + T_s sum [C_n^2 + (1 - C_n)^2]
   = 41.4 us (0.4 us before the first sample, 3.8 us after the last, as `benches/pixleak.sp` counts
   them); the rest of the 66 ms is unselected. The current is the larger of the DC current at PD
   (`op`, PD at 0.99 V) and S_i/2q, S_i the PD-node current noise from `.noise` below 1/T_d.
   Currents of both signs cancel in DC but not in noise: the unselected SF's gate tunnels out of PD
-  to its floating source and into PD from its drain on VRST. At ff, 27 C the DC current is
-  0.006 fA and the noise is that of 1.02 fA (igs 0.51 + igd 0.50 fA).
+  to its floating source and into PD from its drain on VRST. At ff, 27 C, with the select device
+  0.5 um wide, the DC current was 0.006 fA and the noise that of 1.02 fA (igs 0.51 + igd 0.50 fA);
+  with it 0.4 um wide, -0.14 fA and 0.87 fA (CI run of 6160cb3).
 - **Dark shot**: 0.1 fA held the same way, 41 e-, 6.4 e- rms.
 - **kT/C**: 2kT/Cs1 per sample (P1 and P2), Cs1 by `.ac` of sc1's ts-bp capacitors at the corner.
   `.noise` across Cs1 in P1 and P2 gives less (2.35e-8 against 4.09e-8 V^2 at tt); we keep 2kT/Cs1.
