@@ -186,7 +186,7 @@ and the other cells schematic; doc/results.md holds that run's whole table.
      - None in this issue: the total is within 250 uV at every corner with it; ota1 is drawn, and a wider input pair would move its layout and margins.
      - noise bench, term ota1_uv.
    * - M-6
-     - The conversion gain is 9.0-9.7 uV/e- (PD about 12.1 fF with the SF gate), not the architecture's 11.8.
+     - The conversion gain is 8.6 / 7.1 / 9.5 uV/e- at tt / ss / ff (CI run of 6160cb3; PD about 12.1 fF with the SF gate), not the architecture's 11.8.
      - lesser
      - None needed: the noise bench takes the measured capacitance and SF gain at each corner.
      - noise bench (noise_detail.txt: uv_per_e); block run sf.sp (pdc table).
