@@ -4,7 +4,9 @@ From one run of `.ci/run` (`bash .ci/run` with an empty HOME, CI=true, no standa
 clean clone of commit 6160cb3 with ../shared beside it, on this 8-core machine, 2026-12-22: 32 min
 24 s wall in all, 221 min 18 s of user CPU time (bash `time` around `.ci/run`). It passed:
 integ1 SIGNOFF PASS; mimcol SIGNOFF OPEN (58 of 62 specification items, every miss pending; faults
-3 of 3 caught); exit 0. No other job shared the machine.
+3 of 3 caught); exit 0. No other job shared the machine. A second clean-clone run of commit
+e9ed6a5 (the model's table lookups merged into one, documents), the same way: 30 min 39 s wall,
+214 min 6 s of user CPU, every figure of spec/values.csv the same as the first run's, exit 0.
 
 | part | time |
 |---|---|
