@@ -11,7 +11,7 @@ XMR pd rst_n vrst vrst sg13_hv_pmos w=0.15u l=2u
 XMSF vrst pd ns vss sg13_lv_nmos w=1.2u l=0.13u
 * select: W = 0.4u: its overlap sets where the unselected SF source floats,
 * and so the SF gate's tunnelling noise on PD (noise 248 uV at ff; COL 0.255 V at ss)
-* L = 0.3u: lower Vt than 0.13u, stays in triode at ss/-20 C (SF gain 0.61 at the dark level)
+* L = 0.3u: lower Vt than 0.13u, stays in triode at ss/-20 C (SF gain 0.60 at the dark level)
 XMSEL ns sel col vss sg13_lv_nmos w=0.4u l=0.3u
 * wire-load estimates
 XW1 pd vss cparasitic c=1f
