@@ -1,20 +1,4 @@
 clk: clock generator timing and supply current at 5 MHz with its switch-gate loads
-* What it simulates: cells/clkgen.sp as transistors, driven by the bench's CMOS clock driver model
-* (a 0-to-vdd source with 1 ns edges behind 200 ohm), q from a source of the same kind that toggles
-* every cycle 20 ns after P1 rises (as the comparator's latch does, once CMP has strobed it), and
-* the phase loads: the real sc1 and sc2 cells (their switch gates and capacitors; the OTAs are not
-* here, so their nodes vg, vo, vg2 sit at 0.3 V through 1 kohm, standing for the virtual grounds
-* and outputs) and the real comparator on CMP. Phases that no present cell takes (P1_B, P1D_B,
-* P2_B, P2D_B, P2N_B, CMP_B, DCLK_B, and DCLK, the decimator's clock pin) get one kit NMOS gate of
-* the architecture's switch size (W/L = 2/0.13 um, channel on a 0.3 V node) as a stand-in, and
-* DCLK 10 fF more for its wire to the decimator.
-* Prints: gap_ns (least non-overlap, P1/P2 and P1D/P2D, both edges), d_fall_ns (least delay from
-* P1's fall to P1D's and from P2's to P2D's), both_p2pn (1 if P2P and P2N are ever both above vdd/2),
-* cmp_delay_ns (P1 rise to CMP rise), cmp_lead_ns (CMP's fall ahead of P1's fall, > 0 when CMP ends
-* inside P1), dclk_skew_ns (DCLK rise after CLK fall), avg_ua (clkgen's supply current over 4 whole
-* cycles, with the gate charge it puts into its loads; the loads' own supply pins have their own
-* source). Writes clk.dat (the phases over the run) for the datasheet's timing plot.
-* Crossings at vdd/2; measured on cycles 3 and 4 of 6 (the first two let the loop settle).
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
@@ -43,6 +27,7 @@ vrp vrp0 0 {vrefp}
 rrp vrp0 vrefp 1k
 vrn vrn0 0 {vrefn}
 rrn vrn0 vrefn 1k
+* no OTAs: their nodes at 0.3 V through 1 kohm
 rg1 vg1 vcm 1k
 ro1 vo1 vcm 1k
 rg2 vg2 vcm 1k
@@ -86,6 +71,7 @@ xwd dclk vss cparasitic c=10f
 .control
 save v(vdd) v(clk) v(q) v(p1) v(p1d) v(p2) v(p2d) v(p2p) v(p2n) v(cmp) v(dclk) i(vsup)
 tran 0.05n 1.2u 0 0.1n uic
+* crossings at vdd/2, on cycles 3 and 4 of 6 (the first two let the loop settle)
 let vh = 0.5 * vecmax(v(vdd))
 * non-overlap: P1 fall -> P2 rise, P2 fall -> P1 rise, and the same for P1D/P2D
 meas tran g1 trig v(p1) val=$&vh td=450n fall=1 targ v(p2) val=$&vh td=450n rise=1

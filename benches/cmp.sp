@@ -1,37 +1,4 @@
-cmp: the comparator (StrongARM + SR latch): offset, decision time at 1 mV overdrive, idle and average current, and its kickback on the real second integrator
-* What it simulates: transistors, transients only. Two circuits are solved together in every run:
-* A. the comparator (cell comparator) alone, its inputs at a 0.3 V common mode through 1 kohm
-*    each, strobe from two kit inverters (clkgen's output stage) driven by a 1 ns edge, q loaded
-*    by 10 fF (cap_cmim, standing for clkgen's q input and the decimator's input bridge). It has
-*    its own supply (vddc) so that its current is measured alone.
-* B. the comparator on its real source: inp = y, the output of the second integrator (netlist
-*    integ2: cells ota2 and sc2) held in P1 (p1, p1d high; p2, p2d, rst low) and biased by the
-*    column sink (cell colsink, IREF from iref.inc); inn = vcmc, the comparator's own reference
-*    line from 0.3 V through 1 kohm, beside vcm (ota2's input and sc2), as in netlist/column.sp. sc2's
-*    input x1 (ota1's output) comes from 0.3 V through 1 kohm. y's level is set by a slow DC
-*    path: 1 Gohm across Ci2 (vg2 to y) and 1 Gohm from a bench source vset into vg2, so that
-*    y = 2 vcm - vset at DC (a time constant of 0.4 ms: within a transient the integrator holds
-*    y as in P1, and only its own OTA drives it). Strobe at 5 MHz as clkgen makes it: high for
-*    85 ns from 10 ns after P1 starts (P1 taken to start at 90 ns, 290 ns, ...), from the same
-*    two-inverter stage; q loaded by 10 fF.
-* 1. offset_mv (A; the mismatch rows take it from the short bench cmpofs): bisection by count (12 strobes, each in its own short transient from the
-*    operating point): the input difference d = inp - inn halves its interval at each decision;
-*    offset = the input difference at which q flips (q = 1 when d > offset_mv).
-*    offset_loaded_mv (B), in the same 12 transients: bisection over vset (y from 60 mV below
-*    vcm to 60 mV above), the strobe at 100 ns from the operating point (y still). Then one
-*    transient at the threshold +/- 10 mV in y gives d = v(y) - v(vcmc) 1 ns before the strobe in
-*    each (offset_loaded_mv is their mean, so ota2's own offset does not enter) and checks that
-*    the two decisions differ (loaded_check = 1).
-* 2. kick_mv (B), from those two transients (q = 1 and q = 0): the largest |v(y) - v(y) 1 ns
-*    before the strobe| within 20 ns after the strobe's rise (kick_rise_mv) and within 20 ns
-*    after its fall (kick_fall_mv), both taken from the strobe's 50% crossing; kick_mv is the
-*    worst of the four. kick_inn_mv: the same on vcmc (inn).
-* 3. decision_ns (A): strobe 50% rise to q crossing vdd/2, at d = offset + 1 mV (q rises, strobe
-*    at 500 ns) and d = offset - 1 mV (q falls, strobe at 700 ns): the worse. Strobe at 300 ns
-*    sets q = 0 first (d = offset - 20 mV); strobes at 900 and 1100 ns give +/- 20 mV.
-* 4. avg_ua (A): comparator supply current over four whole 5 MHz periods (400-1200 ns), each
-*    strobe flipping q. idle_ua: the same supply averaged over 1.4-2.0 us, clk low and inputs
-*    still (from the transient, not an operating point).
+cmp: comparator offset, decision time, current and kickback on the second integrator
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -61,6 +28,7 @@ rvcmc vcms vcmc 1k
 vx1 vx1s 0 0.3
 rx1 vx1s x1 1k
 * y's level: 1 Gohm across Ci2 and 1 Gohm from vset into the summing node vg2
+* y = 2 vcm - vset at DC; 0.4 ms, so within a transient y holds as in P1
 vset vsets 0 0.3
 rset vsets vg2 1g
 rdc vg2 y 1g
@@ -179,7 +147,7 @@ echo "kick_fall_mv = $&kf"
 echo "kick_mv = $&kk"
 echo "kick_inn_mv = $&kinn"
 destroy
-* A: 2., 3. strobe sequence about the offset
+* A: decision time and current, strobes about the offset
 alter voffp dc = $&vosh
 alter voffn dc = $&vosn
 tran 0.1n 2u

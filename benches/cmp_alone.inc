@@ -1,11 +1,11 @@
-* The comparator alone (part A of the benches cmp and cmpofs): 1 kohm sources at a 0.3 V common
-* mode with the offset sources voffp/voffn and a bench pattern, the strobe from two kit inverters
-* (clkgen's output stage), q loaded by 10 fF; its own supply vddc. The including deck sets vdd.
+* The comparator alone, part A of cmp and cmpofs (the including deck sets vdd).
+* its own supply, for its current
 vddc vddc 0 {vdd}
 * strobe: 80 ns high every 200 ns from 100 ns, six strobes, then low (1 ns edges)
 vck ck0 0 pwl(0 0 100n 0 101n {vdd} 180n {vdd} 181n 0 300n 0 301n {vdd} 380n {vdd} 381n 0
 + 500n 0 501n {vdd} 580n {vdd} 581n 0 700n 0 701n {vdd} 780n {vdd} 781n 0
 + 900n 0 901n {vdd} 980n {vdd} 981n 0 1100n 0 1101n {vdd} 1180n {vdd} 1181n 0)
+* two kit inverters, as clkgen's output stage
 XD1P ck1 ck0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XD1N ck1 ck0 0 0 sg13_lv_nmos w=0.5u l=0.13u
 XD2P clk ck1 vdd vdd sg13_lv_pmos w=2u l=0.13u

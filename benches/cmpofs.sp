@@ -1,9 +1,4 @@
 cmpofs: the comparator's input offset, the short bench of the mismatch rows
-* What it simulates: transistors, transients only: the comparator (cell comparator) alone, as part
-* A of the bench cmp (cmp_alone.inc: 1 kohm sources at a 0.3 V common mode, the strobe from two kit
-* inverters, q loaded by 10 fF). Prints offset_mv: bisection by count, 12 strobes, each in its own
-* short transient from the operating point; the input difference d = inp - inn halves its interval
-* at each decision; offset = the input difference at which q flips (q = 1 when d > offset_mv).
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

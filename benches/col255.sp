@@ -1,20 +1,4 @@
 col255: the whole column on transistors at ratio 255, one row with the photocurrent on
-* What it simulates: the pixel, the 599 off pixels, the column wire, colsink, both integrators,
-* the comparator and clkgen as transistors (the leaf cells); the decimator RTL itself and the
-* bench's timing controller and one-word memory run in Icarus through d_cosim
-* (build/cosim/col255.vvp, made by `make cosim` from rtl/decimator.sv and benches/colctl.sv).
-* Sequence (DCMS, one row): pixel reset; the reset conversion (255 cycles, preload 0, add) gives
-* D_R, kept in the memory; a delay of 258 cycles (51.6 us, at least one conversion, standing for
-* the 66 ms of the product); the signal conversion (preload D_R, subtract) gives D_R - D_S.
-* The photocurrent integrates throughout, scaled by the shortened delay (tscale = 66 ms over 102.6 us,
-* the planned spacing of the two conversions' starts; at tt they start 102.8 us apart), and so
-* is the PD-node leakage of the full 66 ms: idark (0.1 fA) and ileak (0.5 fA, the budget's PD-node currents besides dark), both times tscale.
-* Prints (from the decimator, in the log): d_r, code1 = D_R - D_S, d_s1, sat1.
-* Post (meas/dcms.py --m 255): dcol1_mv (decimator-weighted column-line difference), exp1 (its
-* code), err_pct (code against it). Deck: power_uw, the column's power from 107.2 to
-* 158.6 us (at tt the signal conversion runs from 106.2 to 157.2 us, so the window holds 50 us of it
-* and 1.4 us of the reset that follows): every bench supply (VDD, VRST for the pixel bias, the
-* references, VCM and the clock driver), as the time average of v*i.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ

@@ -1,22 +1,4 @@
-// Bench wrapper for the whole-column transistor benches (dcms64, col255), run inside ngspice
-// through d_cosim (Icarus). It holds what the chip around the column would hold:
-//   - the row's timing controller (pixel select and reset, integrator reset, conversion starts),
-//   - a one-word frame memory that keeps D_R and preloads it into the signal conversion,
-//   - the decimator itself, rtl/decimator.sv, unchanged.
-// One input vector and one output vector (notes: the first net of an XSPICE bracket list is the
-// vector's most significant bit):
-//   din  = {dclk, q}                    from clkgen's DCLK and the comparator's q
-//   dout = {sel, rst_n, rst, inj}       to the pixel (sel, rst_n), the integrators (rst) and the
-//                                       bench photodiode (inj: a charge step between conversions)
-// The controller changes its outputs on DCLK's falling edge, which is CLK's rising edge, the start
-// of P1: so RST is released inside the first P1 of a conversion, before that P1's strobe, and
-// `start` is steady at the DCLK rising edge that loads the preload (DR2).
-// Sequence, in clock cycles from the first DCLK falling edge:
-//   pixel reset (rst_n low) for PIXRST cycles from cycle 2, SETTLE cycles to settle;
-//   conversion 0: the reset conversion (preload 0, add): D_R -> memory;
-//   then NSIG signal conversions, each GAP cycles after the previous one ends (during the first
-//   INJ of those cycles inj is high), preloaded with D_R and subtracting: code = D_R - D_S.
-// Each conversion's result is printed as "name = number" lines, which the bench reads from its log.
+// The row around the column in the whole-column benches: controller, frame memory, decimator.
 `timescale 1ns / 1ps
 module colctl #(
     parameter int M      = 64,   // oversampling ratio: 64 or 255
@@ -29,6 +11,7 @@ module colctl #(
     input  logic [1:0] din,
     output logic [3:0] dout
 );
+  // an XSPICE bracket list's first net is the vector's MSB
   wire dclk = din[1];
   wire q    = din[0];
 
@@ -50,6 +33,7 @@ module colctl #(
   logic running = 1'b0;
   integer finished = 0;
 
+  // outputs change on DCLK's fall, CLK's rise, the start of P1 (DR2)
   always @(negedge dclk) begin
     cycle <= cycle + 1;
     sel <= 1'b1;

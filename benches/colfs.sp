@@ -1,20 +1,4 @@
 colfs: the whole column on transistors at ratio 64 with its input at the edges of the range (DR1, DR2)
-* What it simulates: colsink, both integrators, the comparator and clkgen as transistors (the leaf
-* cells), the column wire, and the decimator RTL with the bench controller through d_cosim
-* (build/cosim/col64.vvp). No pixel: a bench source drives the column line through 200 ohm, so
-* that its levels reach the ends of the input range, which a pixel never does.
-* Four conversions, each preloaded as the controller does (the first adds from 0, the others
-* subtract from the first's code; the log's d_r and d_sJ are each conversion's own code):
-*   0: VIN at VCM, 0.3 V;  1: 0.85 of full scale below VCM, 0.0875 V;  2: 0.85 of full scale above,
-*   0.5125 V (DR1);  3: VIN at VREFN (DR2: code 0 but for the column's own offset and the first
-*   decision, which is taken on the reset level)
-* The source levels are set 2 mV above these for the column sink's 10 uA through 200 ohm; the post
-* uses the column line itself.
-* The post (meas/dcms.py --absolute 0,1,2,3 --vcm 0.3 --swing 1,2) prints x1_dev_mv and y_dev_mv
-* (the largest settled |x1 - VCM| and |y - VCM| in conversions 1 and 2, at the P1 falls; DR1 bounds
-* them at 150 mV at 0.85 of full scale), and each conversion's code against the identity's signal
-* term sum (M+1-n)(u_n - VREFN)/S: absJ_err_lsb (the column's offset is in every one of them).
-* The deck prints x1_peak_mv and y_peak_mv over conversions 1 and 2, transients of P2 included.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ

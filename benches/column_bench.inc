@@ -1,32 +1,24 @@
-* The whole-column bench fixture, shared by dcms64, col255 and colfs (each deck sets its parameters,
-* its d_cosim model `dut`, what drives the column line, and its run). Everything here is the bench,
-* not the IP:
-* - supply; VRST, VREFP, VREFN and VCM through 1 kohm each (no column-local decoupling); VCM
-*   twice, the switched line vcm and the comparator's own line vcmc, each through its own 1 kohm;
-* - IREF from iref.inc (1 uA, 10 Mohm to vdd);
-* - CLK: 5 MHz from a CMOS driver model, 1 ns edges behind 200 ohm;
-* - the column wire as 4 RC sections of 500 ohm and 0.5 pF (2 kohm, 2 pF: a model of the metal
-*   line, so plain R and C) from colfar (the pixel's end) to col (the column's input);
-* - d_cosim: the bench controller and the decimator (benches/colctl.sv, rtl/decimator.sv), fed
-*   from DCLK and q through one-threshold bridges, driving SEL, RST_N and RST through dac bridges
-*   with 1 ns edges and 200 ohm (RST_N swings to the row driver's supply vrow, the others to
-*   vdd), and the charge-step control inj; q carries 10 fF for the decimator's input pin.
+* The bench around the column in dcms64, col255, colfs and ovl.
 vdd vdd 0 {vdd}
+* VRST, VREFP, VREFN through 1 kohm each, no column-local decoupling
 vrst_s vrst_s 0 {vrst}
 rrst_s vrst_s vrst 1k
 vrefp_s vrefp_s 0 {vrefp}
 rrefp_s vrefp_s vrefp 1k
 vrefn_s vrefn_s 0 {vrefn}
 rrefn_s vrefn_s vrefn 1k
+* VCM twice: the switched line vcm and the comparator's own vcmc
 vcm_s vcm_s 0 0.3
 rcm_s vcm_s vcm 1k
 rcmc_s vcm_s vcmc 1k
 xiref iref vdd irefsrc
+* CLK: 5 MHz CMOS driver, 1 ns edges, 200 ohm
 vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 99n 200n)
 rclk clk_s clk 200
 
 xcol col vdd 0 vrefp vrefn vcm vcmc iref clk rst q dclk column
 
+* column wire, colfar (pixel end) to col: 4 x (500 ohm, 0.5 pF), metal, so plain R and C
 rw1 colfar cw1 500
 cw1 cw1 0 0.5p
 rw2 cw1 cw2 500
@@ -36,6 +28,7 @@ cw3 cw3 0 0.5p
 rw4 cw3 col 500
 cw4 col 0 0.5p
 
+* d_cosim: controller and decimator (colctl.sv, rtl/decimator.sv)
 aad [dclk q] [dclk_d q_d] adcb
 .model adcb adc_bridge in_low={vdd/2} in_high={vdd/2}
 adut [dclk_d q_d] [sel_d rstn_d rst_d inj_d] dut
@@ -43,6 +36,7 @@ ada [sel_d rst_d inj_d] [sel_a rst_a inj] dacb
 .model dacb dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 adr [rstn_d] [rstn_a] dacr
 .model dacr dac_bridge out_low=0 out_high={vrow} t_rise=1n t_fall=1n
+* row lines and RST through 200 ohm; q's decimator pin, 10 fF
 rsel sel_a sel 200
 rrstn rstn_a rst_n 200
 rrst rst_a rst 200

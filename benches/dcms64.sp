@@ -1,20 +1,4 @@
 dcms64: the whole column on transistors at ratio 64, one shared reset conversion and three levels
-* What it simulates: the pixel, the 599 off pixels, the column wire, colsink, both integrators,
-* the comparator and clkgen as transistors (the leaf cells); the decimator RTL itself and the
-* bench's timing controller and one-word memory run in Icarus through d_cosim
-* (build/cosim/col64.vvp, made by `make cosim` from rtl/decimator.sv and benches/colctl.sv).
-* Sequence: pixel reset; the reset conversion (preload 0, add) gives D_R; then three times a charge
-* step on the photodiode (photocurrent off, the steps are the bench's charge injection between
-* conversions) and a signal conversion preloaded with D_R and subtracting: code = D_R - D_S.
-* The steps take the column line about 10, 75 and 140 mV below its reset level.
-* Post (meas/dcms.py): the column-line samples at each P1 fall, weighted by the decimator's
-* weights M+1-n, give each level's column difference and its expected code; prints
-* inl_lsb (two-point fit through the outer levels, the middle level's distance, in LSB),
-* err_pct (the 75 mV level's code against its measured column difference), and per level
-* dcolJ_mv, expJ, errJ_pct; the log holds d_r, codeJ, d_sJ, satJ from the decimator.
-* The post also prints x1_dev_mv and y_dev_mv, the largest settled |x1 - VCM| and |y - VCM| (at the
-* P1 falls inside the conversions); the deck prints x1_peak_mv and y_peak_mv, the same over every
-* instant from the first conversion on (the transients of P2 included).
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ

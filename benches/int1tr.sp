@@ -1,21 +1,4 @@
 * int1tr: charge transfer of the first integrator, cycle by cycle, in a transient with its real load
-* What it simulates (transistors, the leaf cells): integ1 (ota1 + sc1) loaded by the second
-* integrator as in the column (integ2: ota2 + sc2, so Cs2 samples x1 in P1 and sc1's Cf dumps into
-* ota2's summing node vg2 in P2), clocked by clkgen from a CMOS CLK driver (5 MHz, 1 ns edges,
-* 200 ohm), biased by colsink (IREF from iref.inc, its column line held at 0.3 V).
-* VIN, VREFP, VREFN and VCM come through 1 kohm each. q, clkgen's input that selects VREFP (q = 1)
-* or VREFN (q = 0) in P2, is a fixed bench pattern from a CMOS driver (1 ns edges, 200 ohm) that
-* changes early in each P1, as the comparator's decision does in the column.
-* Sequence: RST high for 3 cycles, released 1 ns after the 4th CLK rise (inside that P1); then
-* 43 conversion cycles: VIN = 0.15 V for 21 cycles (x1 falls 0.1 V on a one, rises 25 mV on a
-* zero), VIN = 0.45 V for 22 cycles (x1 rises 0.1 V on a zero, falls 25 mV on a one), VIN stepped
-* in the P2 between the parts. The pattern mixes single and repeated ones and zeros and keeps
-* the ideal x1 within 0.20-0.40 V; bottom-plate steps are -0.1, +0.4 V (part A) and -0.4, +0.1 V
-* (part B), so large and small steps come in both directions.
-* Output: int1tr.dat (wrdata: time, x1, vin, vrefp, vrefn, p1, p2p, p2n, vg, p1d); meas/int1tr.py
-* reads x1 and VIN 1 ns before each P1 fall (where Cs1's and Cs2's charges are fixed), the
-* applied reference 1 ns before each P2P/P2N fall, and compares x1 with the ideal
-* x1[n] = x1[0] + a1 sum (u_k - V_k).
 .include ../cells/ota1.sp
 .include ../cells/sc1.sp
 .include ../cells/ota2.sp

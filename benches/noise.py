@@ -1,25 +1,5 @@
 #!/usr/bin/env python3
-"""noise: column-line noise with DCMS at ratio 255 over the 66 ms delay, an estimate from ngspice
-.noise of the transistor blocks carried through the DCMS transfer (model/noise.py).
-
-What it simulates, at the corner that signoff sets (or at tt with its own header for
-`make budget`), each deck including the header and the cells' netlist:
-- noise_pix.sp: column A, the selected pixel (cells/pixel.sp) at the far end of the column wire
-  (4 sections of 500 ohm and 0.5 pF, plain R and C as in benches/column_bench.inc, noisy), the
-  599 off pixels (benches/offpix.inc) and colsink (IREF from benches/iref.inc) at the ADC end.
-  PD sits at the dark level 0.99 V through 1e15 H (a DC path only: PD floats on its capacitance
-  from 1 Hz up), beside the bench photodiode's 10 fF. .noise at COL (the ADC end) and at PD, .ac
-  for the SF gain and the conversion gain. Column B: the same column with its selected pixel held
-  at 0.99 V and the pixel under test unselected, PD through 1e15 H: .noise at its PD.
-- noise_int.sp: the first integrator, ota1 and sc1 held statically as in benches/ota1pm.sp, one
-  copy in P1 (noise across Cs1, VIN through a noiseless 1 kohm: its noise is the column's) and one
-  in P2 (bottom plate on VREFN, a source in series with ota1's inp for input referral); ota2's
-  virtual ground through 1 kohm to VCM; a noiseless 1 Gohm across Ci1 for the operating point.
-  sc2 is left out: in P2 it does not touch x1, and ota1's noise in P1 does not reach Cs1.
-  Cs1 itself: sc1's capacitors between ts and bp, copied from the netlist, by .ac.
-Writes noise.txt (model.noise.PARAMS) and noise_detail.txt in the run folder; prints each term
-and total_uv. Exits non-zero when a simulation fails or a value does not parse.
-"""
+"""noise: column-line noise with DCMS at ratio 255 over 66 ms, from .noise of the blocks."""
 import argparse
 import math
 import os
@@ -163,12 +143,6 @@ def source_name(name):
     return name
 
 
-def pd_current(i_dc, s_i):
-    """The current whose shot noise the held charge carries: the larger of the DC current at PD
-    and S_i/2q. Currents of both signs into one node cancel in DC, not in noise."""
-    return max(abs(i_dc), s_i / (2.0 * nm.Q))
-
-
 # ---- netlist reading ----
 
 def subckt_lines(netlist, name):
@@ -200,21 +174,64 @@ def cs1_lines(netlist):
 
 
 def pd_devices(netlist):
-    """The pixel's transistors on pd: {name: 'all'} for a drain or source on pd, 'gate' for a
-    gate on pd (its gate-current shot noise only)."""
+    """The pixel's transistors with a terminal on pd: {name: (model, role)}, role 'gate' for a
+    gate on pd, 'drain' or 'source' for that terminal on pd."""
     out = {}
     for line in subckt_lines(netlist, "pixel"):
         p = line.split()
         if not p[0].lower().startswith("x") or len(p) < 6 or "mos" not in p[5].lower():
             continue
         d, g, s = (x.lower() for x in p[1:4])
-        if "pd" in (d, s):
-            out[p[0].lower()] = "all"
-        elif g == "pd":
-            out[p[0].lower()] = "gate"
+        role = "gate" if g == "pd" else "drain" if d == "pd" else "source" if s == "pd" else None
+        if role:
+            out[p[0].lower()] = (p[5].lower(), role)
     if not out:
         raise BenchError("no pixel transistor on pd")
     return out
+
+
+# each role's paths on pd: (current, its bias) as the kit's PSP names them. ig*_ov are the gate's
+# overlap paths (ig* less the gate-to-channel share igc*), igc the gate-to-channel current (at the
+# source's potential: the channel is off or pinched towards the drain), ij* the junctions. A
+# channel on pd (the reset switch) is left to .noise, whose channel noise holds at any bias.
+PD_PATHS = {
+    "gate": (("igs_ov", "vgs"), ("igd_ov", "vgd"), ("igc", "vgs"), ("igb", "vgb")),
+    "drain": (("igd_ov", "vgd"), ("igcd", "vgs"), ("ijd", "vdb")),
+    "source": (("igs_ov", "vgs"), ("igcs", "vgs"), ("ijs", "vsb")),
+}
+OP_VARS = ("igs", "igd", "igcs", "igcd", "igb", "ijs", "ijd", "vgs", "vds", "vsb")
+
+
+def path_lets(devices, inst, state):
+    """ngspice lines that print each PD-node device's path currents and biases at the op."""
+    lets, names = [], []
+    for dev, (model, _) in sorted(devices.items()):
+        for var in OP_VARS:
+            name = f"pth_{state}_{dev}_{var}"
+            lets.append(f"let {name} = @n.{inst}.{dev}.n{model}[{var}]")
+            names.append(name)
+    return "\n".join(lets + ["print " + " ".join(names)])
+
+
+def pd_path_noise(text, devices, state, temp_c):
+    """The PD node's paths at the op printed by path_lets: (S of the tunnelling paths as
+    2qI coth(qV/2kT), the shot noise 2q|I| that .noise gives them, the junctions' excess of
+    2qI coth(qV/2kT) over 2q|I|), one-sided A^2/Hz."""
+    tun = tun_shot = junction = 0.0
+    for dev, (_, role) in sorted(devices.items()):
+        v = {k: printed(text, f"pth_{state}_{dev}_{k}") for k in OP_VARS}
+        v.update(igs_ov=v["igs"] - v["igcs"], igd_ov=v["igd"] - v["igcd"],
+                 igc=v["igcs"] + v["igcd"])
+        bias = {"vgs": v["vgs"], "vgd": v["vgs"] - v["vds"], "vgb": v["vgs"] + v["vsb"],
+                "vdb": v["vds"] + v["vsb"], "vsb": v["vsb"]}
+        for cur, volt in PD_PATHS[role]:
+            s_path = nm.path_noise(v[cur], bias[volt], temp_c)
+            if cur.startswith("ig"):
+                tun += s_path
+                tun_shot += 2.0 * nm.Q * abs(v[cur])
+            else:
+                junction += s_path - 2.0 * nm.Q * abs(v[cur])
+    return tun, tun_shot, junction
 
 
 # ---- decks ----
@@ -268,10 +285,17 @@ let noise_i_sel = -i(vpda)
 let noise_i_unsel = -i(vpdb)
 let noise_v_col = v(cola)
 print noise_i_sel noise_i_unsel noise_v_col
+{paths_sel}
+{paths_unsel}
+* PD's relaxation: the unselected PD node swept +/- 5 mV about its level
+dc vpdb {pd_lo} {pd_hi} 0.005
+let noise_i_sweep = -i(vpdb)
+wrdata {d}/noise_pd_sweep.txt noise_i_sweep
 ac dec 10 100 100k
 let zcol = mag(v(cola))
 let zpd = mag(v(pda))
-wrdata {d}/noise_pix_ac.txt zcol zpd
+let zpdb = mag(v(pdb))
+wrdata {d}/noise_pix_ac.txt zcol zpd zpdb
 noise v(cola) iinja dec 10 1 100g 1
 setplot noise1
 write {d}/noise_col.raw all
@@ -376,7 +400,7 @@ def printed(text, name):
 
 # ---- the two decks' figures ----
 
-def pixel_figures(folder, netlist, text):
+def pixel_figures(folder, netlist, text, temp_c):
     p, detail = {}, {}
     i_sel = printed(text, "noise_i_sel")
     i_unsel = printed(text, "noise_i_unsel")
@@ -391,10 +415,12 @@ def pixel_figures(folder, netlist, text):
             except ValueError:
                 continue
     band = [r for r in rows if BAND[0] / 3 <= r[0] <= BAND[0] * 3]
-    if not band or len(band[0]) < 4:
+    if not band or len(band[0]) < 6:
         raise BenchError("noise_pix_ac.txt: no points in the band")
     conv = math.fsum(r[1] * 2 * math.pi * r[0] for r in band) / len(band)
     sf_gain = math.fsum(r[1] / r[3] for r in band) / len(band)
+    # PD's capacitance unselected, from 1 A injected
+    pd_c = math.fsum(1.0 / (2 * math.pi * r[0] * r[5]) for r in band) / len(band)
 
     names, cols = read_raw(os.path.join(folder, "noise_col.raw"))
     f = cols[names.index("frequency")]
@@ -409,7 +435,7 @@ def pixel_figures(folder, netlist, text):
         m = re.match(r"n\.xpa\.([^.]+)\.", source_name(name))
         if not m or m.group(1) not in pd_dev:
             return False
-        return pd_dev[m.group(1)] == "all" or re.search(r"_ig[a-z]*$", name) is not None
+        return pd_dev[m.group(1)][1] != "gate" or re.search(r"_ig[a-z]*$", name) is not None
 
     def buffer_white(name):
         return not is_flicker(name) and not on_pd(name)
@@ -440,16 +466,40 @@ def pixel_figures(folder, netlist, text):
     w = nm.decimator_weights(M)
     t_sel = nm.selected_time(w, T_S, T_HEAD, T_TAIL)
     t_unsel = T_D - (M - 1) * T_S - T_HEAD - T_TAIL
-    i_eq_sel = pd_current(i_sel, s_sel)
-    i_eq_unsel = pd_current(i_unsel, s_unsel)
-    p["dark_v2"] = nm.held_charge_variance(I_DARK, t_unsel + t_sel, conv)
-    p["pd_held_v2"] = (nm.held_charge_variance(i_eq_unsel, t_unsel, conv)
-                       + nm.held_charge_variance(i_eq_sel, t_sel, conv) + p["dark_v2"])
+    # each state's paths: tunnelling as 2qI coth(qV/2kT) in place of .noise's 2q|I|, junctions
+    # the same; the rest as .noise gives it, at least the DC current's shot noise
+    for state, s_noise, i_dc in (("sel", s_sel, i_sel), ("unsel", s_unsel, i_unsel)):
+        tun, tun_shot, junction = pd_path_noise(text, pd_dev, state, temp_c)
+        rest = s_noise - tun_shot + junction
+        if rest < -1e-3 * s_noise:
+            raise BenchError(f"{state}: the gate paths' shot noise {tun_shot:.3e} exceeds "
+                             f".noise's S_i {s_noise:.3e} at PD")
+        rest = max(rest, 2.0 * nm.Q * abs(i_dc) - tun, 0.0)
+        p[f"pd_s_{state}"], p[f"pd_t_{state}"] = rest, tun
+        detail[f"i_{state}_tunnel_noise"] = tun / (2 * nm.Q)
+        detail[f"i_{state}_tunnel_shot"] = tun_shot / (2 * nm.Q)
+    # the unselected PD node's relaxation conductance: dI/dV of the sweep about its level
+    sweep = []
+    with open(os.path.join(folder, "noise_pd_sweep.txt")) as fh:
+        for line in fh:
+            try:
+                sweep.append([float(x) for x in line.split()])
+            except ValueError:
+                continue
+    if not sweep or any(len(r) < 2 for r in sweep):
+        raise BenchError("noise_pd_sweep.txt: no sweep")
+    pd_g = nm.conductance([r[0] for r in sweep], [r[1] for r in sweep])
+    if pd_g < 0.0:
+        raise BenchError(f"PD's conductance {pd_g:.3e} S is negative: PD would not relax")
+    p.update(pd_c=pd_c, pd_g=pd_g, i_dark=I_DARK, t_unsel=t_unsel, t_sel=t_sel, temp_c=temp_c)
     p["sf_gain"] = sf_gain
     p["conv_v_per_c"] = conv
+    kt = nm.K_B * (temp_c + 273.15)
     detail.update(i_sel_dc=i_sel, i_unsel_dc=i_unsel, i_sel_noise=s_sel / (2 * nm.Q),
                   i_unsel_noise=s_unsel / (2 * nm.Q), t_sel=t_sel, t_unsel=t_unsel,
-                  col_reset_v=v_col, uv_per_e=conv * nm.Q * 1e6)
+                  col_reset_v=v_col, uv_per_e=conv * nm.Q * 1e6, pd_c=pd_c, pd_g=pd_g,
+                  i_johnson=2 * kt * pd_g / nm.Q, pd_tau=pd_c / pd_g if pd_g else math.inf,
+                  int_gain=nm.integration_gain(T_D, pd_c, pd_g))
     return p, detail, v_col
 
 
@@ -544,9 +594,13 @@ def own_setup(folder):
 def run(folder, header, netlist, env, temp_c):
     pix = os.path.join(folder, "noise_pix.sp")
     with open(pix, "w") as fh:
+        devices = pd_devices(netlist)
         fh.write(PIX_DECK.format(header=header, netlist=netlist, root=ROOT, d=folder,
-                                 pd=PD_DARK, col_a=COLUMN.format(c="a"),
-                                 col_b=COLUMN.format(c="b")))
+                                 pd=PD_DARK, pd_lo=f"{PD_DARK - 0.005:.4f}",
+                                 pd_hi=f"{PD_DARK + 0.005:.4f}",
+                                 col_a=COLUMN.format(c="a"), col_b=COLUMN.format(c="b"),
+                                 paths_sel=path_lets(devices, "xpa", "sel"),
+                                 paths_unsel=path_lets(devices, "xpb", "unsel")))
     integ = os.path.join(folder, "noise_int.sp")
     cs1 = "\n".join("xcs1_%d " % i + " ".join(["cta", "0"] + line.split()[3:])
                     if line.lower().startswith("x") else
@@ -556,7 +610,7 @@ def run(folder, header, netlist, env, temp_c):
         fh.write(INT_DECK.format(header=header, netlist=netlist, root=ROOT, d=folder, cs1=cs1))
     text_pix = run_ngspice(pix, folder, env)
     text_int = run_ngspice(integ, folder, env)
-    p, detail, v_col = pixel_figures(folder, netlist, text_pix)
+    p, detail, v_col = pixel_figures(folder, netlist, text_pix, temp_c)
     p2, detail2 = integrator_figures(folder, text_int, temp_c)
     p.update(p2)
     detail.update(detail2)
@@ -574,7 +628,19 @@ def run(folder, header, netlist, env, temp_c):
     return terms, nm.total(terms), detail
 
 
-ORDER = ("dark_shot", "pd_leak", "buf_1f", "ota1", "ktc", "buf_thermal", "quant", "wire")
+ORDER = ("dark_shot", "pd_leak", "pd_tunnel", "buf_1f", "ota1", "ktc", "buf_thermal", "quant",
+         "wire")
+
+
+def pixel_lines(detail):
+    """The PD node's figures beside the terms: "name = value" lines."""
+    return [f"conv_gain_uv_e = {detail['uv_per_e']:.4g}",
+            f"pd_g_fa_v = {detail['pd_g'] * 1e15:.4g}",
+            f"i_johnson_fa = {detail['i_johnson'] * 1e15:.4g}",
+            f"i_unsel_noise_fa = {detail['i_unsel_noise'] * 1e15:.4g}",
+            f"pd_c_ff = {detail['pd_c'] * 1e15:.4g}",
+            f"pd_tau_s = {detail['pd_tau']:.4g}",
+            f"int_gain = {detail['int_gain']:.4g}"]
 
 
 def main():
@@ -619,16 +685,22 @@ def main():
     if args.table:
         print(f"noise at COL, DCMS, M = {M}, T_d = {T_D * 1e3:g} ms, {corner}")
         print(f"run folder {folder}; .noise estimate (ngspice has no periodic noise analysis)")
-        print(f"| {'term':<12} | {'uV rms':>8} |")
-        print(f"|{'-' * 14}|{'-' * 10}|")
+        uv_e = detail["uv_per_e"]
+        print(f"conversion gain at COL {uv_e:.3f} uV/e-; PD {detail['pd_c'] * 1e15:.2f} fF, "
+              f"G {detail['pd_g'] * 1e15:.2f} fA/V unselected (4kTG: the shot noise of "
+              f"{detail['i_johnson'] * 1e15:.2f} fA), tau {detail['pd_tau']:.3g} s")
+        print(f"| {'term':<12} | {'uV rms':>8} | {'e- rms':>7} |")
+        print(f"|{'-' * 14}|{'-' * 10}|{'-' * 9}|")
         for k in ORDER:
-            print(f"| {k:<12} | {math.sqrt(terms[k]) * 1e6:8.1f} |")
-        print(f"| {'total':<12} | {tot * 1e6:8.1f} |")
+            uv = math.sqrt(terms[k]) * 1e6
+            print(f"| {k:<12} | {uv:8.1f} | {uv / uv_e:7.2f} |")
+        print(f"| {'total':<12} | {tot * 1e6:8.1f} | {tot * 1e6 / uv_e:7.2f} |")
         print("limit 250 uV rms, stretch 150 uV rms (wire is a share of buf_thermal, not added)")
     else:
         for k in ORDER:
             print(f"{k}_uv = {math.sqrt(terms[k]) * 1e6:.4g}")
         print(f"total_uv = {tot * 1e6:.4g}")
+        print("\n".join(pixel_lines(detail)))
         for k, v in model.items():
             print(f"{k} = {v:.4g}")
     return 0

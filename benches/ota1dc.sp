@@ -1,15 +1,4 @@
 * ota1dc: DC gain of ota1 with its sc1 load over the integrator's output window VCM +/- 0.15 V
-* Simulates one ota1 (one mismatch sample per run) with sc1 attached as in the integrator
-* (inn = vg, out = x1 = sc1.vo), held in P1; both inputs at VCM (0.3 V through 1 kohm) and the
-* output held at each point 0.15, 0.20, ... 0.45 V by a DC servo: a unity buffer of the output,
-* shifted by (VCM - point), fed back to vg through 1 Mohm with 1 F to ground. The servo loop's
-* crossing (A0 x 0.16 uHz) lies far below the test frequency; the buffer keeps the servo from
-* loading the output, and 1 Mohm (not 1 Gohm) keeps the input pair's gate leakage (tens of pA at
-* 85 C) from moving the output point by tens of mV. The gain at each point is |v(out)/v(inp)| of
-* an AC run at 10 Hz: far above the servo, far below the output pole (kHz). Prints min_gain_db
-* (least over the window), gain_vcm_db (at 0.30 V), ok (1 if min_gain_db >= 40), the seed of
-* the run's mismatch sample (signoff sets it with .option seed), ota1's supply current idd_ua
-* (its own vdd source, output at 0.45 V) and the output window reached (out_min_v, out_max_v).
 .include ../cells/ota1.sp
 .include ../cells/sc1.sp
 .include ../cells/colsink.sp
@@ -42,6 +31,8 @@ Vrst vss_rst 0 dc 0
 * DC servo (bench instrument): vg = out + (VCM - point), low-passed
 Ebuf ob 0 out 0 1
 Vsh sx ob dc 0
+* crossing A0 x 0.16 uHz, far below 10 Hz; the buffer keeps the servo off the output
+* 1 Mohm, not 1 Gohm: else the pair's gate leakage (tens of pA at 85 C) moves the point
 Rsv sx vg 1meg
 Csv vg 0 1
 

@@ -1,18 +1,4 @@
 * ota1pm: phase margin of ota1 in integrator feedback with its real load (Tian, DR3)
-* Simulates, at the corner, three copies of the first integrator held statically: in P1, in P2
-* (bottom plate on VREFN, q = 0; the same run with VREFP, q = 1, read 0-2 deg more) and in reset
-* (P1 with rst high: Ci1 shorted, feedback factor 1, the lightest load on x1). Each copy is ota1 +
-* sc1 (separate instances) with Tian's two injections at ota1's output port, between ota1.out (xo)
-* and sc1.vo (x1): a voltage source in series and a current source into xo. A 1 Gohm path across
-* Ci1 (vg to x1) gives the held integrator its operating point. x1 carries its real next stage:
-* sc2 (cells/sc2.sp), whose Cs2 = 60 fF samples x1 in P1; sc2's summing node and ota2's virtual
-* ground vg2 (sc1's Cf) go to VCM through 1 kohm, standing for ota2. vbp comes from colsink fed
-* by IREF (iref.inc), its column held at 0.3 V. References (VCM, VREFP, VREFN) and VIN
-* (at VCM) come through 1 kohm. Each copy has its own sources so the injections do not couple.
-* Two AC runs: (1) voltage injection, Tv = -v(xo)/v(x1); (2) current injection,
-* Ti = i_o/i_f = -(1 + i(vinj))/i(vinj). Loop gain T = (Tv Ti - 1)/(Tv + Ti + 2), the return ratio
-* whose -1 point is instability; written with wrdata (frequency, re, im) to tian_p1.dat,
-* tian_p2.dat, tian_rst.dat; meas/tian.py prints pm_deg (worse of P1, P2), pm_reset_deg, ugf_mhz.
 .include ../cells/ota1.sp
 .include ../cells/sc1.sp
 .include ../cells/sc2.sp

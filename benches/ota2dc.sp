@@ -1,13 +1,4 @@
 * ota2dc: DC gain of ota2 with its sc2 load over the settled swing of y, VCM +/- 0.12 V
-* Simulates one ota2 with sc2 attached as in the second integrator (inn = vg2, out = y = sc2.vo),
-* held in P1, the comparator's input on y (its clk low), vbp from colsink fed by IREF
-* (iref.inc). Both inputs at VCM (0.3 V through 1 kohm); y held at each point 0.18, 0.21, ...
-* 0.42 V by a DC servo as in ota1dc: a unity buffer of y, shifted by (VCM - point), into vg2
-* through 1 Mohm with 1 F to ground. The gain at each point is |v(y)/v(inp)| of an AC run at
-* 10 Hz, far above the servo's crossing and far below the output pole.
-* Prints gain_vcm_db (y at 0.30 V), min_gain_db (least over the points: the settled y range of
-* the architecture's loop, |y - VCM| <= 0.12 V), ota2's supply current idd_ua (its own vdd
-* source, y at VCM) and the range reached (y_min_v, y_max_v).
 .include ../cells/ota2.sp
 .include ../cells/sc2.sp
 .include ../cells/comparator.sp

@@ -1,24 +1,4 @@
 ota2pm: loop gain of the second integrator (ota2 + sc2) held in P1, in P2 and in reset, by Tian
-* What it simulates: transistors (ota2, sc2, comparator, colsink cells), small-signal AC about
-* the held integrator's operating point. Three copies of the integrator, one per phase, are solved
-* together; each is broken at ota2's output port (between ota2.out and sc2.vo) by a voltage
-* source in series (vx*) and a current source into the load side (ix*): run 1 drives the voltage
-* sources, run 2 the current sources, and T = (Tv Ti - 1)/(Tv + Ti + 2) with Tv = -v(out)/v(y) and
-* Ti = -i(drive)/i(load) (Middlebrook's combination of the two injections at one point, exact;
-* checked on a one-pole loop of known gain). T is the return ratio: 1/(1 + T), T > 0 at low
-* frequency, T = -1 unstable. Each T goes to tian_p1.dat, tian_p2.dat, tian_rst.dat (frequency,
-* real, imaginary); meas/tian.py gives the margins. The deck also prints its own margins
-* (chk_pm_*) for hand runs.
-* Phases held at DC: P1 = p1, p1d high; P2 = p2, p2d high; reset = P1 with rst high (Cs2 off the
-* summing node: the lightest load and highest unity-gain frequency of the two reset cases).
-* A 1 Gohm DC path across Ci2 (vg2 to y) gives the held integrator its operating point.
-* Real loads: the comparator's input on y (cell comparator, clk held low: its reset state); sc1
-* (cell sc1), whose feedforward Cf dumps into vg2 in P2 (in P2 its shared bottom plate sits on
-* VREFN: q = 0, P2N = P2D; either reference is an AC ground); sc2's vin and sc1's vo (x1) from a
-* source at VCM through 1 kohm standing for ota1's output, and sc1's vg (ota1's summing node)
-* likewise through 1 kohm; sc1's vin (COL) from 0.3 V through 1 kohm. vbp from the column sink
-* (cell colsink, IREF from iref.inc, COL held at 0.3 V). VCM, VREFP and VREFN
-* through 1 kohm each.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

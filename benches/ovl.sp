@@ -1,15 +1,4 @@
 ovl: the whole column on transistors at ratio 64, recovering from an overloaded conversion (DR7)
-* What it simulates: colsink, both integrators, the comparator and clkgen as transistors (the leaf
-* cells), the column wire, and the decimator RTL with the bench controller through d_cosim
-* (build/cosim/col64.vvp). No pixel: a bench source drives the column line through 200 ohm, as a
-* saturated pixel would take it below VREFN.
-* Four conversions (the log's d_r and d_sJ are each conversion's own code):
-*   0: the column at 0.35 V after a clean start (power-up, RST): the reference code;
-*   1: the column at 0.02 V, below VREFN, for the whole conversion: x1 and y rail;
-*   2: back at 0.35 V, a reset conversion right after the overload, RST between as always;
-*   3: 0.35 V again.
-* Post (meas/dcms.py --recover 0,2,3): recover_lsb, the largest |code J - code 0| over J = 2, 3,
-* in LSB (one count). The deck prints x1_ovl_mv, the largest |x1 - VCM| in conversion 1.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ

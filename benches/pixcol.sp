@@ -1,24 +1,4 @@
 pixcol: pixel on its column line with the sink, the off pixels, the wire and the ADC's sampling load
-* What it simulates (transistors): cells/pixel.sp (the selected pixel), the column's 599 other
-* pixels (offpix.inc: the pixel's SF and select as kit devices with the kit's multiplier),
-* cells/colsink.sp (IREF from iref.inc), the column wire as four RC sections (rppd ~500 ohm and
-* cap_cmim ~500 fF each: 2 kohm, 2 pF), and the first integrator's input load as the column sees
-* it: the shared bottom plate of Cs1 + Cf (about 250 fF; one kit cap_cmim of 12.9 x 12.9 um, top
-* plate at VCM) switched onto the column on P1D and to VREFN on P2N (NMOS 3/0.13 and 2/0.13 as in
-* sc1), clocked by the real cells/clkgen.sp from the bench's CLK driver (5 MHz, 1 ns edges,
-* 200 ohm) with q held low. The selected pixel sits at the far end of the wire, the off pixels at
-* its middle (PD held at VRST - 10 mV: their SF sources float highest), colsink and the load at
-* the ADC end.
-* Row lines from the row driver model (as CLK: 1 ns edges, 200 ohm): RST_N swings 0 to vrow,
-* SEL 0 to vdd.
-* Photodiode (bench model): 10 fF junction, dark current 0.1 fA, photocurrent off; the 75 mV PD
-* step is a charge of 0.9 fC drawn from PD in 2 ns.
-* Sequence: RST_N low 0.2-1.2 us (reset); SEL rises at 1.55 us (in a P2); the PD step at 3.95 us
-* (in a P2); end at 6.4 us. COL is read at the ADC end, at each P1D fall (the sampling instant).
-* Simulator: abstol 1e-15 A, since PD's currents are fA to pA (R3-14). The clock generator
-* starts from CLK low (.ic on its loop nodes, held through the operating point, R3-8).
-* Post meas/pixcol.py prints col_reset_v, sf_gain, pd_step_mv, settle_ns (the worse of
-* settle_sel_ns and settle_pd_ns) and pd_drift_fa (PD's drift while selected, as a current).
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -28,6 +8,7 @@ pixcol: pixel on its column line with the sink, the off pixels, the wire and the
 .include iref.inc
 .include offpix.inc
 .include ../cells/clkgen.sp
+* abstol: PD's currents are fA to pA (R3-14)
 .option abstol=1e-15
 
 .param tsel=1.55u tstep=3.95u qstep=0.9f
@@ -87,6 +68,7 @@ vq q 0 0
 xclk clk q p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b p2p p2p_b p2n p2n_b cmp cmp_b dclk dclk_b vdd vss clkgen
 
 * start state: CLK low, so P2 and P2D high, P1 and P1D low, q low (node list as benches/clk.sp)
+* .ic holds the loop through the operating point (R3-8)
 .ic v(xclk.ckb)={vdd} v(xclk.ck)=0 v(xclk.ckd)={vdd} v(xclk.ckd2)=0
 .ic v(xclk.n1)=0 v(xclk.a1)={vdd} v(p1)=0 v(p1_b)={vdd} v(xclk.p1i)=0 v(xclk.d1a)={vdd}
 .ic v(xclk.d1b)=0 v(xclk.e1)={vdd} v(p1d)=0 v(p1d_b)={vdd} v(xclk.f1)=0

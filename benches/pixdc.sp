@@ -1,24 +1,4 @@
 pixdc: column sink saturation and the pixel's PD-to-COL transfer over the swing, DC
-* What it simulates (transistors, DC sweeps): cells/colsink.sp with IREF from iref.inc, and
-* cells/pixel.sp selected on its column: the wire's four rppd sections (2 kohm), the 599 other
-* pixels (offpix.inc, PD at VRST - 10 mV) at its middle, the sink at the ADC end; reset off
-* (rst_n at vrow), PD held by a source.
-* 1. A second sink, its column held by a source swept 0.05-0.5 V: gds/ID = (dID/dCOL)/ID.
-*    sink_gds_excess = gds/ID at 0.10 V - gds/ID at 0.20 V, the part that saturation (DIBL and
-*    channel-length modulation, which the 0.20 V value carries) doesn't explain: it grows as the
-*    sink leaves saturation. Row limit 0.9 /V, from the plan's 20 mV to spare: in weak inversion
-*    ID ~ 1 - exp(-VDS/Ut), whose excess is 1/(Ut (exp(VDS/Ut) - 1)); a sink at 95 % of its
-*    saturated current at 0.08 V (3 Ut, Ut = 0.08/ln 20) has at 0.10 V an excess of
-*    (ln 20/0.08)/(20^1.25 - 1) = 0.907 /V. A sink in strong inversion that is saturated at 0.08 V
-*    has none.
-* 2. PD swept 0.60-1.00 V: COL at the ADC end. The swing runs from COL at PD = 0.99 V (col_top_v)
-*    down 0.15 V (col_bot_v, at PD = pd_bot_v). Prints the gain dCOL/dPD at both ends and its
-*    least value over the swing, the sink's current at both ends and its change in percent,
-*    and sink_gds_excess_swing: gds/ID at col_bot_v less gds/ID 0.10 V higher.
-* 3. .noise at COL with PD at 0.99 V: the 1/f coefficient N_f = S(f) f at 10 Hz of the pixel on
-*    the real sink (pix_1f_nf, V^2) and of the pixel alone on an ideal 10 uA sink (sf_1f_nf),
-*    each through the DCMS transfer, sqrt(17.8 N_f) (notes.md: decimator weights, 66 ms, M = 255):
-*    pix_1f_dcms_uv and sf_1f_dcms_uv. f_ratio is N_f at 100 Hz over N_f at 10 Hz (1 for 1/f).
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ

@@ -1,22 +1,4 @@
 pixleak: PD-node current of the pixel, unselected and selected, PD held at 0.99 V and 0.85 V
-* What it simulates: cells/pixel.sp and cells/colsink.sp as transistors, DC operating point. Two
-* columns, one for each PD level; on each, one pixel selected (sel = vdd, its column sunk by the real
-* colsink with IREF from iref.inc), one unselected (sel = 0) and the column's 599 other pixels
-* (offpix.inc, PD at VRST - 10 mV) on the same column line. rst_n = vrow (reset off: the row
-* driver's high level, a corner parameter) for all. The bench photodiode (10 fF junction,
-* photocurrent and dark current sources) is there with both current sources off: a leakage bench
-* measures the devices. Each PD node is held by a voltage source, and its current is the PD-node
-* current.
-* Sign: positive = current drawn out of PD (it discharges PD, as photocurrent and dark current do);
-* negative = current into PD (the reset switch and the SF's gate-drain overlap charge it toward VRST).
-* Prints (fA): i_unsel_099_fa, i_sel_099_fa, i_unsel_085_fa, i_sel_085_fa; i_avg_099_fa and
-* i_avg_085_fa, the 66 ms averages: the charge between the reset and the signal samples counts the
-* selected current for T_sel = 55.2 us (row timing at M = 255 and 5 MHz: 0.4 us RST, then the signal
-* samples' decimator-weighted mean 0.2 us x (M+2)/3 after SEL rises, plus the reset samples'
-* weighted mean 0.2 us x (2M-2)/3 before the row ends and the 3.8 us left of the 110 us row), and the
-* unselected current for the rest of 66 ms;
-* i_avg_fa, the one of larger magnitude; drop_pct = |i_avg_fa| x 66 ms / 10 fF / 0.15 V x 100, the
-* 66 ms drift as a share of the 0.15 V swing at the worse level; drop_dark_pct the same at 0.99 V.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -25,6 +7,7 @@ pixleak: PD-node current of the pixel, unselected and selected, PD held at 0.99 
 .include ../cells/colsink.sp
 .include iref.inc
 .include offpix.inc
+* Sign: positive = current drawn out of PD (as photocurrent and dark current); negative = into PD.
 
 vsup vdd 0 {vdd}
 vvss vss 0 0
@@ -46,9 +29,11 @@ cpdd pdbu 0 10f
 iphd pdbu 0 0
 * PD held by sources: the current through each is the PD-node current
 vhas pdas 0 0.99
-vhau pdau 0 0.99
+vhau pdau 0 dc 0.99 ac 1
 vhbs pdbs 0 0.85
-vhbu pdbu 0 0.85
+vhbu pdbu 0 dc 0.85 ac 1
+* the run's temperature, for 4kTG
+btemp tempc 0 v=temper
 
 xpas pdas vrst rstn selon cola vdd vss pixel
 xpau pdau vrst rstn seloff cola vdd vss pixel
@@ -72,6 +57,8 @@ let ius99 = -1e15 * i(vhau)
 let is99 = -1e15 * i(vhas)
 let ius85 = -1e15 * i(vhbu)
 let is85 = -1e15 * i(vhbs)
+* selected for T_sel = 55.2 us of the row (RST, the signal samples' weighted mean after SEL,
+* the reset samples' weighted mean before the row ends, and the rest of the 110 us row)
 let tsel = 0.4e-6 + 0.2e-6 * (255 + 2) / 3 + 0.2e-6 * (2 * 255 - 2) / 3 + 3.8e-6
 let fsel = tsel / 66e-3
 let iav99 = ius99 * (1 - fsel) + is99 * fsel
@@ -92,5 +79,33 @@ echo "i_avg_085_fa = $&iav85"
 echo "i_avg_fa = $&iav"
 echo "drop_pct = $&drop"
 echo "drop_dark_pct = $&dropd"
+* 4kTG: the shot noise of 2kTG/q
+let kt2q = 2 * 1.380649e-23 * (v(tempc) + 273.15) / 1.602176634e-19
+* unselected PD's conductance (fA/V): swept +/- 5 mV about its level
+dc vhau 0.985 0.995 0.005
+let g99 = -1e15 * (i(vhau)[2] - i(vhau)[0]) / 0.01
+dc vhbu 0.845 0.855 0.005
+let g85 = -1e15 * (i(vhbu)[2] - i(vhbu)[0]) / 0.01
+* unselected PD's capacitance: 1 V at 1 kHz on its holding source
+ac lin 1 1k 1k
+let c99 = -imag(i(vhau)) / (2 * pi * 1e3)
+let c85 = -imag(i(vhbu)) / (2 * pi * 1e3)
+* photocurrent integrated over 66 ms on a node relaxing through G: (1 - exp(-x)) / x, x = G T / C
+let x99 = dc1.g99 * 1e-15 * 66e-3 / c99
+let x85 = dc2.g85 * 1e-15 * 66e-3 / c85
+let gain99 = (1 - exp(-x99)) / x99
+let gain85 = (1 - exp(-x85)) / x85
+let ij99 = op1.kt2q * dc1.g99
+let ij85 = op1.kt2q * dc2.g85
+let cf99 = 1e15 * c99
+let cf85 = 1e15 * c85
+echo "g_unsel_099_fa_v = $&dc1.g99"
+echo "g_unsel_085_fa_v = $&dc2.g85"
+echo "i_johnson_099_fa = $&ij99"
+echo "i_johnson_085_fa = $&ij85"
+echo "c_pd_099_ff = $&cf99"
+echo "c_pd_085_ff = $&cf85"
+echo "int_gain_099 = $&gain99"
+echo "int_gain_085 = $&gain85"
 .endc
 .end

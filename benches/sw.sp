@@ -1,13 +1,4 @@
 * sw: on-resistance of sc1's switches against node voltage (DR6)
-* Simulates two sc1 instances with static phases (one mismatch draw each per run):
-* - XN: P1 and P1D high, so the VIN switch (NMOS 3/0.13 um, the NMOS switch with the widest range of
-*   levels, 0.05-0.45 V) joins vin to the shared bottom plate bp;
-* - XT: P2P high (p2p = vdd, p2p_b = 0) and P1 high, so the VREFP transmission gate joins vrefp to bp.
-* Both ends of the switch sit at the node voltage V (vin or vrefp from a source, bp from a source
-* on the inner net); an AC run at 10 Hz (the capacitors on bp are open there) gives the switch
-* conductance, R = 1/|i|. V steps 0.05..0.45 V by 0.05 for the NMOS; 0.55 V (VREFP) for the gate.
-* Prints r_nmos_max_kohm (largest over 0.05-0.45 V), r_nmos_vcm_kohm (at 0.30 V) and
-* r_tg_vrefp_kohm (at 0.55 V).
 .include ../cells/sc1.sp
 
 Vdd vdd 0 dc {vdd}

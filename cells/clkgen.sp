@@ -1,7 +1,3 @@
-* clkgen: two-phase non-overlapping clock, static CMOS. Each branch is NOR -> INV -> P1 (or P2),
-* and a delay line -> P1D (P2D); each NOR waits for the other branch's delayed phase to fall.
-* CMP = CLK and P1 delayed through an rppd/cap_cmim RC (tracks over corners better than gates).
-* Unit inverter N 0.5/0.13, P 1/0.13; phase drivers N 1/0.13, P 2/0.13 for 20-40 fF of switch gates.
 .subckt clkgen clk q p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b p2p p2p_b p2n p2n_b cmp cmp_b dclk dclk_b vdd vss
 *** input: ckb = not CLK, ck = CLK (unit inverters; CLK comes through 200 ohm)
 XI0P ckb clk vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -24,6 +20,7 @@ XG1N2 n1 f2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XA1P a1 n1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XA1N a1 n1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 * P1 output (phase driver) and p1i (internal copy, drives the delay line and the CMP RC)
+* phase drivers 2/0.13 and 1/0.13: 20-40 fF of switch gates
 XP1P p1 a1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XP1N p1 a1 vss vss sg13_lv_nmos w=1u l=0.13u
 XB1P p1_b p1 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -90,6 +87,7 @@ XBNP p2n_b p2n vdd vdd sg13_lv_pmos w=1u l=0.13u
 XBNN p2n_b p2n vss vss sg13_lv_nmos w=0.5u l=0.13u
 *** CMP: p1i -> driver -> R (rppd) -> C (cap_cmim) -> threshold inverter s (P1 delayed ~7 ns)
 * RC: rppd 0.5 um wide (about 95 kohm) into 8.1 x 8.1 um cap_cmim (about 100 fF): 0.69 RC + gates
+* an RC, not gates: it tracks over corners better
 XRD0P rdrv p1i vdd vdd sg13_lv_pmos w=1u l=0.13u
 XRD0N rdrv p1i vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRC rdrv rc vss rppd w=0.5u l=158u

@@ -1,12 +1,7 @@
-* colsink: column current sink (pixel source-follower bias) and the column's bias voltages.
-* IREF (1 uA) flows through R1 into the diode M1; iref, one cascode VGS above vbn, biases the
-* vbp branch's cascode M2C, so M2's drain sits near vbn as M1's does and the 1 uA copy holds
-* with vbp 0.5 V higher.
-* Equal 10 um fingers everywhere (narrow-width effect), ratio by finger count; L = 2u on the
-* mirror (gmid/tables/sg13_lv_nmos.csv and ngspice sweeps of the mirror).
 .subckt colsink col iref vbn vbp vss vdd
 * R1: rhigh, ~180 kohm: 0.18 V at 1 uA, about M2C's VGS
 XR1 iref vbn vss rhigh w=0.5u l=66u
+* equal 10 um fingers (narrow-width effect), ratio by count; mirror L = 2u (gm/ID tables, sweeps)
 * bias diode, 1 uA: gm/ID ~ 28, as the sink's
 XM1 vbn vbn vss vss sg13_lv_nmos w=10u l=2u
 * sink, 9 fingers: 11 uA at the tt reset level
@@ -15,6 +10,7 @@ XM1 vbn vbn vss vss sg13_lv_nmos w=10u l=2u
 * weak inversion: saturated at COL = 0.10 V (pixdc)
 XMS col vbn vss vss sg13_lv_nmos w=90u l=2u ng=9
 * 1 uA copy of M1, and its cascode
+* M2C's gate at iref: M2's drain near vbn, as M1's
 XM2 n2 vbn vss vss sg13_lv_nmos w=10u l=2u
 XM2C vbp iref n2 vss sg13_lv_nmos w=10u l=0.5u
 * PMOS bias unit (interface, fixed): 2/2 um, 1 uA

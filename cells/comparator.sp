@@ -1,9 +1,5 @@
-* comparator: PMOS-input StrongARM behind two sampling switches, NAND SR latch; q = 1 when
-* inp > inn. The switches track while clk is low and open ~0.5 ns before the tail turns on, so the
-* latch's kick lands on the isolated gp/gn as common mode, not on y.
-* Every NMOS that stands off against the supply in reset is at L = 0.13 um and every such PMOS at
-* L >= 0.5 um: this kit's lv NMOS leaks more off at longer L, its lv PMOS less (idle current).
 .subckt comparator inp inn clk q qb vdd vss
+* off in reset: NMOS at L = 0.13u, PMOS at L >= 0.5u (kit lv leakage against L, idle current)
 * ---- strobe: trk (switches), ckd, enb (tail and resets) ----
 * trk: fast fall (NMOS 0.3/0.13), slow rise (PMOS 0.5/2 into 5 fF): switches close ~2 ns after
 * the latch is reset

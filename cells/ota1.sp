@@ -1,10 +1,3 @@
-* ota1: first-integrator OTA, current-mirror OTA with starved mirrors and a slew booster.
-* out = -A (inn - inp); inn is the summing node vg, inp sits at VCM.
-* A0 ~ gm1/(I3 g'), g' the output stack's gds per ampere: MK1/MK2 bleed about 3.0 of each side's
-* 3.5 bias units, so the mirrors carry little current while gm1 keeps the whole branch.
-* The booster's rectifiers compare 1/8 copies of the diode currents with a 2x dead zone: off at
-* rest (gain, phase and noise untouched); in a large step they add to the tail and drive the
-* output past the cascodes.
 .subckt ota1 inp inn out vbp vdd vss
 * tail, 7 bias units as 7 fingers
 XMT tail vbp vdd vdd sg13_lv_pmos w=14u l=2u ng=7
@@ -15,6 +8,7 @@ XM2 c2 inn tail tail sg13_lv_pmos w=50u l=1u
 XM1C d1 vss c1 vdd sg13_lv_pmos w=3u l=0.25u
 XM2C d2 vss c2 vdd sg13_lv_pmos w=3u l=0.25u
 * bleed: 12 fingers of MB2's finger (6x MB2): 3.0 uA of 3.5
+* starved mirrors: A0 ~ gm1/(I3 g'), gm1 keeps the whole branch
 XMK1 d1 vcn vss vss sg13_lv_nmos w=6.6u l=4u ng=12
 XMK2 d2 vcn vss vss sg13_lv_nmos w=6.6u l=4u ng=12
 * input-side diodes, 0.5 uA: d1 pole near 150 MHz
@@ -43,6 +37,7 @@ XNA1 ra d1 vss vss sg13_lv_nmos w=1u l=1u
 XNB2 pm1 d2 vss vss sg13_lv_nmos w=1u l=1u
 XPM1 pm1 pm1 vdd vdd sg13_lv_pmos w=2u l=1u
 * 2x: the dead zone (1.5x switched on with mismatch)
+* booster off at rest: gain, phase and noise untouched
 XPM2 ra pm1 vdd vdd sg13_lv_pmos w=4u l=1u
 XPT1 ra ra vdd vdd sg13_lv_pmos w=2u l=1u
 * rectifier B: PT2 carries (I4 - 2 I3)/8 when positive

@@ -1,7 +1,3 @@
-* ota2: second-integrator OTA, current-mirror OTA, PMOS input pair, B = 1/2.
-* Every NMOS leg is a self-cascode: bottom 1/2 um under an 8/0.5 um cascode, gates on the diode
-* node; in weak inversion the aspect ratio (32x) holds the bottom VDS at n UT ln 33, PTAT as its
-* saturation needs, with no bias branch.
 .subckt ota2 inp inn out vbp vdd vss
 * tail: two bias units, 2 uA
 XMT1 tl vbp vdd vdd sg13_lv_pmos w=2u l=2u
@@ -10,6 +6,7 @@ XMT2 tl vbp vdd vdd sg13_lv_pmos w=2u l=2u
 XM1 a1 inp tl tl sg13_lv_pmos w=8u l=0.5u
 XM2 a2 inn tl tl sg13_lv_pmos w=8u l=0.5u
 * inp-side diode: 2 self-cascode units (1 uA); small gates: a1 pole ~40 MHz
+* self-cascode 8/0.5 over 1/2 (32x): bottom VDS n UT ln 33, PTAT, no bias branch
 XM3AC a1 a1 s3 vss sg13_lv_nmos w=8u l=0.5u
 XM3A s3 a1 vss vss sg13_lv_nmos w=1u l=2u
 XM3BC a1 a1 s3 vss sg13_lv_nmos w=8u l=0.5u

@@ -1,12 +1,8 @@
-* sc1: x1 += a1 (VIN - VREF) in P2, a1 = Cs1/Ci1 = 0.25; Cf = kf Ci2 (45 fF) shares Cs1's bottom
-* plate bp and dumps into ota2's summing node vg2 in P2 (DR1). The one node bp takes VIN and VREF,
-* so the ADC's gain rests on VREFP - VREFN alone. Top plates on the summing-node side.
-* Bottom-plate switches (P1D, P2P, P2N) open after the top-plate ones (P1, P2): no signal charge.
 .subckt sc1 vin vrefp vrefn vcm vg vo vg2 p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b p2p p2p_b p2n p2n_b
 + rst vdd vss
 * ---- capacitors: 50 fF cap_cmim units, one 3 x 7 common-centroid array with Cf at its centre
 * and a dummy ring (layout/integ1.py); unit mismatch 0.17 %, 0.09 % on Cs1 ----
-* Cs1, 4 units
+* Cs1, 4 units: a1 = Cs1/Ci1 = 0.25
 XCS1a ts bp cap_cmim w=5.72u l=5.72u
 XCS1b ts bp cap_cmim w=5.72u l=5.72u
 XCS1c ts bp cap_cmim w=5.72u l=5.72u
@@ -28,11 +24,12 @@ XCI13 vg vo cap_cmim w=5.72u l=5.72u
 XCI14 vg vo cap_cmim w=5.72u l=5.72u
 XCI15 vg vo cap_cmim w=5.72u l=5.72u
 XCI16 vg vo cap_cmim w=5.72u l=5.72u
-* Cf, 45 fF
+* Cf, 45 fF: kf Ci2, on Cs1's bottom plate bp (DR1)
 XCF tf bp cap_cmim w=5.42u l=5.42u
 * CX1, 100 fF on x1 in P1 only: brings P1's crossing down to P2's (phase margin)
 XCX1 cx vss cap_cmim w=8.1u l=8.1u
 * ---- bp: VIN in P1D, VREFP in P2P, VREFN in P2N ----
+* one node for VIN and VREF: the gain rests on VREFP - VREFN alone
 * VIN, 3/0.13: 3.7 kohm at 0.45 V, ss/-20 C (10 asked, bench sw)
 XSVIN vin p1d bp vss sg13_lv_nmos w=3u l=0.13u
 * VREFP gate, 8/0.13 each: 6.0 kohm at 0.55 V, ss/-20 C (15 asked)

@@ -1,8 +1,5 @@
-* sc2: y += a2 (x1 - vcm) in P2, a2 = Cs2/Ci2 = 3/20 (non-inverting, DR1); sc1's Cf also dumps
-* into vg in P2. cap_cmim units of 20 fF, top plates on the summing-node side; NMOS switches only
-* (levels 0.18-0.42 V); top-plate switches open before the bottom-plate ones.
 .subckt sc2 vin vcm vg vo p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst vdd vss
-* Cs2: 3 units of 20 fF (unit mismatch 0.28 %: a2 within 0.2 %)
+* Cs2: 3 units of 20 fF, a2 = 3/20 (unit mismatch 0.28 %: a2 within 0.2 %)
 XCS1 ts bs cap_cmim w=3.6u l=3.6u
 XCS2 ts bs cap_cmim w=3.6u l=3.6u
 XCS3 ts bs cap_cmim w=3.6u l=3.6u
@@ -27,6 +24,7 @@ XCI17 vg vo cap_cmim w=3.6u l=3.6u
 XCI18 vg vo cap_cmim w=3.6u l=3.6u
 XCI19 vg vo cap_cmim w=3.6u l=3.6u
 XCI20 vg vo cap_cmim w=3.6u l=3.6u
+* NMOS switches only: levels 0.18-0.42 V
 * bottom-plate switches, 1/0.13: tau < 2 ns with Cs2, ~0.2 fC of charge
 XS1 bs p1d vin vss sg13_lv_nmos w=1u l=0.13u
 XS2 bs p2d vcm vss sg13_lv_nmos w=1u l=0.13u

@@ -2,8 +2,9 @@ mimcol design review table
 ==========================
 
 One short row per finding: the plan's review (DR1-DR9), its second review (R2-1, R2-2), the review
-of the whole column at typical (R3-1 to R3-14), the finds made while closing that review (P-) and
-those made while building the model, its rows and the decimator's floorplan (M-).
+of the whole column at typical (R3-1 to R3-14), the finds made while closing that review (P-),
+those made while building the model, its rows and the decimator's floorplan (M-), and the review
+of the column over corners (R4-).
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it with its figure. Figures name their run and say whether they come from the
 schematic (kit transistors, computed junction areas, estimated wire loads), the extracted layout
@@ -183,7 +184,7 @@ and the other cells schematic; doc/results.md holds that run's whole table.
    * - M-5
      - ota1's 1/f through the DCMS transfer is about 51 uV, above the architecture's 30 uV line for ota1.
      - lesser
-     - None in this issue: the total is within 250 uV at every corner with it; ota1 is drawn, and a wider input pair would move its layout and margins.
+     - None then: the total was within 250 uV at every corner with it (CI run of 6160cb3, before R4-1); ota1 is drawn, and a wider input pair would move its layout and margins.
      - noise bench, term ota1_uv.
    * - M-6
      - The conversion gain is 8.6 / 7.1 / 9.5 uV/e- at tt / ss / ff (CI run of 6160cb3; PD about 12.1 fF with the SF gate), not the architecture's 11.8.
@@ -196,3 +197,18 @@ and the other cells schematic; doc/results.md holds that run's whole table.
      - None needed: within the 0.3 % row.
      - spread bench in the CI run of 6160cb3: 0.227 % (-20 C) and 0.198 % (85 C), 30 samples each (0.3 % asked).
 
+   * - R4-1
+     - The noise estimate carried the PD node's tunnelling paths as shot noise, 2q|I|; near zero bias their noise is the Johnson noise of their conductance (86 fA/V unselected at ff, the shot noise of 5.1 fA path by path, against the 0.87 fA counted). With it the ff total is 418 uV (the estimate had 248.4).
+     - serious
+     - The noise bench counts each gate and junction path on PD as 2qI coth(qV/2kT) (currents and biases from the kit's PSP at the operating point), sweeps PD for its conductance G and holds the charge with PD's relaxation (C/G) and the reset level's kT/C that relaxes away; the model's noise run carries PD as a relaxing node. The pixel was redesigned three times for the row (doc/failures.md, pixel): the row is out of reach at ff with an sg13_lv follower (least total 296 uV at any width, with the 1/f line and the column's level and settling broken; doc/sf-width.md); 1.2/0.13 um kept. Rows conv_gain (8.6 uV/e- at tt) and noise_buf_1f (the 100 uV 1/f line) hold the redesign's limits.
+     - `signoff sim signoff/mimcol.toml noise --corner C` (model, ota1 and sc1 extracted): 223.1 / 144.1 / 418.3 uV at tt / ss / ff (250 asked; pending at ff), pd_tunnel 184.5 / 78.3 / 398.1 uV, G 17.5 / 4.2 / 86.5 fA/V, conversion gain 8.64 uV/e- at tt; model 228.4 uV at tt (2.3 %); `tools/sf_width.py` for the width sweep; tests/test_noise.py (both held forms, coth's two limits, a factor of 2, a garbled sweep).
+   * - R4-4
+     - PD relaxes toward VRST through the same conductance, so it integrates a photocurrent over 66 ms to (1 - exp(-x))/x of the ideal, x = G 66 ms / C_PD: 0.80 at ff/27 C at the dark level, 0.59 at ff/85 C, 0.53 at ff/27 C at the bottom of the swing (0.85 V), where the gate-drain overlap conducts 268 fA/V.
+     - serious
+     - Printed at every corner at 27 and 85 C (stretch row pix_int_gain, with G and 2kTG/q in pix_johnson_dark) and stated in the datasheet beside the conversion gain. A narrower follower raises it (0.97 at 0.15 um) but breaks the 1/f line (R4-1).
+     - `signoff sim signoff/mimcol.toml pixleak --corner C --at temp=27,85` (schematic): int_gain_099 0.956 / 0.989 / 0.801 at tt / ss / ff, 27 C; 0.822 / 0.873 / 0.591 at 85 C.
+   * - R4-5
+     - The gate-level run of the routed decimator had a row on its failures but none on its count of checks, so a run that checked nothing would pass.
+     - lesser
+     - Row decimator_gl_checks: flow.gl_checks at least 57, the RTL bench's count.
+     - flow bench: gl_checks 57.

@@ -1,16 +1,4 @@
-// Sequences run on the column model (model/column.sv), chosen by +seq=NAME:
-//   dcms64   the dcms64 bench's sequence: pixel reset, reset conversion, three charge steps on PD,
-//            each followed by a signal conversion preloaded with D_R (prints d_r, code1..code3,
-//            dcolJ_mv)
-//   spread   M = 255: reset conversion at the column's reset level, signal conversion 75 mV
-//            below it (prints code, gain = code x LSB / 75 mV)
-//   noise    M = 255, +rows=N rows of reset and signal conversions 66 ms apart, dark pixel, with
-//            the noise terms of +noise=FILE (prints model_total_uv, the rms of D_R - D_S at COL)
-//   weights  the decimator driven with one decision at a time: w_n for n = 1..M (+m=M)
-//   ideal    ideal blocks, +m=M, +levels=N column levels across 0.85 of full scale; each
-//            conversion's code and end states x1, y (for the identity and the ideal line)
-// Block figures from +blocks=FILE (blocks.txt), except for weights and ideal; references and the
-// supply from +vrefp= +vrefn= +vrst= +vdd= (defaults: the typical corner); +seed=S.
+// Sequences on the column model, chosen by +seq=NAME (doc/benches.md lists them).
 `timescale 1ns / 1ps
 module bench;
   column col ();
@@ -39,7 +27,7 @@ module bench;
   endfunction
 
   integer d_r, code, j, n, k;
-  real pd, lsb, ucol, dq, sum, sum2, diff, steps [1:3];
+  real pd, lsb, ucol, dq, sum, sum2, diff, q0, q1, steps [1:3];
 
   initial begin
     header();
@@ -90,10 +78,13 @@ module bench;
       lsb = (col.vrefp - col.vrefn) / (255.0 * 256.0 / 2.0);
       sum = 0.0; sum2 = 0.0;
       for (k = 0; k < rows; k = k + 1) begin
-        col.convert(255, 0, 0, ucol, d_r);
-        // reset and signal conversions 66 ms apart (start to start), one row's worth
+        // PD after reset: its kT/C, read by the reset conversion
+        q0 = col.pd_reset_sigma * col.normal();
+        col.convert(255, 0, 0, ucol + q0, d_r);
+        // reset and signal conversions 66 ms apart (start to start), one row's worth; PD relaxes
         col.wait_noise(66e-3 - 256 * 200e-9);
-        col.convert(255, 1, d_r, ucol + col.held_sigma * col.normal(), code);
+        q1 = q0 * col.pd_relax_r + col.pd_hold_sigma * col.normal() + col.pd_sel_sigma * col.normal();
+        col.convert(255, 1, d_r, ucol + q1, code);
         diff = code * lsb;
         sum = sum + diff; sum2 = sum2 + diff * diff;
         // the next row's reset conversion comes one row time (110 us) later

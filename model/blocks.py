@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Block runs for the column model: runs the decks in model/decks at one corner and mismatch
-seed, reads their "name = number" lines and writes blocks.txt, "name value" a line (V, V/V,
-ohm, F; tables as NAME_n and NAME_x_I rows), which model/column.sv reads.
-
-    python3 model/blocks.py --out DIR
-
-Under signoff the corner and seed come from SIGNOFF_HEADER and the cells from SIGNOFF_NETLIST
-(extracted where the configuration says so). Without SIGNOFF_HEADER it runs at tt, 1.2 V, 27 C
-on its own header and the schematic cells, and says so.
-"""
+"""Block runs for the column model: the decks in model/decks into blocks.txt for model/column.sv."""
 import argparse
 import math
 import os

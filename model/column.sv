@@ -1,8 +1,4 @@
-// mimcol column, real-number model: pixel source follower, the two switched-capacitor
-// integrators with finite gain and charge error, the comparator with offset, and the decimator
-// RTL itself (rtl/decimator.sv, instantiated, not copied). The block figures come from the block
-// runs of the same corner and mismatch seed (model/blocks.py writes blocks.txt); the noise terms
-// from the noise bench's .noise runs (benches/noise.py writes noise.txt). Units: V, s, F.
+// The mimcol column as a real-number model around the decimator RTL; units V, s, F.
 `timescale 1ns / 1ps
 module column;
   localparam real TS = 200e-9;          // 5 MHz
@@ -30,7 +26,10 @@ module column;
   // ---- noise (off unless noise.txt is read) ----
   integer noisy = 0;
   real white_sigma;                     // per sample at VIN: buffer thermal, kT/C, ota1 thermal
-  real held_sigma;                      // at COL, once per row: PD charge held over the delay
+  // PD's charge noise, at COL, once per row: the reset level's kT/C, then over the delay a node
+  // relaxing through G (r = exp(-G t_unsel / C)) with its paths' current noise, and the
+  // selected time as a random walk
+  real pd_reset_sigma, pd_relax_r, pd_hold_sigma, pd_sel_sigma;
   localparam integer NF = 24;           // first-order processes, 3 a decade, 0.1 Hz to 10 MHz
   real nf_sigma, nf_tau [0:NF-1], nf_state [0:NF-1];
 
@@ -327,7 +326,7 @@ module column;
     real fc;
     read_pairs(path);
     white_sigma = $sqrt(pick("white_sample_v2", path));
-    held_sigma = $sqrt(pick("pd_held_v2", path));
+    load_pd_noise(path);
     // a sum of first-order processes, 3 a decade, has S(f) = sigma^2 (3 / ln 10) / f
     nf_sigma = $sqrt((pick("buf_nf", path) + pick("ota1_nf", path)) * $ln(10.0) / 3.0);
     for (k = 0; k < NF; k = k + 1) begin
@@ -338,6 +337,23 @@ module column;
       nf_state[k] = nf_sigma * normal2();
     end
     noisy = 1;
+  endtask
+
+  // the PD node's noise over one row, from its capacitance, conductance and currents' noise
+  task automatic load_pd_noise(input reg [8*256-1:0] path);
+    real c, g, tu, conv, s_u, s_s, kt;
+    c = pick("pd_c", path); g = pick("pd_g", path); tu = pick("t_unsel", path);
+    conv = pick("conv_v_per_c", path);
+    kt = 1.380649e-23 * (pick("temp_c", path) + 273.15);
+    s_u = pick("pd_s_unsel", path) + pick("pd_t_unsel", path) + 2.0 * 1.602176634e-19 * pick("i_dark", path);
+    s_s = pick("pd_s_sel", path) + pick("pd_t_sel", path) + 2.0 * 1.602176634e-19 * pick("i_dark", path);
+    if (c <= 0.0 || g < 0.0) $fatal(1, "column: %0s: pd_c or pd_g out of range", path);
+    pd_reset_sigma = conv * $sqrt(kt * c);
+    pd_relax_r = $exp(-g * tu / c);
+    // stationary variance s C / 4G, of which 1 - r^2 builds up over t_unsel; g = 0 a random walk
+    if (g > 0.0) pd_hold_sigma = conv * $sqrt(s_u * c / (4.0 * g) * (1.0 - pd_relax_r * pd_relax_r));
+    else pd_hold_sigma = conv * $sqrt(0.5 * s_u * tu);
+    pd_sel_sigma = conv * $sqrt(0.5 * s_s * pick("t_sel", path));
   endtask
 
   // reset the decimator

@@ -1,16 +1,4 @@
-"""Column-line noise of mimcol through digital correlated multiple sampling (DCMS).
-
-One pixel is converted twice, T_d apart: the reset level (samples at t_n - T_d) and the signal
-level (samples at t_n = n T_s, n = 1..M). The output is the weighted difference
-
-    y = sum_n w_n [v(t_n) - v(t_n - T_d)],   sum_n w_n = 1,
-
-so for a stationary noise v with structure function D(tau) = E[(v(t + tau) - v(t))^2]
-
-    var(y) = sum_k r_k [D(T_d + k T_s) - D(|k| T_s)],   r_k = sum_n w_n w_{n+k},   k = -(M-1)..M-1
-
-(doc/dcms-noise.md). Every function takes the weights as an argument. Units are SI throughout.
-"""
+"""Column-line noise of mimcol through digital correlated multiple sampling (doc/dcms-noise.md)."""
 import math
 
 Q = 1.602176634e-19       # C
@@ -53,7 +41,9 @@ def decimator_noise_gain(m):
 # ---- the DCMS transfer ----
 
 def dcms_variance(w, t_s, t_d, structure):
-    """var(y) for a stationary noise of structure function structure(tau), tau >= 0."""
+    """var(y) of y = sum_n w_n [v(t_n) - v(t_n - T_d)], t_n = n T_s, for a stationary noise v of
+    structure function D(tau) = E[(v(t + tau) - v(t))^2] = structure(tau), tau >= 0:
+    var(y) = sum_k r_k [D(T_d + k T_s) - D(|k| T_s)], r_k = sum_n w_n w_{n+k}, |k| < M."""
     r = lag_products(w)
     total = r[0] * (structure(t_d) - structure(0.0))
     for k in range(1, len(r)):
@@ -130,9 +120,67 @@ def selected_time(w, t_s, t_head, t_tail):
     return t_head + t_tail + t_s * acc
 
 
-def held_charge_variance(i_abs, t, conv):
-    """Shot noise of a current i_abs held for t, read at COL: q |I| t conv^2 (conv in V/C)."""
-    return Q * abs(i_abs) * t * conv * conv
+def path_noise(i, v, temp_c):
+    """One-sided current noise (A^2/Hz) of a tunnelling or junction path carrying i at bias v:
+    2 q |i| coth(q |v| / 2kT). Far from zero bias it is the shot noise 2 q |i|; at zero bias the
+    Johnson noise 4kT |i / v| of the path's conductance."""
+    kt = K_B * (temp_c + 273.15)
+    x = Q * abs(v) / (2.0 * kt)
+    if not (math.isfinite(i) and math.isfinite(v)):
+        raise NoiseInputError(f"path current {i!r} or bias {v!r} not finite")
+    if x == 0.0:
+        if i != 0.0:
+            raise NoiseInputError(f"a path carries {i:g} A at zero bias")
+        return 0.0
+    if x < 1e-4:
+        return 2.0 * Q * abs(i) * (1.0 / x + x / 3.0)
+    return 2.0 * Q * abs(i) / math.tanh(x)
+
+
+def conductance(v, i):
+    """dI/dV at the middle point of a DC sweep (v rising, equal steps, an odd count of at least 3
+    points): the central difference over the two points beside it."""
+    if len(v) != len(i) or len(v) < 3 or len(v) % 2 == 0:
+        raise NoiseInputError(f"sweep of {len(v)} voltages and {len(i)} currents: an odd count "
+                              "of at least 3 of each is needed")
+    if not all(math.isfinite(x) for x in list(v) + list(i)):
+        raise NoiseInputError("sweep: a value is not finite")
+    steps = [b - a for a, b in zip(v, v[1:])]
+    if min(steps) <= 0.0 or max(steps) - min(steps) > 1e-6 * max(steps):
+        raise NoiseInputError("sweep: voltages not rising in equal steps")
+    k = len(v) // 2
+    return (i[k + 1] - i[k - 1]) / (v[k + 1] - v[k - 1])
+
+
+def relax_factor(x):
+    """(1 - exp(-2x)) / 2x: the share of a random walk's variance that a node relaxing with
+    time constant tau keeps after t = x tau (1 at x = 0)."""
+    if x < 0.0:
+        raise NoiseInputError(f"relaxation {x:g} below zero")
+    if x < 1e-6:
+        return 1.0 - x
+    return -math.expm1(-2.0 * x) / (2.0 * x)
+
+
+def held_charge(s, t, c, g):
+    """Variance (C^2) of the charge that a white current noise s (one-sided, A^2/Hz) leaves on a
+    node of capacitance c relaxing through conductance g, t after a start at zero:
+    (s/2) t (1 - exp(-2x)) / 2x, x = g t / c. g = 0 gives the random walk (s/2) t."""
+    return 0.5 * s * t * relax_factor(g * t / c)
+
+
+def reset_relax_charge(c, g, t, temp_c):
+    """Variance (C^2) of the reset sample's kT/C that relaxes away in t and so is no longer
+    common to the reset and signal levels: kT c (1 - exp(-x))^2, x = g t / c."""
+    x = g * t / c
+    return K_B * (temp_c + 273.15) * c * math.expm1(-x) ** 2
+
+
+def integration_gain(t, c, g):
+    """A node of capacitance c relaxing through g integrates a photocurrent over t to
+    (1 - exp(-x)) / x of the ideal, x = g t / c."""
+    x = g * t / c
+    return 1.0 if x == 0.0 else -math.expm1(-x) / x
 
 
 # ---- the first integrator ----
@@ -178,10 +226,39 @@ def lsb(m, s=0.5):
 
 # ---- the budget ----
 
-# every parameter that benches/noise.py writes to noise.txt, SI units
+# every parameter that benches/noise.py writes to noise.txt, SI units. The PD node: pd_c and pd_g
+# its capacitance and relaxation conductance unselected; pd_s_* the shot-like current noise of its
+# paths (what .noise gives, the tunnelling paths taken out), pd_t_* its tunnelling paths as
+# 2qI coth(qV/2kT), each unselected (_unsel) and selected (_sel), one-sided A^2/Hz
 PARAMS = ("buf_nf", "buf_white", "buf_enbw", "buf_fhi", "wire_v2", "ota1_nf", "ota1_white",
-          "ota1_enbw", "ota1_v2", "ota1_fhi", "ktc_v2", "white_sample_v2", "pd_held_v2", "dark_v2",
-          "sf_gain", "conv_v_per_c", "quant_v2")
+          "ota1_enbw", "ota1_v2", "ota1_fhi", "ktc_v2", "white_sample_v2", "pd_c", "pd_g",
+          "pd_s_unsel", "pd_t_unsel", "pd_s_sel", "pd_t_sel", "i_dark", "t_unsel", "t_sel",
+          "temp_c", "sf_gain", "conv_v_per_c", "quant_v2")
+
+
+def pd_terms(p):
+    """Charge variance (C^2) at PD between a pixel's reset and signal samples, by term:
+    - dark_shot: the dark current's shot noise;
+    - pd_leak:   the PD node's other currents, their shot noise as .noise gives it;
+    - pd_tunnel: the tunnelling paths as 2qI coth(qV/2kT) (the Johnson noise of their
+                 conductance near zero bias), and the reset level's kT/C that the node's
+                 relaxation takes away before the signal samples (reset_relax_charge).
+    Unselected, PD relaxes with tau = pd_c / pd_g over t_unsel (held_charge); the selected time
+    t_sel (tens of us, tau/t_sel above 1000) is taken as a random walk."""
+    for k in ("pd_c", "pd_g", "pd_s_unsel", "pd_t_unsel", "pd_s_sel", "pd_t_sel", "i_dark",
+              "t_unsel", "t_sel"):
+        if p[k] < 0.0:
+            raise NoiseInputError(f"{k} = {p[k]:g} below zero")
+    if p["pd_c"] <= 0.0:
+        raise NoiseInputError("pd_c must be above zero")
+    c, g, tu, ts = p["pd_c"], p["pd_g"], p["t_unsel"], p["t_sel"]
+    s_dark = 2.0 * Q * p["i_dark"]
+    return {
+        "dark_shot": held_charge(s_dark, tu, c, g) + 0.5 * s_dark * ts,
+        "pd_leak": held_charge(p["pd_s_unsel"], tu, c, g) + 0.5 * p["pd_s_sel"] * ts,
+        "pd_tunnel": (held_charge(p["pd_t_unsel"], tu, c, g) + 0.5 * p["pd_t_sel"] * ts
+                      + reset_relax_charge(c, g, tu, p["temp_c"])),
+    }
 
 
 def terms(p, w, t_s, t_d):
@@ -192,17 +269,15 @@ def terms(p, w, t_s, t_d):
     - wire:        the wire's resistors' share of buf_thermal, the same way;
     - ota1:        G_ota ota1_nf plus the sampled thermal ota1_v2 (both phases' variance at Cs1);
     - ktc:         ktc_v2 per sample, both conversions;
-    - dark_shot, pd_leak: held charge over the delay (pd_held_v2 holds both, dark_v2 the dark
-                   current's part);
+    - dark_shot, pd_leak, pd_tunnel: charge held at PD over the delay (pd_terms), read at COL
+                   through conv_v_per_c;
     - quant:       quant_v2 per conversion, both conversions (their inputs lie many LSB apart)."""
     def sampled(var, enbw=None):
         tau_c = 0.0 if enbw is None else 1.0 / (4.0 * enbw)
         return dcms_variance(w, t_s, t_d, white_structure(var, tau_c))
-    if p["pd_held_v2"] < p["dark_v2"]:
-        raise NoiseInputError("pd_held_v2 below its dark part dark_v2")
-    return {
-        "dark_shot": p["dark_v2"],
-        "pd_leak": p["pd_held_v2"] - p["dark_v2"],
+    conv2 = p["conv_v_per_c"] ** 2
+    out = {k: conv2 * v for k, v in pd_terms(p).items()}
+    out.update({
         "buf_1f": flicker_gain(w, t_s, t_d, p["buf_fhi"]) * p["buf_nf"],
         "ota1": (flicker_gain(w, t_s, t_d, p["ota1_fhi"]) * p["ota1_nf"]
                  + sampled(p["ota1_v2"], p["ota1_enbw"])),
@@ -210,7 +285,8 @@ def terms(p, w, t_s, t_d):
         "buf_thermal": sampled(p["buf_white"] * p["buf_enbw"], p["buf_enbw"]),
         "quant": 2.0 * p["quant_v2"],
         "wire": sampled(p["wire_v2"], p["buf_enbw"]),
-    }
+    })
+    return out
 
 
 def total(t):

@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""The column model's benches: agree, spread and the model's noise run (command benches).
-
-    model/run.py agree    block runs, the model's dcms64 sequence and the same on transistors:
-                          agree_lsb, the largest |model - transistors| of D_R - D_S over the levels
-    model/run.py spread   block runs of this mismatch sample, the model at M = 255 and 75 mV: gain
-    model/run.py noise NOISE_TXT   the model's seeded time-domain noise run (model_total_uv)
-
-Under signoff each runs in $SIGNOFF_DIR with the corner and seed from SIGNOFF_*; block runs and
-transistor decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Any failed step exits non-zero.
-"""
+"""The column model's benches: model/run.py agree | spread | noise NOISE_TXT BLOCKS_TXT."""
 import math
 import os
 import re

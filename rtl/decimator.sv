@@ -1,27 +1,4 @@
-// mimcol decimator: second-order incremental sigma-delta decimation with DCMS preload.
-//
-// One conversion is `start` followed by exactly M captures of `bit` on the rising edge of clk
-// (DCLK = CLK inverted, the edge that starts P2, so capture n registers the decision b[n] of the
-// same cycle: DR2). Two cascaded integrators:
-//     cnt <- cnt + b[n]            (8 bits: at most 255)
-//     acc <- acc +/- cnt(updated)  (17 bits, two's complement)
-// so after M captures  acc = preload +/- sum_{n=1..M} (M+1-n) b[n].
-//
-// Reset conversion:  start with preload = 0, sub = 0 -> code = D_R (to the chip's memory).
-// Signal conversion: start with preload = D_R, sub = 1 -> code = D_R - D_S.
-//
-// `code` is 17-bit two's complement: a dark pixel whose noise takes D_S above D_R reads as a small
-// negative number, never as a large positive one. Full scale is the positive value M(M+1)/2
-// (2080 at M = 64, 32640 at M = 255).
-//
-// `osr_255` and `sub` are latched at `start` (DR8): a toggle during a conversion changes nothing
-// until the next start, so `done` always comes after exactly the M that the conversion began with.
-//
-// `sat` flags, once `done`:
-//   - a signal conversion whose preload (D_R) is below dr_min: the pixel discharged during its
-//     reset conversion (black sun); code is then forced to full scale, the brightest reading;
-//   - a conversion whose ones count is 0 or M: the modulator was overloaded (DR7).
-// Before `done`, sat is 0 and code shows the running accumulator.
+// Decimator of the column: second-order incremental sigma-delta decimation with DCMS preload.
 `timescale 1ns / 1ps
 module decimator (
     input  logic        clk,

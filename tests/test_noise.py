@@ -98,10 +98,78 @@ def test_selected_time():
 
 
 def test_held_charge_known_answer():
-    # 0.1 fA over 66 ms: 41.2 electrons, 6.42 e- rms (read with 1 V per electron)
-    var = nm.held_charge_variance(0.1e-15, 66e-3, 1.0 / nm.Q)
-    assert math.sqrt(var) == pytest.approx(6.42, abs=0.01)
-    assert nm.held_charge_variance(-0.1e-15, 66e-3, 1.0 / nm.Q) == pytest.approx(var)
+    # 0.1 fA over 66 ms: 41.2 electrons, 6.42 e- rms; s is one-sided, so 2qI holds q I t
+    var = nm.held_charge(2 * nm.Q * 0.1e-15, 66e-3, 10e-15, 0.0)
+    assert math.sqrt(var) / nm.Q == pytest.approx(6.42, abs=0.01)
+    assert var == pytest.approx(nm.Q * 0.1e-15 * 66e-3, rel=1e-12)
+
+
+KT300 = nm.K_B * 300.0
+G_PD, C_PD, T_U = 84e-15, 12e-15, 66e-3
+
+
+def test_johnson_held_random_walk_form():
+    # 4kTG held without relaxation: 2kTGT = 4.593e-35 C^2, 42.3 e- rms
+    var = nm.held_charge(4 * KT300 * G_PD, T_U, C_PD, 0.0)
+    assert var == pytest.approx(2 * KT300 * G_PD * T_U, rel=1e-12)
+    assert math.sqrt(var) / nm.Q == pytest.approx(42.3, abs=0.1)
+
+
+def test_johnson_held_relaxed_form():
+    # relaxing with tau = C/G, the reset's kT/C taken with it: 2kTC (1 - exp(-GT/C)), 37.9 e- rms
+    x = G_PD * T_U / C_PD
+    var = (nm.held_charge(4 * KT300 * G_PD, T_U, C_PD, G_PD)
+           + nm.reset_relax_charge(C_PD, G_PD, T_U, 300.0 - 273.15))
+    assert var == pytest.approx(2 * KT300 * C_PD * (1 - math.exp(-x)), rel=1e-9)
+    assert math.sqrt(var) / nm.Q == pytest.approx(37.9, abs=0.1)
+    # the OU part alone: the stationary kT/C times 1 - exp(-2x)
+    assert nm.held_charge(4 * KT300 * G_PD, T_U, C_PD, G_PD) == pytest.approx(
+        KT300 * C_PD * (1 - math.exp(-2 * x)), rel=1e-9)
+    # far past tau: the node forgets its reset and holds 2kT/C in volts
+    far = (nm.held_charge(4 * KT300 * G_PD, 100.0, C_PD, G_PD)
+           + nm.reset_relax_charge(C_PD, G_PD, 100.0, 300.0 - 273.15))
+    assert far / C_PD ** 2 == pytest.approx(2 * KT300 / C_PD, rel=1e-9)
+
+
+def test_path_noise_limits():
+    # far from zero bias: shot noise 2q|I|, either sign
+    assert nm.path_noise(1e-15, 0.5, 27.0) == pytest.approx(2 * nm.Q * 1e-15, rel=1e-6)
+    assert nm.path_noise(-1e-15, -0.5, 27.0) == pytest.approx(2 * nm.Q * 1e-15, rel=1e-6)
+    # at zero bias: Johnson noise 4kT G of the path's conductance (a factor of 2 would fail)
+    kt = nm.K_B * 300.15
+    for v in (1e-7, 1e-5, 1e-4):
+        assert nm.path_noise(50e-15 * v, v, 27.0) == pytest.approx(4 * kt * 50e-15, rel=1e-6)
+    # between: qV/2kT = 1 gives 2qI coth(1)
+    v1 = 2 * kt / nm.Q
+    assert nm.path_noise(1e-15, v1, 27.0) == pytest.approx(2 * nm.Q * 1e-15 * 1.3130353, rel=1e-6)
+    assert nm.path_noise(0.0, 0.0, 27.0) == 0.0
+    with pytest.raises(nm.NoiseInputError):
+        nm.path_noise(1e-15, 0.0, 27.0)
+
+
+def test_conductance_known_answer_and_garbled():
+    v = [0.985, 0.99, 0.995]
+    i = [1e-16 + 84e-15 * (x - 0.99) + 1e-12 * (x - 0.99) ** 2 for x in v]
+    assert nm.conductance(v, i) == pytest.approx(84e-15, rel=1e-9)
+    five = [0.98, 0.985, 0.99, 0.995, 1.0]
+    assert nm.conductance(five, [84e-15 * x for x in five]) == pytest.approx(84e-15, rel=1e-9)
+    for bad_v, bad_i in (([0.985, 0.99], i[:2]),                  # too few points
+                         (v[::-1], i),                            # falling
+                         ([0.985, 0.99, 0.996], i),               # unequal steps
+                         (v, [i[0], float("nan"), i[2]]),         # not finite
+                         ([0.98, 0.985, 0.99, 0.995], i + [0.0]),  # even count
+                         (v, i[:2])):                             # lengths differ
+        with pytest.raises(nm.NoiseInputError):
+            nm.conductance(bad_v, bad_i)
+
+
+def test_integration_gain():
+    x = G_PD * T_U / C_PD
+    assert nm.integration_gain(T_U, C_PD, G_PD) == pytest.approx((1 - math.exp(-x)) / x, rel=1e-12)
+    assert nm.integration_gain(T_U, C_PD, 0.0) == 1.0
+    assert nm.relax_factor(0.0) == 1.0
+    with pytest.raises(nm.NoiseInputError):
+        nm.relax_factor(-0.1)
 
 
 def test_ktc_per_sample():
@@ -134,8 +202,11 @@ def test_terms_known_answer():
     assert t["buf_thermal"] == pytest.approx(2 * h * 4e-15 * 1e9, rel=1e-6)
     assert t["wire"] == pytest.approx(2 * h * 5e-9, rel=1e-6)
     assert t["quant"] == pytest.approx(2 * 3e-11, rel=1e-12)
-    assert t["dark_shot"] == 3e-9
-    assert t["pd_leak"] == pytest.approx(1.5e-8, rel=1e-12)
+    # PD: no relaxation (pd_g 0): held charges q I t read at 5.6e13 V/C
+    conv2 = 5.6e13 ** 2
+    assert t["dark_shot"] == pytest.approx(conv2 * nm.Q * 1e-16 * (6.5e-2 + 5e-5), rel=1e-12)
+    assert t["pd_leak"] == pytest.approx(conv2 * 1.6e-35 * 6.5e-2, rel=1e-12)
+    assert t["pd_tunnel"] == pytest.approx(conv2 * (0.8e-34 * 6.5e-2 + 1.6e-32 * 5e-5), rel=1e-12)
     parts = [t[k] for k in t if k != "wire"]
     assert nm.total(t) == pytest.approx(math.sqrt(sum(parts)), rel=1e-12)
 
@@ -152,7 +223,8 @@ def test_read_params_missing_file(tmp_path):
     lambda s: s.replace("buf_nf 4e-10\n", ""),
     lambda s: s + "ktc_v2 1e-8\n",
     lambda s: s[: len(s) // 2],
-    lambda s: s.replace("pd_held_v2 1.8e-8", "pd_held_v2 1e-9"),
+    lambda s: s.replace("pd_g 0", "pd_g -1e-15"),
+    lambda s: s.replace("pd_c 1.2e-14", "pd_c 0"),
 ])
 def test_read_params_garbled(tmp_path, garble):
     with open(os.path.join(CASES, "noise_params.txt")) as fh:
@@ -245,12 +317,33 @@ def test_spectrum_reader_garbled_fails(tmp_path, kind):
         bench.read_raw(path)
 
 
-def test_pd_current_takes_the_larger_both_orders():
-    s_small, s_big = 2 * nm.Q * 0.1e-15, 2 * nm.Q * 0.7e-15
-    assert bench.pd_current(0.3e-15, s_small) == pytest.approx(0.3e-15)
-    assert bench.pd_current(-0.3e-15, s_big) == pytest.approx(0.7e-15)
-    assert bench.pd_current(0.7e-15, 2 * nm.Q * 0.3e-15) == pytest.approx(0.7e-15)
-    assert bench.pd_current(0.1e-15, s_big) == pytest.approx(0.7e-15)
+def pd_op_text(state, dev, **vals):
+    return "\n".join(f"pth_{state}_{dev}_{k} = {v:e}" for k, v in vals.items())
+
+
+def test_pd_paths_split_overlap_and_channel():
+    # an SF's gate on PD: overlaps at 10 mV (Johnson), the channel share at vgs = 0.58 V (shot)
+    devices = {"xmsf": ("sg13_lv_nmos", "gate")}
+    text = pd_op_text("sel", "xmsf", igs=1.2e-13, igd=6.5e-14, igcs=1.1e-13, igcd=6.0e-14,
+                      igb=0.0, ijs=0.0, ijd=0.0, vgs=0.58, vds=0.59, vsb=0.41)
+    tun, shot, junction = bench.pd_path_noise(text, devices, "sel", 27.0)
+    kt = nm.K_B * 300.15
+    ov_s = nm.path_noise(1e-14, 0.58, 27.0)
+    ov_d = 4 * kt * 5e-15 / 0.01 * (0.01 * nm.Q / (2 * kt)) / math.tanh(0.01 * nm.Q / (2 * kt))
+    chan = 2 * nm.Q * 1.7e-13
+    assert tun == pytest.approx(ov_s + ov_d + chan, rel=1e-6)
+    assert shot == pytest.approx(2 * nm.Q * 1.85e-13, rel=1e-9)
+    assert junction == 0.0
+    # the drain overlap taken at vgs instead of vgd would be 5x lower: caught
+    assert tun - chan - ov_s > 4.5 * 2 * nm.Q * 5e-15
+
+
+def test_pd_paths_missing_value_fails():
+    devices = {"xmsf": ("sg13_lv_nmos", "gate")}
+    text = pd_op_text("unsel", "xmsf", igs=1e-16, igd=-1e-16, igcs=0.0, igcd=0.0, igb=0.0,
+                      ijs=0.0, ijd=0.0, vgs=0.0175, vds=0.0275)
+    with pytest.raises(bench.BenchError):
+        bench.pd_path_noise(text, devices, "unsel", 27.0)
 
 
 def test_printed_value():

@@ -1,10 +1,4 @@
-// Self-checking bench of rtl/decimator.sv (Icarus). The reference is written apart from the RTL:
-// it takes the whole bit record of a conversion and evaluates the closed form
-//     code = preload +/- sum_{n=1..M} (M+1-n) b[n]
-// in 32-bit integers, with the saturation rules of the architecture (sat on a ones count of 0 or M;
-// on a signal conversion whose preload is below dr_min, sat and code = +M(M+1)/2), and compares
-// code (as 17-bit two's complement), done and sat.
-// Prints "failures = N" and "unknown_after_reset = N"; exits through $finish in both cases.
+// Self-checking bench of rtl/decimator.sv against a closed-form reference (Icarus).
 `timescale 1ns / 1ps
 module tb_decimator;
   logic clk = 0, rst_n = 0, osr_255 = 0, start = 0, sub = 0, bit_in = 0;

@@ -35,6 +35,22 @@ decimator is `rtl/decimator.sv`.
 | `preload[16:0]`, `dr_min[16:0]` | decimator | in | D_R from the frame memory; the black-sun threshold |
 | `code[16:0]`, `done`, `sat` | decimator | out | 17-bit two's complement D_R - D_S after exactly M captures; overload or black sun |
 
+## Cells
+
+The leaf cells are SPICE subcircuits in `cells/`, each device's sizing reason beside it; ota1 and
+sc1 are also drawn (`layout/integ1.py`). `netlist/` joins them into the integrators and the column.
+
+| cell | what it is | design choices |
+|---|---|---|
+| `pixel` | 3T pixel: reset switch, source follower, select; the photodiode (junction, photocurrent, dark current) is the bench's | PD holds its charge for 66 ms (DR5): each size is set by PD-node leakage first; the follower is 1.2/0.13 um, the narrowest at L = 0.13 um that holds its 1/f to the 100 uV line, and its gate overlaps set the noise at ff (doc/sf-width.md) |
+| `colsink` | column current sink (the pixel's source-follower bias) and the column's bias voltages vbn, vbp | IREF (1 uA) flows through R1 into the diode M1; iref, one cascode VGS above vbn, biases the vbp branch's cascode M2C, so M2's drain sits near vbn as M1's does and the 1 uA copy holds with vbp 0.5 V higher. Equal 10 um fingers everywhere (narrow-width effect), ratio by finger count; L = 2 um on the mirror (gm/ID tables in `gmid/tables`, ngspice sweeps of the mirror) |
+| `ota1` | first-integrator OTA: current-mirror OTA with starved mirrors and a slew booster; out = -A (inn - inp), inn the summing node vg, inp at VCM | A0 ~ gm1/(I3 g'), g' the output stack's gds per ampere: MK1/MK2 bleed about 3.0 of each side's 3.5 bias units, so the mirrors carry little current while gm1 keeps the whole branch. The booster's rectifiers compare 1/8 copies of the diode currents with a 2x dead zone: off at rest (gain, phase and noise untouched); in a large step they add to the tail and drive the output past the cascodes |
+| `sc1` | first integrator's capacitors and switches: x1 += a1 (VIN - VREF) in P2, a1 = Cs1/Ci1 = 0.25; Cf = kf Ci2 (45 fF) shares Cs1's bottom plate bp and dumps into ota2's summing node vg2 in P2 (DR1) | the one node bp takes VIN and VREF, so the ADC's gain rests on VREFP - VREFN alone; top plates on the summing-node side; the bottom-plate switches (P1D, P2P, P2N) open after the top-plate ones (P1, P2): no signal charge |
+| `ota2` | second-integrator OTA: current-mirror OTA, PMOS input pair, B = 1/2 | every NMOS leg is a self-cascode, bottom 1/2 um under an 8/0.5 um cascode, gates on the diode node: in weak inversion the aspect ratio (32x) holds the bottom VDS at n UT ln 33, PTAT as its saturation needs, with no bias branch |
+| `sc2` | second integrator's capacitors and switches: y += a2 (x1 - vcm) in P2, a2 = Cs2/Ci2 = 3/20 (non-inverting, DR1); sc1's Cf also dumps into vg in P2 | cap_cmim units of 20 fF, top plates on the summing-node side; NMOS switches only (levels 0.18-0.42 V); the top-plate switches open before the bottom-plate ones |
+| `comparator` | PMOS-input StrongARM behind two sampling switches, NAND SR latch; q = 1 when inp > inn | the switches track while clk is low and open ~0.5 ns before the tail turns on, so the latch's kick lands on the isolated gp/gn as common mode, not on y; every NMOS that stands off against the supply in reset is at L = 0.13 um and every such PMOS at L >= 0.5 um: this kit's lv NMOS leaks more off at longer L, its lv PMOS less (idle current) |
+| `clkgen` | two-phase non-overlapping clock, static CMOS: P1, P2, the delayed P1D, P2D, P2P and P2N (P2D steered by q), the strobe CMP and DCLK, each with its complement | each branch is NOR -> INV -> P1 (or P2) and a delay line -> P1D (P2D); each NOR waits for the other branch's delayed phase to fall. CMP = CLK and P1 delayed through an rppd/cap_cmim RC, which tracks over corners better than gates. Unit inverter N 0.5/0.13, P 1/0.13 um; phase drivers N 1/0.13, P 2/0.13 um for 20-40 fF of switch gates |
+
 ## Operating conditions
 
 | quantity | value |
@@ -79,8 +95,8 @@ which ota1 and sc1 are extracted (the other cells schematic), "sch." a bench of 
 | D_R - D_S error at the 75 mV level, ratio 64 (2 % asked) | 0.545 % | 0.398 % | 0.115 % | dcms64, ext. |
 | D_R - D_S against weighted column samples, ratio 255 (2 %) | 0.446 % | - | - | col255, ext. |
 | column power, 5 MHz, ratio 255 (80 uW) | 37.3 uW | - | - | col255, ext. |
-| noise at COL, DCMS, ratio 255, 66 ms, 27 C (250 uV) | 166.4 uV | 135.4 uV | 248.4 uV | noise, model (.noise) |
-| the model's time-domain noise run, 400 rows (against the estimate) | 160.4 uV (3.6 %) | - | - | noise, model |
+| noise at COL, DCMS, ratio 255, 66 ms, 27 C (250 uV)* | 223.1 uV | 144.1 uV | **418.3 uV** | noise, model (.noise) |
+| the model's time-domain noise run, 400 rows (against the estimate)* | 228.4 uV (2.3 %) | - | - | noise, model |
 | model against transistors, D_R - D_S, three levels, ratio 64 (2 LSB) | 1 LSB | 0 LSB | 1 LSB | agree, model and ext. |
 | column gain spread, 75 mV, ratio 255, 30 samples (0.3 %) | - | 0.227 % (-20 C), 0.198 % (85 C) | - | spread, model |
 | ota1 yield, 40 dB over the swing, 30 samples (28 of 30) | - | 30 of 30 at -20 and 85 C | - | ota1dc, ext. |
@@ -102,11 +118,37 @@ which ota1 and sc1 are extracted (the other cells schematic), "sch." a bench of 
 | decimator: routing violations, setup / hold slack (slow and fast, 5 % derate), gate-level failures | 0, 156.2 ns / 0.221 ns, 0 | | | flow, routed |
 
 A "-" is a figure that the run did not take at that corner; bold marks a figure that misses its
-row (each is in `signoff/pending` with its attempts). The noise terms at tt / ss / ff (uV):
-dark shot 55.4 / 45.6 / 60.7, PD-node currents 109.8 / 64.8 / 211.3, buffer 1/f 93.9 / 91.6 /
-95.4, ota1 54.3 / 53.9 / 58.2, kT/C 20.7 / 19.7 / 21.7, buffer thermal 17.7 / 17.5 / 17.8 (the
-column wire's resistors 7.8 of it), quantisation 7.1 / 7.6 / 10.6. `make budget` prints the same
-terms at tt with the cells as schematics (doc/dcms-noise.md).
+row (each is in `signoff/pending` with its attempts). Rows marked * are from `signoff sim
+signoff/mimcol.toml noise --corner C` (27 C, ota1 and sc1 extracted) with the PD node's tunnelling
+paths counted as 2qI coth(qV/2kT) (R4-1); their terms at tt / ss / ff (uV): dark shot 53.0 / 45.1
+/ 49.0, PD-node shot 19.5 / 23.6 / 27.3, PD-node tunnelling 184.5 / 78.3 / 398.1, buffer 1/f
+93.9 / 91.6 / 95.4, ota1 54.3 / 53.9 / 58.2, kT/C 20.7 / 19.7 / 21.7, buffer thermal 17.7 / 17.5 /
+17.8 (the column wire's resistors 7.8 of it), quantisation 7.1 / 7.6 / 10.6. `make budget` prints
+the same terms at tt with the cells as schematics, in uV and electrons (doc/dcms-noise.md).
+
+**The headline noise, 250 uV rms, is met at tt and ss and not at ff.** At ff the unselected
+source follower's gate overlaps conduct 86 fA/V, and their Johnson noise held on PD for 66 ms is
+398 uV at COL; no width of an sg13_lv follower brings the ff total under 295 uV (doc/sf-width.md).
+
+## Pixel
+
+From `signoff sim signoff/mimcol.toml noise --corner C` and `signoff sim signoff/mimcol.toml
+pixleak --corner C --at temp=27,85` (schematic pixel). The PD node is the bench photodiode's
+10 fF and the pixel's devices; unselected it relaxes toward VRST through the follower's gate
+overlaps (conductance G), so it integrates a photocurrent over 66 ms to (1 - exp(-x))/x of the
+ideal, x = G 66 ms / C_PD.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| conversion gain at COL, dark level, 27 C (at least 8.6 uV/e- at tt) | 8.64 uV/e- | 7.10 uV/e- | 9.46 uV/e- |
+| PD capacitance, unselected | 12.38 fF | 12.51 fF | 12.31 fF |
+| G at the dark level (0.99 V), 27 C / 85 C | 17.2 / 77.4 fA/V | 4.2 / 52.4 fA/V | 86.2 / 221 fA/V |
+| G at the swing's bottom (0.85 V), 27 C / 85 C | 56.4 / 124 fA/V | 12.8 / 41.1 fA/V | 268 / 540 fA/V |
+| integration gain at 66 ms, dark level, 27 C / 85 C | 0.956 / 0.822 | 0.989 / 0.873 | 0.801 / 0.591 |
+| integration gain at 66 ms, 0.85 V, 27 C / 85 C | 0.864 / 0.730 | 0.967 / 0.898 | 0.526 / 0.322 |
+
+The integration gain falls with the signal (G grows as PD leaves VRST), so a bright pixel's code
+is compressed at ff and when hot; it is a property of the pixel, not of the ADC.
 
 The decimator is routed in a strip 31.68 um wide and 272.16 um tall (8622 um2) under the column
 (doc/decimator.md).
@@ -141,6 +183,7 @@ Each stays in `signoff/pending` (CI prints it) with its attempts in `doc/failure
 
 | row | best figure | asked |
 |---|---|---|
+| noise (ff, 27 C) | 418.3 uV as built; 296 uV at the follower's noise optimum, which breaks other rows (model) | 250 uV |
 | ota1_gain_window (ff, 85 C, 1.32 V) | 37.47 dB, extracted | 40 dB |
 | ota1_gain_window_lowv (ff, 85 C, 1.08 V) | 39.33 dB, extracted | 40 dB |
 | ota1_pm_cold (ff, -20 C, 1.32 V) | 57.4 deg, extracted | 60 deg |
@@ -148,5 +191,5 @@ Each stays in `signoff/pending` (CI prints it) with its attempts in `doc/failure
 | ota2_gain_swing (stretch, ff) | 33.8 dB | 40 dB |
 | crossings ff with wcs passives, fs at 85 C (ota1 window gain) | 38.46 dB, 39.81 dB, schematic (doc/crossings.md) | 40 dB |
 
-The noise row is met at ff by 0.6 % and the column reset level at ss by 5 mV (M-1 in
+The noise row misses at ff (above), and the column reset level at ss is met by 5 mV (M-1 in
 doc/design_review.rst).

@@ -58,17 +58,33 @@ noise gain at M = 64 and 255.
 ## The other terms
 
 - **Held charge at PD.** Charge that PD gathers between a reset sample and its signal sample is
-  read at COL by conv = dV_COL/dQ_PD (`.ac`, 8.6 uV/e- at tt in the CI run of 6160cb3). Shot noise gives q |I| t conv^2. A
-  moment between reset samples n and n+1 counts with C_n = w_1 + ... + w_n, one between signal
-  samples with 1 - C_n, so the selected time weighs t_head + t_tail + T_s sum [C_n^2 + (1 - C_n)^2]
-  = 41.4 us (0.4 us before the first sample, 3.8 us after the last, as `benches/pixleak.sp` counts
-  them); the rest of the 66 ms is unselected. The current is the larger of the DC current at PD
-  (`op`, PD at 0.99 V) and S_i/2q, S_i the PD-node current noise from `.noise` below 1/T_d.
-  Currents of both signs cancel in DC but not in noise: the unselected SF's gate tunnels out of PD
-  to its floating source and into PD from its drain on VRST. At ff, 27 C, with the select device
-  0.5 um wide, the DC current was 0.006 fA and the noise that of 1.02 fA (igs 0.51 + igd 0.50 fA);
-  with it 0.4 um wide, -0.14 fA and 0.87 fA (CI run of 6160cb3).
-- **Dark shot**: 0.1 fA held the same way, 41 e-, 6.4 e- rms.
+  read at COL by conv = dV_COL/dQ_PD (`.ac`, 8.64 uV/e- at tt). A moment between reset samples
+  n and n+1 counts with C_n = w_1 + ... + w_n, one between signal samples with 1 - C_n, so the
+  selected time weighs t_sel = t_head + t_tail + T_s sum [C_n^2 + (1 - C_n)^2] = 41.4 us (0.4 us
+  before the first sample, 3.8 us after the last, as `benches/pixleak.sp` counts them); the rest
+  of the 66 ms, t_unsel, is unselected.
+- **Each path on PD as 2qI coth(qV/2kT) (R4-1).** ngspice's `.noise` gives every gate path and
+  junction the shot noise 2q|I|, which vanishes at zero bias; a path of forward and reverse
+  tunnelling has 2qI coth(qV/2kT), which is 2q|I| for |V| >> kT/q and the Johnson noise
+  4kT I/V of its conductance at zero bias. The unselected SF has its gate (PD, 0.99 V) 10 mV
+  below its drain (VRST) and 10-30 mV above its floating source: both overlaps sit there. The
+  bench reads each path's current and bias at the operating point, the kit's PSP figures:
+  the overlaps igs - igcs at vgs and igd - igcd at vgd, the gate-to-channel current igcs + igcd at
+  vgs (the channel is off, or pinched towards the drain when selected), igb at vgb, the
+  junctions of a drain or source on PD at their own bias, and puts 2qI coth(qV/2kT) in place of
+  each path's 2q|I| in S_i, PD's current noise from `.noise` below 1/T_d. The tunnelling (gate)
+  paths form the term pd_tunnel; the rest, at least the DC current's shot noise, pd_leak. At ff
+  the unselected PD node's S_i was the shot noise of 0.87 fA; its paths hold that of 5.1 fA.
+- **PD relaxes.** A DC sweep of the unselected PD node (+/- 5 mV about 0.99 V) gives its
+  conductance G (17.5 fA/V at tt, 86 at ff, 4.2 at ss); with PD's capacitance C (`.ac`, 12.3 fF),
+  tau = C/G is 0.71 s at tt and 0.14 s at ff, comparable with 66 ms. We use the relaxed form: a
+  current noise S held over t on a node relaxing with tau keeps (S/2) t (1 - exp(-2x))/2x of
+  charge variance, x = t/tau, and the reset level's kT/C decays by exp(-x), so kT C (1 - exp(-x))^2
+  of it is no longer common to both conversions. For S = 4kTG the sum is 2kTC (1 - exp(-x)), the
+  structure function of a node in thermal equilibrium, as it must be; the random walk (S/2) t is
+  its small-x limit and overstates ff by 18 % (42.3 against 37.9 e- at G = 84 fA/V, C = 12 fF:
+  `tests/test_noise.py`). The selected time (41 us, under a thousandth of tau) is a random walk.
+- **Dark shot**: 0.1 fA held the same way, 41 e-, 6.1 e- rms after the relaxation at tt.
 - **kT/C**: 2kT/Cs1 per sample (P1 and P2), Cs1 by `.ac` of sc1's ts-bp capacitors at the corner.
   `.noise` across Cs1 in P1 and P2 gives less (2.35e-8 against 4.09e-8 V^2 at tt); we keep 2kT/Cs1.
 - **ota1**: 1/f through G; thermal (both phases' variance across Cs1 from ota1 and its bias)
@@ -106,8 +122,10 @@ their 1 kohm, the SF's 1/f under switched bias (taken as stationary).
 | ota1_v2, ota1_enbw, ota1_fhi | V^2, Hz, Hz | ota1's thermal across Cs1 per sample (P1 + P2), its bandwidth, its 1/f's cut-off |
 | ktc_v2 | V^2 | 2kT/Cs1, per sample, referred to VIN |
 | white_sample_v2 | V^2 | per-sample white at VIN: buf_white x buf_enbw + ota1_v2 + ktc_v2 |
-| pd_held_v2 | V^2 | at COL, all the charge held over the delay (devices and dark current) |
-| dark_v2 | V^2 | the dark current's part of pd_held_v2 |
+| pd_c, pd_g | F, S | the unselected PD node's capacitance (`.ac`) and conductance (DC sweep) |
+| pd_s_unsel, pd_s_sel | A^2/Hz | PD's current noise besides its tunnelling paths, unselected and selected |
+| pd_t_unsel, pd_t_sel | A^2/Hz | its tunnelling paths, each 2qI coth(qV/2kT) |
+| i_dark, t_unsel, t_sel, temp_c | A, s, s, C | dark current, the two spans, the temperature |
 | sf_gain, conv_v_per_c | -, V/C | PD to COL, at 1 kHz |
 | quant_v2 | V^2 | quantisation of one conversion |
 
@@ -115,25 +133,29 @@ their 1 kohm, the SF's 1/f under switched bias (taken as stationary).
 
 ## Results
 
-`signoff run signoff/mimcol.toml` in the clean-clone CI run of commit 6160cb3 (the noise bench at
-each corner, 27 C; ota1 and sc1 extracted (capacitance), pixel and colsink schematic; the pixel's
-select device 0.4 um wide); `make budget`: tt, all four cells schematic, at the same commit. uV
-rms at COL (model: a `.noise` estimate).
+`signoff sim signoff/mimcol.toml noise --corner C` for C = tt, ss, ff (27 C; ota1 and sc1
+extracted (capacitance), pixel and colsink schematic), on the tree of the commit that brings the
+tunnelling term; `make budget` prints the same terms at tt with every cell schematic, with
+electrons beside them. uV rms at COL (model: a `.noise` estimate).
 
-| term | tt | ss | ff | make budget (tt) |
-|---|---|---|---|---|
-| dark_shot | 55.4 | 45.6 | 60.7 | 55.4 |
-| pd_leak | 109.8 | 64.8 | 211.3 | 109.8 |
-| buf_1f | 93.9 | 91.6 | 95.4 | 93.9 |
-| ota1 | 54.3 | 53.9 | 58.2 | 53.0 |
-| ktc | 20.7 | 19.7 | 21.7 | 20.8 |
-| buf_thermal (wire) | 17.7 (7.8) | 17.5 (7.8) | 17.8 (7.8) | 17.6 (7.8) |
-| quant | 7.1 | 7.6 | 10.6 | 7.1 |
-| **total** (limit 250, stretch 150) | **166.4** | **135.4** | **248.4** | **166.0** |
+| term | tt | ss | ff |
+|---|---|---|---|
+| dark_shot | 53.0 | 45.1 | 49.0 |
+| pd_leak | 19.5 | 23.6 | 27.3 |
+| pd_tunnel | 184.5 | 78.3 | 398.1 |
+| buf_1f | 93.9 | 91.6 | 95.4 |
+| ota1 | 54.3 | 53.9 | 58.2 |
+| ktc | 20.7 | 19.7 | 21.7 |
+| buf_thermal (wire) | 17.7 (7.8) | 17.5 (7.8) | 17.8 (7.8) |
+| quant | 7.1 | 7.6 | 10.6 |
+| **total** (limit 250, stretch 150) | **223.1** | **144.1** | **418.3** |
+| conversion gain (uV/e-) | 8.64 | 7.10 | 9.46 |
+| G (fA/V), 2kTG/q (fA) | 17.5, 0.90 | 4.2, 0.22 | 86.5, 4.47 |
 
 The model's seeded time-domain run (400 rows at tt, the same noise.txt and that corner's block
-runs) gave 160.4 uV, 3.6 % from the estimate (row noise_model_check, 10 % asked).
+runs; PD as a node relaxing through G from its reset kT/C) gave 228.4 uV, 2.3 % from the
+estimate (row noise_model_check, 10 % asked).
 
-ff meets 250 uV by 1.6 uV, nearly all of its margin taken by pd_leak: the unselected SF's gate
-tunnelling and the selected SF's gate current. With the select device 0.5 um wide it read 264 uV
-(pd_leak 229 uV); doc/failures.md ("noise") has the trials.
+The row misses at ff, where pd_tunnel alone is 398 uV: doc/sf-width.md has the analysis that
+puts the row out of reach at ff with an sg13_lv follower, and doc/failures.md ("pixel") the three
+attempts.

@@ -79,3 +79,32 @@ so the bench takes it unchanged; no wrapper.
 By hand (build/w_flow, not in CI) we checked that the run sees faults in the netlist: one
 `nand2` made a `nor2` gave 26 failures; the 17 `acc` flops without reset gave 17 unknown outputs
 after reset; one flop clocked a buffer deeper stopped the script.
+
+## Function
+
+`rtl/decimator.sv` is the decimation of the second-order incremental sigma-delta loop, with the
+DCMS preload.
+
+- A conversion is `start` followed by exactly M captures of `bit_in` on the rising edge of `clk`
+  (DCLK = CLK inverted, the edge that starts P2), so capture n registers the decision b[n] of the
+  same cycle (DR2).
+- Two cascaded integrators: `cnt <- cnt + b[n]` (8 bits: at most 255) and `acc <- acc +/- cnt`,
+  with the updated count (17 bits, two's complement). After M captures
+  `acc = preload +/- sum_{n=1..M} (M+1-n) b[n]`.
+- `osr_255` and `sub` are latched at `start` (DR8): a toggle during a conversion changes nothing
+  until the next start, so `done` comes after exactly the M that the conversion began with.
+- `code` is 17-bit two's complement: a dark pixel whose noise takes D_S above D_R reads as a small
+  negative number, never as a large positive one. Full scale is +M(M+1)/2 (2080 at M = 64, 32640
+  at M = 255). Before `done`, `sat` is 0 and `code` shows the running accumulator.
+
+| conversion | `preload` | `sub` | `code` |
+|---|---|---|---|
+| reset | 0 | 0 | D_R, to the chip's frame memory |
+| signal | D_R | 1 | D_R - D_S |
+
+`sat`, once `done`, flags:
+
+| case | cause | `code` |
+|---|---|---|
+| a signal conversion whose preload (D_R) is below `dr_min` | the pixel discharged during its reset conversion (black sun) | forced to full scale, the brightest reading |
+| a conversion whose ones count is 0 or M | the modulator was overloaded (DR7) | as accumulated |

@@ -222,6 +222,23 @@ names a `signoff sim` run; "now" figures are `signoff sim signoff/mimcol.toml BE
 - **Open: at the full-swing level (PD 0.85 V) about 4.3 fA flows into PD at tt (19 % drift over
   66 ms).** Cause: tunnelling through the source follower's gate-drain overlap; a narrower follower
   would break the 1/f line. Printed by the stretch row pix_leak_full.
+- **The noise row misses at ff/27 C with the PD node's tunnelling noise counted (R4-1): 418 uV
+  (250 asked; tt 223, ss 144).** Cause: the unselected SF's gate overlaps sit 10-20 mV from zero
+  bias, where their noise is the Johnson noise of their conductance, 86 fA/V at ff (the shot
+  noise of 5.1 fA, path by path), held 66 ms: pd_tunnel 398 uV. G goes with the SF's width, its
+  1/f with 1/(WL), and the selected gate current with WL and VGS. Three attempts, each with
+  `tools/sf_width.py` (copies of the tree with the sizes changed; `signoff sim
+  signoff/mimcol.toml noise,pixcol,pixdc,pixleak` at tt, ss and ff, ota1 and sc1 extracted):
+  (1) SF at the noise optimum, 0.15/0.2 um: ff 296 uV (the least over W 0.15-2 um, L 0.13-1 um
+  and 2-9 sink fingers), but tt 251 uV, the buffer's 1/f 210-215 uV (the 100 uV line), COL
+  0.174 V at ss (0.25 asked) and the column settled in 558 ns (400 asked): dropped. (2) as (1),
+  the sink at 4 fingers (4.3 uA) and the select device 1.0/0.13 um for the column level: COL
+  0.286 V at ss, but ff 317, tt 268, ss 253 uV (conversion gain 10.7 uV/e- at tt), 1/f 228 uV,
+  settled in 558 ns: dropped. (3) SF 0.6/0.13 um, the widest step down that settles: ff 361 uV,
+  tt 216, ss 163, settled in 358 ns, but 1/f 125 uV and COL 0.221 V at ss: dropped. Kept: 1.2/0.13
+  um, which meets every other row. Analysis (doc/sf-width.md, doc/img/sf_width.png): with the 1/f
+  line held the SF is at least 1.1 um wide and pd_tunnel alone is 390 uV at ff; at any width the
+  ff total stays above 295 uV. The row is out of reach at ff with an sg13_lv follower; pending.
 - **The leakage bench's first PD current had the wrong sign.** Cause: ngspice's source-current
   convention misread. Fix: the negated source current.
 
@@ -236,6 +253,16 @@ names a `signoff sim` run; "now" figures are `signoff sim signoff/mimcol.toml BE
   ss (timestep too small); W 0.3, L 0.2 um: 230 uV, COL 0.233 V at ss: dropped; W 1.0 um: 318 uV.
   (3) select W 0.4 um, L 0.3 um: total 248.4 uV at ff, COL 0.255 V at ss, pixleak rows met (dark
   0.30 fA at ff/27 C, hot 6.2 %, hot at 1.08 V 8.1 %). Kept: both margins are thin (0.6 % and 2 %).
+- **The estimate carried the PD node's tunnelling paths as shot noise, 2q|I| (R4-1).** Cause:
+  ngspice's PSP gives each gate path 2q|I|, which vanishes at zero bias; a tunnelling path's noise
+  is 2qI coth(qV/2kT), at zero bias 4kT dI/dV. At ff the unselected PD node showed 0.87 fA of
+  shot noise where its paths hold 5.1 fA. Fix: the bench reads each path's current and bias at the
+  operating point (igs, igd less their channel shares igcs, igcd, at vgs and vgd; the channel
+  share at vgs; igb; junctions) and counts it as 2qI coth(qV/2kT) in place of .noise's 2q|I|; a
+  DC sweep of PD gives its conductance G, and the held charge relaxes with C/G. A first cut took
+  each of PSP's igs and igd at vgs and vgd: the selected SF's gate-to-channel current (0.5 pA at
+  ff), partitioned to the drain at vgd = -10 mV, read 2.5 times its shot noise; the channel share
+  is now at vgs.
 - **The PD current read from the DC operating point understated its shot noise 3-160 times.**
   Cause: currents of both signs cancel in DC, not in noise. Fix: the bench takes the larger of the
   DC current and the .noise current noise at PD, read below 1/T_d (up to 150 Hz the column's own
