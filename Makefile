@@ -7,7 +7,7 @@ export PDK ?= ihp-sg13g2
 COSIM   := build/cosim
 RTL     := rtl/decimator.sv
 
-.PHONY: all cosim gmid dec flow layout column convergence pytest signoff test clean crossings budget model
+.PHONY: all cosim gmid dec flow layout column convergence pytest signoff test clean crossings budget model sf-width
 
 all: cosim
 
@@ -63,6 +63,11 @@ model:
 # ota1 and sc1 extracted), printed against the 250 uV limit and the 150 uV stretch.
 budget:
 	$(PYTHON) benches/noise.py --own build/budget --table
+
+# The noise row at ff against the pixel's follower width (outside CI; doc/sf-width.md): the noise
+# bench at ff on copies of the tree with the follower resized, and doc/img/sf_width.png.
+sf-width: layout
+	$(PYTHON) tools/sf_width.py --png doc/img/sf_width.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests

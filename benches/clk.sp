@@ -34,9 +34,10 @@ rg2 vg2 vcm 1k
 rgb vgb vcm 1k
 rob vob vcm 1k
 rx1 x1 vcm 1k
+rvx vx vcm 1k
 vrst rst 0 0
-xsc1 vin vrefp vrefn vcm vg1 vo1 vg2 p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b p2p p2p_b p2n p2n_b rst vddl vss sc1
-xsc2 x1 vcm vgb vob p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst vddl vss sc2
+xsc1 vin vrefp vrefn vcm vx vg1 vo1 vg2 p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b p2p p2p_b p2n p2n_b rst vddl vss sc1
+xsc2 x1 vcm vx vgb vob p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst vddl vss sc2
 vcp cp0 0 0.31
 rcp cp0 cinp 1k
 * the comparator and the cells' bulk ties run from their own supply source, so avg_ua counts

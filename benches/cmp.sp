@@ -20,20 +20,21 @@ vdd vdd 0 {vdd}
 xiref iref vdd irefsrc
 vcol col 0 0.3
 XBIAS col iref vbn vbp 0 vdd colsink
-* vcm (ota2's input, sc2) and x1 (ota1's output) through 1 kohm each; the comparator's inn on
+* vcm (ota2's input, sc2), x1 (ota1's output) and VX through 1 kohm each; the comparator's inn on
 * its own line vcmc through 1 kohm, as in netlist/column.sp
 vcms vcms 0 0.3
 rvcm vcms vcm 1k
 rvcmc vcms vcmc 1k
-vx1 vx1s 0 0.3
+vx1 vx1s 0 0.5
 rx1 vx1s x1 1k
+rvx vx1s vx 1k
 * y's level: 1 Gohm across Ci2 and 1 Gohm from vset into the summing node vg2
 * y = 2 vcm - vset at DC; 0.4 ms, so within a transient y holds as in P1
 vset vsets 0 0.3
 rset vsets vg2 1g
 rdc vg2 y 1g
 * phases held: P1 and P1D high, P2, P2D and RST low (complements opposite)
-XI2 x1 vcm y vg2 vbp vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 integ2
+XI2 x1 vcm vx y vg2 vbp vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 integ2
 * strobe: 85 ns high every 200 ns from 100 ns (1 ns edges), through the same inverter stage
 vckl cl0 0 pulse(0 {vdd} 100n 1n 1n 84n 200n)
 XL1P cl1 cl0 vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -11,12 +11,15 @@ rrefn_s vrefn_s vrefn 1k
 vcm_s vcm_s 0 0.3
 rcm_s vcm_s vcm 1k
 rcmc_s vcm_s vcmc 1k
+* VX: x1's centre
+vx_s vx_s 0 0.5
+rx_s vx_s vx 1k
 xiref iref vdd irefsrc
 * CLK: 5 MHz CMOS driver, 1 ns edges, 200 ohm
 vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 99n 200n)
 rclk clk_s clk 200
 
-xcol col vdd 0 vrefp vrefn vcm vcmc iref clk rst q dclk column
+xcol col vdd 0 vrefp vrefn vcm vcmc vx iref clk rst q dclk column
 
 * column wire, colfar (pixel end) to col: 4 x (500 ohm, 0.5 pF), metal, so plain R and C
 rw1 colfar cw1 500

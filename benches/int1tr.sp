@@ -20,6 +20,8 @@ Vcol colh 0 dc 0.3
 * references through 1 kohm
 Vcm vcm_s 0 dc 0.3
 Rcm vcm_s vcm 1k
+Vx vx_s 0 dc 0.5
+Rx vx_s vx 1k
 Vrp vrp_s 0 dc {vrefp}
 Rrp vrp_s vrefp 1k
 Vrn vrn_s 0 dc {vrefn}
@@ -47,9 +49,9 @@ Cq q 0 10f
 * the clock generator, the first integrator and its load, the second integrator, as in column.sp
 XCLK clk q p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b p2p p2p_b p2n p2n_b cmp cmp_b dclk dclk_b vdd 0
 + clkgen
-XI1 vin vrefp vrefn vcm x1 vg2 vbp p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b p2p p2p_b p2n p2n_b rst
+XI1 vin vrefp vrefn vcm vx x1 vg2 vbp p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b p2p p2p_b p2n p2n_b rst
 + vdd 0 integ1
-XI2 x1 vcm y vg2 vbp p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst vdd 0 integ2
+XI2 x1 vcm vx y vg2 vbp p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst vdd 0 integ2
 * the comparator's input pin on y (its strobe is not simulated here: q is the bench's pattern)
 Cy y 0 5f
 
@@ -60,8 +62,8 @@ Cy y 0 5f
 + v(xclk.e1)=1.0 v(p1d)=0 v(xclk.f1)=0 v(xclk.n2)=1.0 v(xclk.a2)=0 v(p2)=1.0
 + v(xclk.p2i)=1.0 v(xclk.d2a)=0 v(xclk.d2b)=1.0 v(xclk.e2)=0 v(p2d)=1.0 v(xclk.f2)=1.0
 
-* uic: the operating point failed at ss/-20 C (timestep too small); from zero, vg and x1 reach VCM
-* within 0.2 mV by 300 ns at tt (RST holds both integrators at VCM until 611 ns).
+* uic: the operating point failed at ss/-20 C (timestep too small); from zero, RST takes vg to VCM
+* and x1 to VX before it falls at 611 ns.
 * 10 ns maximum step; the block benches' reltol = 1e-4 and gear come from the configuration.
 .control
 save v(x1) v(vin) v(vrefp) v(vrefn) v(p1) v(p2p) v(p2n) v(xi1.vg) v(p1d)

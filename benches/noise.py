@@ -323,6 +323,8 @@ Vcol colh 0 dc 0.3
 * references through 1 kohm; VIN's own noise is the column's
 Vcm vcms 0 dc 0.3
 Rcm vcms vcm 1k
+Vx vxs 0 dc 0.5
+Rx vxs vx 1k
 Vrp vrps 0 dc {{vrefp}}
 Rrp vrps vrefp 1k
 Vrn vrns 0 dc {{vrefn}}
@@ -335,10 +337,11 @@ Rg2 vg2 vcm2 1k
 * ota1's inp through the referral source
 Ei inp vcm vnin 0 1
 XOTA inp vg x1 vbp vdd 0 ota1
-XSC vin vrefp vrefn vcm vg x1 vg2 p1 p1b p1d p1db p2 p2b p2d p2db p2p p2pb p2n p2nb rst vdd 0 sc1
-* operating point of the held integrator, noiseless
-Rdc vg x1 1G noisy=0
-Rcx xsc.cx vcm 1G noisy=0
+XSC vin vrefp vrefn vcm vx vg x1 vg2 p1 p1b p1d p1db p2 p2b p2d p2db p2p p2pb p2n p2nb rst vdd 0 sc1
+* operating point of the held integrator (x1 at VX), noiseless
+Edc xd vcm x1 vx 1
+Rdc vg xd 1G noisy=0
+Rcx xsc.cx vx 1G noisy=0
 .ends
 Vdd vdd 0 dc {{vdd}}
 vn1 vn1 0 dc 0 ac 1
@@ -346,7 +349,7 @@ vn2 vn2 0 dc 0 ac 1
 * pins:  vdd p1  p1b p1d p1db p2  p2b p2d p2db p2p p2pb p2n p2nb rst
 XP1 vdd      vdd 0   vdd 0    0   vdd 0   vdd  0   vdd  0   vdd  0   vn1 intcopy
 XP2 vdd      0   vdd 0   vdd  vdd 0   vdd 0    0   vdd  vdd 0    0   vn2 intcopy
-.nodeset v(xp1.vg)=0.3 v(xp1.x1)=0.3 v(xp2.vg)=0.3 v(xp2.x1)=0.3
+.nodeset v(xp1.vg)=0.3 v(xp1.x1)=0.5 v(xp2.vg)=0.3 v(xp2.x1)=0.5
 * Cs1 alone
 {cs1}
 vcs cta 0 dc 0 ac 1

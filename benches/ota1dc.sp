@@ -1,4 +1,4 @@
-* ota1dc: DC gain of ota1 with its sc1 load over the integrator's output window VCM +/- 0.15 V
+* ota1dc: DC gain of ota1 with its sc1 load over the integrator's output window VX +/- 0.15 V
 .include ../cells/ota1.sp
 .include ../cells/sc1.sp
 .include ../cells/colsink.sp
@@ -14,6 +14,8 @@ Vcmi vcmis 0 dc 0.3 ac 1
 Rcmi vcmis inp 1k
 Vcm vcms 0 dc 0.3
 Rcm vcms vcm 1k
+Vx vxs 0 dc 0.5
+Rx vxs vx 1k
 Vrp vrps 0 dc {vrefp}
 Rrp vrps vrefp 1k
 Vrn vrns 0 dc {vrefn}
@@ -26,7 +28,7 @@ Rg2 vg2 vcm2 1k
 XOTA inp vg out vbp vdda 0 ota1
 * ota1's own supply, for its current
 Vdda vdda 0 dc {vdd}
-XSC vin vrefp vrefn vcm vg out vg2 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 vdd vss_rst vdd 0 sc1
+XSC vin vrefp vrefn vcm vx vg out vg2 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 vdd vss_rst vdd 0 sc1
 Vrst vss_rst 0 dc 0
 * DC servo (bench instrument): vg = out + (VCM - point), low-passed
 Ebuf ob 0 out 0 1
@@ -39,7 +41,7 @@ Csv vg 0 1
 .control
 set glist = ( )
 set olist = ( )
-foreach pt 0.15 0.20 0.25 0.30 0.35 0.40 0.45
+foreach pt 0.35 0.40 0.45 0.50 0.55 0.60 0.65
   let dv = 0.3 - $pt
   alter vsh dc = $&dv
   op
@@ -59,7 +61,7 @@ let ok = mg ge 40
 let omin = vecmin(outs)
 let omax = vecmax(outs)
 echo min_gain_db = $&mg
-echo gain_vcm_db = $&gv
+echo gain_vx_db = $&gv
 echo ok = $&ok
 echo seed = $rndseed
 echo idd_ua = $iav

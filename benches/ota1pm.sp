@@ -13,6 +13,8 @@ Vcol colh 0 dc 0.3
 * references and input through 1 kohm
 Vcm vcms 0 dc 0.3
 Rcm vcms vcm 1k
+Vx vxs 0 dc 0.5
+Rx vxs vx 1k
 Vrp vrps 0 dc {vrefp}
 Rrp vrps vrefp 1k
 Vrn vrns 0 dc {vrefn}
@@ -26,11 +28,13 @@ Vcm3 vcm3 0 dc 0.3
 Ro2 vo2 vcm3 1k
 * the integrator: ota1 (inp = VCM, inn = vg, out = xo) and sc1 (vo = x1)
 XOTA vcm vg xo vbp vdd 0 ota1
-XSC vin vrefp vrefn vcm vg x1 vg2 p1 p1b p1d p1db p2 p2b p2d p2db p2p p2pb p2n p2nb rst vdd 0 sc1
+XSC vin vrefp vrefn vcm vx vg x1 vg2 p1 p1b p1d p1db p2 p2b p2d p2db p2p p2pb p2n p2nb rst vdd 0 sc1
 * next stage: sc2 samples x1 in P1
-XSC2 x1 vcm vg2 vo2 p1 p1b p1d p1db p2 p2b p2d p2db rst vdd 0 sc2
-* DC path across Ci1 for the held integrator's operating point
-Rdc vg x1 1G
+XSC2 x1 vcm vx vg2 vo2 p1 p1b p1d p1db p2 p2b p2d p2db rst vdd 0 sc2
+* DC path across Ci1 for the held integrator's operating point, x1 at VX: vg sees
+* VCM + (x1 - VX) through 1 Gohm (bench instrument)
+Edc xd vcm x1 vx 1
+Rdc vg xd 1G
 * Tian's probe at ota1's output port
 Vinj x1 xo dc 0 ac 1
 Iinj 0 xo dc 0 ac 0
@@ -40,14 +44,15 @@ Vdd vdd 0 dc {vdd}
 * pins:      vdd p1  p1b p1d p1db p2  p2b p2d p2db p2p p2pb p2n p2nb rst
 XP1 vdd       vdd 0   vdd 0    0   vdd 0   vdd  0   vdd  0   vdd  0   pmcopy
 XP2 vdd       0   vdd 0   vdd  vdd 0   vdd 0    0   vdd  vdd 0    0   pmcopy
+* reset: sc1's switches hold vg at VCM and x1 at VX, so its loop stays below unity
 XPR vdd       vdd 0   vdd 0    0   vdd 0   vdd  0   vdd  0   vdd  vdd pmcopy
 
-* known start (R3-8): each copy's vg, x1 and xo near VCM, and in the P2 copy sc1's CX1 top plate
-* (floating in P2: SX1 is off) held at VCM through 1 Gohm, the level it keeps from P1. Without
-* them the operating point failed at tt and ss and ngspice fell back to a transient one
-Rcx2 xp2.xsc.cx xp2.vcm 1g
-.nodeset v(xp1.vg)=0.3 v(xp1.x1)=0.3 v(xp1.xo)=0.3 v(xp2.vg)=0.3 v(xp2.x1)=0.3 v(xp2.xo)=0.3
-+ v(xpr.vg)=0.3 v(xpr.x1)=0.3 v(xpr.xo)=0.3
+* known start (R3-8): each copy's vg near VCM, x1 and xo near VX, and in the P2 copy sc1's CX1
+* top plate (floating in P2) held at VX through 1 Gohm, the level it keeps from P1. Without them
+* the operating point failed at tt and ss and ngspice fell back to a transient one
+Rcx2 xp2.xsc.cx xp2.vx 1g
+.nodeset v(xp1.vg)=0.3 v(xp1.x1)=0.5 v(xp1.xo)=0.5 v(xp2.vg)=0.3 v(xp2.x1)=0.5 v(xp2.xo)=0.5
++ v(xpr.vg)=0.3 v(xpr.x1)=0.5 v(xpr.xo)=0.5
 
 .control
 op

@@ -15,14 +15,15 @@ Vcmi vcmis 0 dc 0.3 ac 1
 Rcmi vcmis inp 1k
 Vcm vcms 0 dc 0.3
 Rcm vcms vcm 1k
-* x1 (sc2's input) from VCM through 1 kohm, standing for ota1's output
-Vx1 vx1s 0 dc 0.3
+* x1 (sc2's input) and VX from VX through 1 kohm each, x1 standing for ota1's output
+Vx1 vx1s 0 dc 0.5
 Rx1 vx1s x1 1k
+Rx vx1s vx 1k
 * the integrator held in P1: ota2 (inn = vg2, out = y) and sc2
 XOTA inp vg2 y vbp vdda 0 ota2
 * ota2's own supply, for its current
 Vdda vdda 0 dc {vdd}
-XSC x1 vcm vg2 y vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 sc2
+XSC x1 vcm vx vg2 y vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 sc2
 * comparator input on y, strobe low (reset)
 XCMP y vcm 0 q qb vdd 0 comparator
 * DC servo (bench instrument): vg2 = y + (VCM - point), low-passed

@@ -13,20 +13,23 @@ ota2pm: loop gain of the second integrator (ota2 + sc2) held in P1, in P2 and in
 * one held integrator with its loads; oo = ota2's output, y = sc2.vo (the two sides of the break)
 .subckt held oo y p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst vcms vrps vrns vbp vdd vss
 rvcm vcms vcm 1k
-rx1 vcms x1 1k
+* x1 and VX at VX (0.5 V) through 1 kohm each
+vxh vxh 0 0.5
+rx1 vxh x1 1k
+rvx vxh vx 1k
 rvg1 vcms vg1 1k
 rcol vcms col 1k
 rrp vrps vrefp 1k
 rrn vrns vrefn 1k
 XOTA vcm vg2 oo vbp vdd vss ota2
-XSC x1 vcm vg2 y p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst vdd vss sc2
+XSC x1 vcm vx vg2 y p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst vdd vss sc2
 rdc vg2 y 1g
 * sc1's CX1 plate floats in P2 (its P1 switch open): 1 Gohm to VCM gives the operating point a
 * DC path (R3-8; without it ss reached its OP only by the transient fallback)
-rcx xsc1.cx vcms 1g
+rcx xsc1.cx vxh 1g
 XCMP y vcm vss q qb vdd vss comparator
 * sc1 with q = 0: P2P low, P2N = P2D; rst low (sc1's reset shorts ota1's Ci1, not ota2's)
-XSC1 col vrefp vrefn vcm vg1 x1 vg2 p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b vss vdd p2d p2d_b
+XSC1 col vrefp vrefn vcm vx vg1 x1 vg2 p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b vss vdd p2d p2d_b
 + vss vdd vss sc1
 .ends held
 

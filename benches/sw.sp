@@ -2,8 +2,8 @@
 .include ../cells/sc1.sp
 
 Vdd vdd 0 dc {vdd}
-* NMOS switch (P1 and P1D on): sc1 pins vin vrefp vrefn vcm vg vo vg2, phases, rst, vdd, vss
-XN nvin nrp nrn ncm nvg nvo nvg2 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 sc1
+* NMOS switch (P1 and P1D on): sc1 pins vin vrefp vrefn vcm vx vg vo vg2, phases, rst, vdd, vss
+XN nvin nrp nrn ncm nvx nvg nvo nvg2 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 sc1
 Vnv nvin 0 dc 0.3
 Vnb xn.bp 0 dc 0.3 ac 1
 * the other pins of XN at quiet levels through 1 kohm
@@ -13,12 +13,13 @@ Rn3 ncm ncms 1k
 Rn4 nvg ncms 1k
 Rn5 nvo ncms 1k
 Rn6 nvg2 ncms 1k
+Rn7 nvx ncms 1k
 Vncm ncms 0 dc 0.3
 * transmission gate (P2P on, and P1)
 * P1 on in both holds the top plates and CX1 at VCM and vo: with those switches open the plates
 * float and the operating point was found only by the transient fallback (R3-8). At 10 Hz the
 * capacitors pass no current, so the switch's conductance is unchanged.
-XT tvin tvrp tvrn tcm tvg tvo tvg2 vdd 0 0 vdd 0 vdd 0 vdd vdd 0 0 vdd 0 vdd 0 sc1
+XT tvin tvrp tvrn tcm tvx tvg tvo tvg2 vdd 0 0 vdd 0 vdd 0 vdd vdd 0 0 vdd 0 vdd 0 sc1
 Vtr tvrp 0 dc {vrefp}
 Vtb xt.bp 0 dc {vrefp} ac 1
 Rt1 tvin tcms 1k
@@ -27,6 +28,7 @@ Rt3 tcm tcms 1k
 Rt4 tvg tcms 1k
 Rt5 tvo tcms 1k
 Rt6 tvg2 tcms 1k
+Rt7 tvx tcms 1k
 Vtcm tcms 0 dc 0.3
 
 .control

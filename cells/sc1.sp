@@ -1,4 +1,4 @@
-.subckt sc1 vin vrefp vrefn vcm vg vo vg2 p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b p2p p2p_b p2n p2n_b
+.subckt sc1 vin vrefp vrefn vcm vx vg vo vg2 p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b p2p p2p_b p2n p2n_b
 + rst vdd vss
 * ---- capacitors: 50 fF cap_cmim units, one 3 x 7 common-centroid array with Cf at its centre
 * and a dummy ring (layout/integ1.py); unit mismatch 0.17 %, 0.09 % on Cs1 ----
@@ -33,8 +33,8 @@ XCX1 cx vss cap_cmim w=8.1u l=8.1u
 * VIN, 3/0.13: 3.7 kohm at 0.45 V, ss/-20 C (10 asked, bench sw)
 XSVIN vin p1d bp vss sg13_lv_nmos w=3u l=0.13u
 * VREFP gate, 8/0.13 each: 6.0 kohm at 0.55 V, ss/-20 C (15 asked)
-XSRPn vrefp p2p bp vss sg13_lv_nmos w=8u l=0.13u
-XSRPp vrefp p2p_b bp vdd sg13_lv_pmos w=8u l=0.13u
+XSRPn vrefp p2p bp vss sg13_lv_nmos w=8u l=0.13u ng=4
+XSRPp vrefp p2p_b bp vdd sg13_lv_pmos w=8u l=0.13u ng=4
 * VREFN, 2/0.13: strongly on at 0.05 V
 XSRN vrefn p2n bp vss sg13_lv_nmos w=2u l=0.13u
 * ---- Cs1 top plate ts: VCM in P1, vg in P2 ----
@@ -46,7 +46,16 @@ XSTG ts p2 vg vss sg13_lv_nmos w=1u l=0.13u
 XSFV tf p1 vcm vss sg13_lv_nmos w=0.5u l=0.13u
 XSFG tf p2 vg2 vss sg13_lv_nmos w=0.5u l=0.13u
 * CX1 to x1 in P1, 1/0.13: 1.4 ns with 100 fF
-XSX1 cx p1 vo vss sg13_lv_nmos w=1u l=0.13u
-* reset: Ci1 shorted, ota1 in unity feedback at VCM
-XSRST vg rst vo vss sg13_lv_nmos w=1u l=0.13u
+* a gate: x1 sits at VX +/- 0.15 V; 2/0.13 each side: under 5 ns with 100 fF at ss
+XSX1n cx p1 vo vss sg13_lv_nmos w=2u l=0.13u
+XSX1p cx p1_b vo vdd sg13_lv_pmos w=2u l=0.13u
+* ---- reset: Ci1 charged to VX - VCM, vg to VCM and x1 to VX ----
+XSRG vg rst vcm vss sg13_lv_nmos w=1u l=0.13u
+* x1 to VX, a gate: overdrives ota1's output while vg is held
+* 6/0.13 each side, 3 fingers: x1 back at VX within a cycle after each P2 of the reset at ss
+XSRXn vo rst vx vss sg13_lv_nmos w=6u l=0.13u ng=3
+XSRXp vo rst_b vx vdd sg13_lv_pmos w=6u l=0.13u ng=3
+* rst's complement for the gate
+XIRP rst_b rst vdd vdd sg13_lv_pmos w=1u l=0.13u
+XIRN rst_b rst vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends sc1

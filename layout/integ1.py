@@ -10,55 +10,40 @@ from collections import defaultdict
 # finger width where it sets ng (narrow-width effect: MK1/MK2/MB2 at 0.55 um).
 OTA1 = {
     "MT":    ("pmos", 14,   2,    7,  "tail", "vbp",  "vdd",  "vdd"),
-    "M1":    ("pmos", 50,   1,    8,  "c1",   "inp",  "tail", "tail"),
-    "M2":    ("pmos", 50,   1,    8,  "c2",   "inn",  "tail", "tail"),
-    "M1C":   ("pmos", 3,    0.25, 1,  "d1",   "vss",  "c1",   "vdd"),
-    "M2C":   ("pmos", 3,    0.25, 1,  "d2",   "vss",  "c2",   "vdd"),
-    "MK1":   ("nmos", 6.6,  4,    12, "d1",   "vcn",  "vss",  "vss"),
-    "MK2":   ("nmos", 6.6,  4,    12, "d2",   "vcn",  "vss",  "vss"),
-    "M3":    ("nmos", 4,    0.5,  2,  "d1",   "d1",   "vss",  "vss"),
-    "M4":    ("nmos", 4,    0.5,  2,  "d2",   "d2",   "vss",  "vss"),
-    "M5":    ("nmos", 2.85, 0.5,  2,  "s5",   "d1",   "vss",  "vss"),
-    "M6":    ("nmos", 2.85, 0.5,  2,  "s6",   "d2",   "vss",  "vss"),
-    "M5C":   ("nmos", 6,    0.5,  2,  "out",  "vcn",  "s5",   "vss"),
-    "M6C":   ("nmos", 4.5,  0.5,  2,  "d6",   "vcn",  "s6",   "vss"),
-    "M7":    ("pmos", 1,    0.5,  2,  "d6",   "d6",   "vdd",  "vdd"),
-    "M8":    ("pmos", 1,    0.5,  2,  "s8",   "d6",   "vdd",  "vdd"),
-    "M8C":   ("pmos", 2,    0.5,  1,  "out",  "vcn",  "s8",   "vdd"),
-    "MB1":   ("pmos", 2,    4.2,  1,  "nb1",  "vbp",  "vdd",  "vdd"),
-    "MB1D":  ("pmos", 2,    1,    1,  "vcn",  "vcn",  "nb1",  "nb1"),
-    "MB2":   ("nmos", 1.1,  4,    2,  "vcn",  "vcn",  "vss",  "vss"),
-    "NA1":   ("nmos", 1,    1,    1,  "ra",   "d1",   "vss",  "vss"),
-    "NB2":   ("nmos", 1,    1,    1,  "pm1",  "d2",   "vss",  "vss"),
-    "PM1":   ("pmos", 2,    1,    1,  "pm1",  "pm1",  "vdd",  "vdd"),
-    "PM2":   ("pmos", 4,    1,    2,  "ra",   "pm1",  "vdd",  "vdd"),
-    "PT1":   ("pmos", 2,    1,    1,  "ra",   "ra",   "vdd",  "vdd"),
-    "NA2":   ("nmos", 1,    1,    1,  "rb",   "d2",   "vss",  "vss"),
-    "NB1":   ("nmos", 1,    1,    1,  "pm2",  "d1",   "vss",  "vss"),
-    "PM3":   ("pmos", 2,    1,    1,  "pm2",  "pm2",  "vdd",  "vdd"),
-    "PM4":   ("pmos", 4,    1,    2,  "rb",   "pm2",  "vdd",  "vdd"),
-    "PT2":   ("pmos", 2,    1,    1,  "rb",   "rb",   "vdd",  "vdd"),
-    "MTA1":  ("pmos", 3.5,  0.5,  2,  "tail", "ra",   "vdd",  "vdd"),
-    "MTA2":  ("pmos", 3.5,  0.5,  2,  "tail", "rb",   "vdd",  "vdd"),
-    "PX1":   ("pmos", 2,    1,    1,  "nd1",  "ra",   "vdd",  "vdd"),
-    "ND1":   ("nmos", 1,    0.5,  1,  "nd1",  "nd1",  "vss",  "vss"),
-    "NO1":   ("nmos", 1,    0.5,  1,  "out",  "nd1",  "vss",  "vss"),
-    "PO2":   ("pmos", 1,    0.5,  1,  "out",  "rb",   "vdd",  "vdd"),
+    "M1":    ("pmos", 50,   1,    8,  "c1",   "inp",  "tail", "vdd"),
+    "M2":    ("pmos", 50,   1,    8,  "c2",   "inn",  "tail", "vdd"),
+    "M1C":   ("pmos", 4,    0.25, 1,  "d1",   "vss",  "c1",   "vdd"),
+    "M2C":   ("pmos", 4,    0.25, 1,  "d2",   "vss",  "c2",   "vdd"),
+    "MK1":   ("nmos", 2.7,  2,    9,  "d1",   "vbk",  "vss",  "vss"),
+    "MK2":   ("nmos", 2.7,  2,    9,  "d2",   "vbk",  "vss",  "vss"),
+    "M3":    ("nmos", 0.6,  0.7,  3,  "d1",   "d1",   "vss",  "vss"),
+    "M4":    ("nmos", 0.6,  0.7,  3,  "d2",   "d2",   "vss",  "vss"),
+    "M5":    ("nmos", 0.4,  0.7,  2,  "s5",   "d1",   "vss",  "vss"),
+    "M6":    ("nmos", 0.4,  0.7,  2,  "s6",   "d2",   "vss",  "vss"),
+    "M5C":   ("nmos", 2,    0.5,  1,  "out",  "vcn",  "s5",   "vss"),
+    "M6C":   ("nmos", 2,    0.5,  1,  "d6",   "vcn",  "s6",   "vss"),
+    "M7":    ("pmos", 2,    0.5,  2,  "d6",   "d6",   "vdd",  "vdd"),
+    "M8":    ("pmos", 2,    0.5,  2,  "s8",   "d6",   "vdd",  "vdd"),
+    "M8C":   ("pmos", 2,    0.5,  1,  "out",  "vcp",  "s8",   "vdd"),
+    "MB1":   ("pmos", 2,    8,    1,  "vbk",  "vbp",  "vdd",  "vdd"),
+    "MB2":   ("nmos", 0.3,  2,    1,  "vbk",  "vbk",  "vss",  "vss"),
+    "MB3":   ("nmos", 0.3,  6,    1,  "vcp",  "vbk",  "vss",  "vss"),
+    "MB4":   ("pmos", 0.3,  10,   1,  "vcp",  "vcp",  "vdd",  "vdd"),
+    "MB5":   ("pmos", 1.5,  8,    1,  "vcn",  "vbp",  "vdd",  "vdd"),
+    "MB6":   ("nmos", 0.15, 10,   1,  "vcn",  "vcn",  "vss",  "vss"),
 }
 OTA1_PORTS = ["inp", "inn", "out", "vbp", "vdd", "vss"]
 # rows from the bottom: (bulk net, pieces); "M1/4" is one of M1's four pieces
 OTA1_ROWS = [
-    ("vss", ["MB2"]),
-    ("vss", ["MK1/2"]), ("vss", ["MK2/2"]), ("vss", ["MK2/2"]), ("vss", ["MK1/2"]),      # bleed, centroid
-    ("vdd", ["M1C", "M2C", "MB1", "MTA1", "MTA2"]),
-    ("vss", ["NA1", "NB2", "NA2", "NB1"]),
-    ("vss", ["M3/2", "M4/2~", "M4/2~", "M3/2", "M5/2", "M6/2", "M6/2", "M5/2"]),  # mirrors, centroid
-    ("vss", ["M5C", "M6C", "ND1", "NO1"]),
-    ("vdd", ["M7/2", "M8/2", "M8/2", "M7/2", "M8C", "PO2"]),
-    ("vdd", ["PM1", "PM2", "PT1", "PM3", "PM4", "PT2", "PX1"]),
-    ("nb1", ["MB1D"]),
-    ("tail", ["M1/4", "M2/4", "M2/4", "M1/4"]),                                  # input pair,
-    ("tail", ["M2/4", "M1/4", "M1/4", "M2/4"]),                                  # common centroid
+    ("vss", ["MB2", "MB3", "MB6"]),                                              # bias legs
+    ("vss", ["MK1/3", "MK2/3", "MK1/3"]), ("vss", ["MK2/3", "MK1/3", "MK2/3"]),  # bleeds, centroid
+    ("vss", ["M3/3", "M4/3~", "M3/3", "M4/3~", "M3/3", "M4/3~"]),                 # diodes, interleaved
+    ("vdd", ["M1C", "M2C", "MB4"]),                                              # d1, d2 kept short
+    ("vss", ["M5/2", "M6/2~", "M6/2~", "M5/2", "M5C", "M6C"]),                    # output mirrors, centroid
+    ("vdd", ["M7/2", "M8/2", "M8/2", "M7/2", "M8C"]),                            # PMOS mirror, centroid
+    ("vdd", ["MB1", "MB5"]),
+    ("vdd", ["M1/4", "M2/4", "M2/4", "M1/4"]),                                   # input pair,
+    ("vdd", ["M2/4", "M1/4", "M1/4", "M2/4"]),                                   # common centroid
     ("vdd", ["MT"]),
 ]
 # "~": a piece with its drain on the outer strips, below the row (keeps d1 and d2 bars apart)
@@ -73,22 +58,27 @@ SC1 = {
     "STG":  ("nmos", 1,   0.13, 1, "ts",    "p2",    "vg",  "vss"),
     "SFV":  ("nmos", 0.5, 0.13, 1, "tf",    "p1",    "vcm", "vss"),
     "SFG":  ("nmos", 0.5, 0.13, 1, "tf",    "p2",    "vg2", "vss"),
-    "SX1":  ("nmos", 1,   0.13, 1, "cx",    "p1",    "vo",  "vss"),
-    "SRST": ("nmos", 1,   0.13, 1, "vg",    "rst",   "vo",  "vss"),
+    "SX1n": ("nmos", 2,   0.13, 1, "cx",    "p1",    "vo",  "vss"),
+    "SX1p": ("pmos", 2,   0.13, 1, "cx",    "p1_b",  "vo",  "vdd"),
+    "SRG":  ("nmos", 1,   0.13, 1, "vg",    "rst",   "vcm", "vss"),
+    "SRXn": ("nmos", 6,   0.13, 3, "vo",    "rst",   "vx",  "vss"),
+    "SRXp": ("pmos", 6,   0.13, 3, "vo",    "rst_b", "vx",  "vdd"),
+    "IRP":  ("pmos", 1,   0.13, 1, "rst_b", "rst",   "vdd", "vdd"),
+    "IRN":  ("nmos", 0.5, 0.13, 1, "rst_b", "rst",   "vss", "vss"),
 }
-SC1_PORTS = ["vin", "vrefp", "vrefn", "vcm", "vg", "vo", "vg2", "p1", "p1_b", "p1d", "p1d_b", "p2",
+SC1_PORTS = ["vin", "vrefp", "vrefn", "vcm", "vx", "vg", "vo", "vg2", "p1", "p1_b", "p1d", "p1d_b", "p2",
              "p2_b", "p2d", "p2d_b", "p2p", "p2p_b", "p2n", "p2n_b", "rst", "vdd", "vss"]
 SC1_ROWS = [
-    ("vdd", ["SRPp"]),
-    ("vss", ["SVIN", "SRN", "SRPn"]),
-    ("vss", ["STV", "STG", "SFV", "SFG", "SX1", "SRST"]),      # top plates next to the array
+    ("vdd", ["SRPp", "SX1p", "SRXp", "IRP"]),
+    ("vss", ["SVIN", "SRN", "SRPn", "IRN"]),
+    ("vss", ["STV", "STG", "SFV", "SFG", "SX1n", "SRG", "SRXn"]),   # top plates next to the array
 ]
 UNIT = 5.72       # cap_cmim unit, 50 fF
 CF = 5.42         # Cf, 45 fF
 CX = 8.1          # CX1, 100 fF
 GAPX, GAPY = 1.8, 3.2   # MIM to MIM across columns (M5 plates 0.6 apart), across rows (top-plate drops)
 DUMMY = 3.2       # dummy ring strip: narrow, at the units' spacing
-TRIM = -0.29      # ts pads' M4 reaches this far from a Cs1 unit's MIM edge (see draw_array)
+TRIM = -0.9       # ts pads' M4 stops this far from a Cs1 unit's MIM edge, off its bp plate
 # 3 x 7 slots, rows from the bottom: S = Cs1 (ts/bp), I = Ci1 (vg/vo), F = Cf (tf/bp); Cs1 in
 # the corners, where ts leaves into the dummy ring without passing vo or bp
 ARRAY = ["SIS", "III", "III", "IFI", "III", "III", "SIS"]
@@ -163,6 +153,12 @@ class Kit:
         act = shapes[LY["activ"]] or shapes[LY["mim"]]
         geo = dict(strips=[(a + b) / 2 for a, b in xs(LY["m1"])], gates=xs(LY["poly"]),
                    top=max(b.top for b in act) * u, right=max(b.right for b in act) * u)
+        if shapes[LY["poly"]]:
+            # narrow fingers: the PCell's M1 strips stop short of the active's edges and its
+            # gates start above the bar's usual top; the wiring meets them where they are
+            geo.update(m1_lo=min(b.bottom for b in shapes[LY["m1"]]) * u,
+                       m1_hi=max(b.top for b in shapes[LY["m1"]]) * u,
+                       poly_lo=min(b.bottom for b in shapes[LY["poly"]]) * u)
         self.cache[key] = (gc, geo)
         return gc, geo
 
@@ -223,11 +219,12 @@ class Block:
             gc, geo = self.kit.cell(k, w=snap(w / n), l=l, ng=nf // n)
             items.append((gc, x))
             height = max(height, geo["top"])
+            lo, hi = geo["m1_lo"], geo["m1_hi"]
             for i, sx in enumerate(geo["strips"]):
-                terms.append((s, "down", x + sx, 0.0) if i % 2 == 0 else (d, "up", x + sx, geo["top"]))
+                terms.append((s, "down", x + sx, lo) if i % 2 == 0 else (d, "up", x + sx, hi))
             terms.append((g, "gate", x - 0.30, -0.46))
             # poly bar joining the fingers, out to the gate contact at x - 0.30
-            shapes += [(LY["poly"], x - 0.45, -0.48, x + geo["gates"][-1][1], -0.18),
+            shapes += [(LY["poly"], x - 0.45, -0.48, x + geo["gates"][-1][1], max(-0.18, geo["poly_lo"])),
                        (LY["cont"], x - 0.38, -0.41, x - 0.22, -0.25),
                        (LY["m1"], x - 0.43, -0.46, x - 0.17, -0.20)]
             x += geo["right"] + 0.7 + 0.45
@@ -374,10 +371,10 @@ def draw_array(b, kit, y0):
         gc, _ = kit.cell("cmim", w=a, l=a)
         b.place(gc, x, y + oy)
     ins, wb = 0.34, 1.8
-    xbp = (cols[0] + 4.6, cols[1] + 5.1, cols[2] + UNIT - 4.6)     # bp lines down the columns
+    xbp = (cols[0] + 4.6, cols[1] + 5.1, cols[2] + UNIT - 4.6)     # vo's joins across rows, bp plates
     # Ci1: vg on narrow TM1 bridges at one end of a gap, vo on M5 at the other end, never beneath;
-    # across rows the TM1 keeps to the side away from the column's bp line (bp right in columns
-    # 0 and 1, left in column 2); the M5 covers the bp line in every gap between two Ci1 units
+    # across rows the TM1 keeps to one side (left in columns 0 and 1, right in column 2) and
+    # vo's M5 strip, at xbp, to the other
     for (c, r), n in tree(units):
         x, y = cols[c], rowy[r]
         if n[1] == r:
@@ -419,8 +416,8 @@ def draw_array(b, kit, y0):
     ybot = yb - 0.6                                     # the ring's lower edge
     xsl = xl - 0.15                                     # the left strip's outer edge
     # ts: Cs1 in the corners, dropped into the gaps beside the ring and joined on M2 under its left,
-    # top and bottom strips, clear of vo. Each drop's M4 runs on under its own unit's bp plate, to
-    # TRIM from the MIM edge: what it adds to Cs1 balances what Ci1's bridges add to Ci1
+    # top and bottom strips, clear of vo. Each drop's M4 stops at TRIM, short of its unit's bp
+    # plate: the TM1 over bp's edges (below) adds to Cs1 what Ci1's bridges add to Ci1
     last = len(ARRAY) - 1
     xd0, xd2 = cols[0] + 1.3, cols[2] + UNIT - 1.3
     for xd in (xd0, xd2):
@@ -434,19 +431,52 @@ def draw_array(b, kit, y0):
     m4(xd2, yts, xsl, yts, "m2")
     m4(xsl, ybs, xsl, yts, "m2")
     up(xsl, ybs)
-    # bp: corner units' plates joined down the outer columns, Cf's down the middle one; M2 below
+    # bp: the corner plates joined along rows 0 and 6, Cf's up its column and along row 4's lower
+    # edge, all under M5 (bp, vo) to one line under the ring's right strip (M5 on vss), which
+    # leaves below the ring: no bp line beside vg's TM1. Row 0's line passes under tf's M3 and
+    # its vss shield on M2
+    xrr = xr - DUMMY / 2
     yjb, yjt = ybot - 1.0, ybot - 0.3
-    for x, rs in ((xbp[0], (0, last)), (xbp[2], (0, last))):
-        for r in rs:
-            plate(x, rowy[r] + UNIT / 2)
-        m4(x, rowy[last] + UNIT / 2, x, yjb)
+    xu = (cols[1] + 0.5, cols[1] + 2.3)                 # row 0's M2 underpass
+    for r in (0, last):
+        yr = rowy[r] + UNIT / 2
+        plate(xbp[0], yr)
+        plate(xbp[2], yr)
+        if r == 0:
+            m4(xbp[0], yr, xu[0], yr)
+            m4(xu[0], yr, xu[1], yr, "m2")
+            up(xu[0], yr)
+            up(xu[1], yr)
+            m4(xu[1], yr, xrr, yr)
+        else:
+            m4(xbp[0], yr, xrr, yr)
+        # vo's M5 over the line in the gaps beside the middle unit, 0.21 short of bp's plates
+        b.rect(LY["m5"], cols[0] + UNIT + 0.81, yr - 0.45, cols[1], yr + 0.45)
+        b.rect(LY["m5"], cols[1] + UNIT, yr - 0.45, cols[2] - 0.81, yr + 0.45)
     plate(xbp[1], rowy[3] + UNIT / 2)
-    m4(xbp[1], rowy[3] + UNIT / 2, xbp[1], yjb)
-    b.rect(LY["m2"], xbp[0] - 0.2, yjb - 0.2, xbp[2] + 0.2, yjb + 0.2)      # M2: far under vg's M4
-    for x in xbp:
-        b.square(LY["v3"], x, yjb, 0.19)
-        b.square(LY["m3"], x, yjb, 0.39)
-        b.square(LY["v2"], x, yjb, 0.19)
+    m4(xbp[1], rowy[3] + UNIT / 2, xbp[1], rowy[4])
+    m4(xbp[1], rowy[4], xrr, rowy[4])
+    b.rect(LY["m5"], xbp[1] - 0.45, rowy[3] + (UNIT - CF) / 2 + CF + 0.81, xbp[1] + 0.45, rowy[4])
+    b.rect(LY["m5"], cols[2] + UNIT, rowy[4] - 0.45, xr - DUMMY - 0.81, rowy[4] + 0.45)
+    m4(xrr, rowy[last] + UNIT / 2, xrr, yjb)
+    m4(xrr, yjb, xbp[2], yjb)
+    # bp's M5 edges beside a Ci1 unit under TM1 of its own top plate, out to 1.64 from vg's:
+    # there bp faces ts or tf, not vg
+    for (c, r), (name, u) in slot.items():
+        if u[4] != "bp":
+            continue
+        x, y, a = u[0], u[1] + oy, u[2]
+        for dc, dr in ((-1, 0), (1, 0), (0, -1), (0, 1)):
+            nb = slot.get((c + dc, r + dr))
+            if not nb or nb[1][3] != "vg":
+                continue
+            if dc:
+                reach = min(0.6, (UNIT - a) / 2 + 0.5)
+                xe = x + a + reach if dc > 0 else x - reach
+                b.rect(LY["tm1"], xe, y - 0.6, xe - dc * 1.64, y + a + 0.6)     # 1.64: TM1's width, no notch
+            else:
+                ye = y + a + 0.6 if dr > 0 else y - 0.6
+                b.rect(LY["tm1"], x + ins, ye, x + a - ins, y + a / 2)
     # tf: Cf's top plate dropped below it, on M3 under an M4 vss shield past the Ci1 units
     xtf = cols[1] + 1.4
     ytf = drop(xtf, rowy[3] + (UNIT - CF) / 2, -1)
@@ -474,7 +504,7 @@ def draw_array(b, kit, y0):
     for r in range(len(ARRAY) - 1):
         for x in (xl + DUMMY / 2, xr - DUMMY / 2):
             b.square(LY["tv1"], x, rowy[r] + UNIT + GAPY / 2, 0.42)
-    xvss = cols[2] + 3.0
+    xvss = cols[1] + 5.5                                # between vg's line and bp's
     plate(xvss, ybs)
     for net, x, y in (("ts", xsl, ybs), ("bp", xbp[2], yjb), ("tf", xtf, yjt), ("vg", xvg, yvg),
                       ("vo", xvo, yjt), ("vss", xvss, ybs)):
@@ -517,16 +547,12 @@ def draw_sc1(kit):
     return b.cell, atop
 
 
-def png(gds, path, pdk_root):
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(gds)
-    lyp = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-    if os.path.exists(lyp):
-        view.load_layer_props(lyp)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(path, 420, 900)
+def png(cells, path):
+    """ota1 and sc1 side by side (layout/picture.py)."""
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    import picture
+    picture.draw([(c, c.name) for c in cells], path, "integ1: ota1 and sc1 as drawn",
+                 "generated by layout/integ1.py (make layout) from its own GDS")
 
 
 def main():
@@ -558,7 +584,7 @@ def main():
         if x1 - x0 > WIDTH:
             die(f"{cell.name} is {x1 - x0:.2f} um wide, over the {WIDTH} um column pitch")
     if args.png:
-        png(os.path.join(args.out, "integ1.gds"), args.png, args.pdk)
+        png((ota, sc), args.png)
 
 
 if __name__ == "__main__":

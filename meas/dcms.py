@@ -26,7 +26,7 @@ With --absolute J,K (conversions judged, 0 = the first), each conversion is take
                   sum_n (M+1-n)(u_n - VREFN)/S, in LSB (the identity's residue term)
     abs_err_lsb   the largest |absJ_err_lsb| over the judged conversions
 With the optional x1 and y columns and --vcm V, it also prints x1_dev_mv and y_dev_mv: the largest
-|x1 - VCM| and |y - VCM| at the P1 falls inside the conversions (all, or those that --swing
+|x1 - VX| and |y - VCM| (VX from --vx, else VCM) at the P1 falls inside the conversions (all, or those that --swing
 lists, as 1,2), where both integrators hold their settled states (the loop's x1[n] and y[n]).
 With --recover J,K,... (conversions, the first the reference): recover_lsb, the largest
 |code K - code J| over the others, each conversion's own code (d_r, d_sK), in LSB (counts).
@@ -38,7 +38,7 @@ conversion; dec_judged, how many decisions had |y - VCM| > 5 mV; and y_late_mv, 
 With --fine (and --vcm, x1 and y in the record) it also prints each conversion's code with its
 residue: the loop's identity D = M(M+1)/2 (u - VREFN)/S - (x1/a1 + x2/(a1 a2))/S, with
 x2 = y - (kf/a1) x1 (DR1), gives the resolved code F = D + (x1/a1 + x2/(a1 a2))/S, x1 and y taken
-from VCM 3 ns before RST rises at the conversion's end (after its M-th integration). It prints
+from VX and VCM 3 ns before RST rises at the conversion's end (after its M-th integration). It prints
 fine_d_r and fineJ = codeJ + residue_R - residue_J, which move smoothly where a code moves by a
 whole count when one decision near the threshold flips (doc/convergence.md). a1, a2, kf are the
 design's ratios 0.25, 0.15, 0.1125.
@@ -195,8 +195,10 @@ def recovery(codes, chosen, conversions):
     return {"recover_lsb": max(abs(codes[k] - reference) for k in chosen[1:])}
 
 
-def end_states(times, x1, y, rst, vdd, vcm, before=3e-9):
-    """x1 and y from VCM at each conversion's end: just before RST rises after each RST fall."""
+def end_states(times, x1, y, rst, vdd, vcm, before=3e-9, vx=None):
+    """x1 from its centre vx (VCM if not given) and y from VCM at each conversion's end: just
+    before RST rises after each RST fall."""
+    vx = vcm if vx is None else vx
     falls = crossings(times, rst, vdd / 2, falling=True)
     rises = crossings(times, rst, vdd / 2, falling=False)
     out = []
@@ -205,7 +207,7 @@ def end_states(times, x1, y, rst, vdd, vcm, before=3e-9):
         if not later:
             raise MeasureError(f"the conversion starting at {start * 1e6:.3f} us never ends (RST stays low)")
         t = later[0] - before
-        out.append((value_at(times, x1, t) - vcm, value_at(times, y, t) - vcm))
+        out.append((value_at(times, x1, t) - vx, value_at(times, y, t) - vcm))
     return out
 
 
@@ -275,6 +277,7 @@ def main(argv=None):
     parser.add_argument("--vrefn", type=float)
     parser.add_argument("--absolute", help="conversions to judge one by one, as 0,3")
     parser.add_argument("--vcm", type=float, help="with x1 and y in the record: print their settled swings")
+    parser.add_argument("--vx", type=float, help="x1's centre (default: --vcm)")
     parser.add_argument("--swing", help="conversions whose settled swings count, as 1,2 (default: all)")
     parser.add_argument("--recover", help="reference conversion, then those judged against it, as 0,2,3")
     parser.add_argument("--fine", action="store_true", help="with x1 and y: each code with its residue (fine_d_r, fineJ)")
@@ -329,10 +332,12 @@ def main(argv=None):
                 if any(j < 0 or j >= len(instants) for j in chosen):
                     raise MeasureError(f"--swing {args.swing}: the record has conversions 0 to {len(instants) - 1}")
                 instants = [instants[j] for j in chosen]
-            out["x1_dev_mv"] = settled_swing(times, columns[3], instants, args.vcm)
+            out["x1_dev_mv"] = settled_swing(times, columns[3], instants,
+                                             args.vcm if args.vx is None else args.vx)
             out["y_dev_mv"] = settled_swing(times, columns[4], instants, args.vcm)
         if args.fine:
-            out |= fine_codes(read_codes(args.log), end_states(times, columns[3], columns[4], rst, args.vdd, args.vcm), args.s)
+            out |= fine_codes(read_codes(args.log), end_states(times, columns[3], columns[4], rst, args.vdd, args.vcm,
+                                                                    vx=args.vx), args.s)
         if args.decisions:
             every = sample_times(times, p1, rst, args.m, args.vdd)
             wrong, judged, late = wrong_decisions(times, columns[4], columns[5], columns[6], every, args.vcm, args.vdd)

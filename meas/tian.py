@@ -7,7 +7,7 @@ frequency in Hz, real part, imaginary part. This script reads, from the run fold
 
     tian_p1.dat   integrator held in P1
     tian_p2.dat   integrator held in P2
-    tian_rst.dat  reset phase (feedback factor 1)
+    tian_rst.dat  reset phase
 
 and prints, as "name = number":
 
@@ -24,7 +24,10 @@ frequency where |T| falls through 1. The crossing is found by linear interpolati
 against log f, and the phase is interpolated linearly in log f between the same two points.
 
 The run folder is the first argument, else $SIGNOFF_DIR. A missing, garbled or too short file, or
-a loop that never crosses unity, stops the script with a message and a non-zero exit.
+a loop that never crosses unity, stops the script with a message and a non-zero exit. With
+--reset-peak the reset phase is judged by its largest |T| instead, printed as peak_reset_db and
+peak_reset_mhz: an integrator whose reset holds both ends of its capacitor from switches, so that
+the loop around its OTA stays below unity and has no margin to measure.
 """
 import math
 import os
@@ -99,7 +102,19 @@ def margin(freq, re, im, name="loop"):
                     f"no unity crossing in the sweep")
 
 
+def peak(freq, re, im):
+    """Return (largest |T| in dB, its frequency in Hz)."""
+    mag = [math.hypot(r, i) for r, i in zip(re, im)]
+    k = max(range(len(mag)), key=mag.__getitem__)
+    return 20.0 * math.log10(mag[k]), freq[k]
+
+
 def main(argv):
+    phases = ("p1", "p2", "rst")
+    reset_peak = "--reset-peak" in argv
+    if reset_peak:
+        argv = [a for a in argv if a != "--reset-peak"]
+        phases = ("p1", "p2")
     if len(argv) > 1:
         run = argv[1]
     else:
@@ -110,8 +125,10 @@ def main(argv):
             return 2
     res = {}
     try:
-        for ph in ("p1", "p2", "rst"):
+        for ph in phases:
             res[ph] = margin(*read_loop(os.path.join(run, f"tian_{ph}.dat")), name=ph)
+        if reset_peak:
+            res["peak"] = peak(*read_loop(os.path.join(run, "tian_rst.dat")))
     except TianError as e:
         print(f"tian.py: {e}", file=sys.stderr)
         return 1
@@ -119,8 +136,13 @@ def main(argv):
     print(f"pm_deg = {res[worst][0]:.3f}")
     print(f"ugf_mhz = {res[worst][1] / 1e6:.4f}")
     for ph, tag in (("p1", "p1"), ("p2", "p2"), ("rst", "reset")):
+        if ph not in res:
+            continue
         print(f"pm_{tag}_deg = {res[ph][0]:.3f}")
         print(f"ugf_{tag}_mhz = {res[ph][1] / 1e6:.4f}")
+    if reset_peak:
+        print(f"peak_reset_db = {res['peak'][0]:.3f}")
+        print(f"peak_reset_mhz = {res['peak'][1] / 1e6:.4f}")
     return 0
 
 

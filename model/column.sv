@@ -11,7 +11,7 @@ module column;
   real a1, a2, kf;                      // Cs1/Ci1, Cs2/Ci2, Cf/Ci2
   real cmp_offset;                      // decides 1 when y > offset (y from VCM)
   // tables, each a first column x and up to two columns y, linear between rows:
-  //   OTA1, OTA2: DC gain against output (from VCM); INJ: charge error against VIN, b = 0 and 1;
+  //   OTA1, OTA2: DC gain against output (x1 from VX, y from VCM); INJ: charge error against VIN, b = 0 and 1;
   //   SF: COL against PD; PDC: PD's capacitance and the pixel's current against PD
   localparam integer OTA1 = 0, OTA2 = 1, INJ = 2, SF = 3, PDC = 4;
   integer tn [0:4];
@@ -33,7 +33,7 @@ module column;
   localparam integer NF = 24;           // first-order processes, 3 a decade, 0.1 Hz to 10 MHz
   real nf_sigma, nf_tau [0:NF-1], nf_state [0:NF-1];
 
-  // ---- loop state, from VCM ----
+  // ---- loop state: x1 from VX, y from VCM ----
   real x1 = 0.0, y = 0.0;
   integer decisions [1:255];
 

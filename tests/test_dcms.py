@@ -233,6 +233,14 @@ def test_settled_swing_reads_p1_falls(tmp_path):
     out = parse(done.stdout)
     assert out["x1_dev_mv"] == pytest.approx(100.0, abs=0.5)
     assert out["y_dev_mv"] == pytest.approx(50.0, abs=0.5)
+    # x1 about its own centre VX: 0.4 V is 50 mV below 0.45, y still from VCM
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "meas", "dcms.py"), "--m", str(m), "--data", str(data),
+                           "--log", str(log), "--vdd", str(VDD), "--s", "0.5", "--vcm", "0.3", "--vx", "0.45"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    out = parse(done.stdout)
+    assert out["x1_dev_mv"] == pytest.approx(50.0, abs=0.5)
+    assert out["y_dev_mv"] == pytest.approx(50.0, abs=0.5)
     done = subprocess.run([sys.executable, os.path.join(ROOT, "meas", "dcms.py"), "--m", str(m), "--data", str(data),
                            "--log", str(log), "--vdd", str(VDD), "--s", "0.5", "--vcm", "0.3", "--swing", "3"],
                           capture_output=True, text=True)

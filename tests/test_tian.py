@@ -41,8 +41,9 @@ def write(path, fn, freqs):
             fh.write(f" {f:.8e}  {t.real:.8e} {t.imag:.8e} \n")
 
 
-def run(folder):
-    return subprocess.run([sys.executable, SCRIPT, str(folder)], capture_output=True, text=True)
+def run(folder, *flags):
+    return subprocess.run([sys.executable, SCRIPT, str(folder), *flags], capture_output=True,
+                          text=True)
 
 
 def figures(out):
@@ -116,6 +117,26 @@ def test_worst_phase_picked(tmp_path, worse):
     other = "p2" if worse == "p1" else "p1"
     assert d[f"pm_{other}_deg"] == pytest.approx(pm_good, abs=0.3)
     assert d["pm_reset_deg"] == pytest.approx(exact_two_pole(A0, F1, 20e6)[0], abs=0.3)
+
+
+def test_reset_peak_in_place_of_its_margin(tmp_path):
+    # a reset whose loop stays below unity: its peak |T| is printed, not a margin
+    f = grid()
+    write(tmp_path / "tian_p1.dat", lambda x: two_pole(A0, F1, 8e6, x), f)
+    write(tmp_path / "tian_p2.dat", lambda x: two_pole(A0, F1, 40e6, x), f)
+    low = 0.05
+    write(tmp_path / "tian_rst.dat", lambda x: low * two_pole(1.0, 1e6, 1e9, x), f)
+    r = run(tmp_path, "--reset-peak")
+    assert r.returncode == 0, r.stderr
+    d = figures(r.stdout)
+    assert d["pm_deg"] == pytest.approx(exact_two_pole(A0, F1, 8e6)[0], abs=0.3)
+    assert "pm_reset_deg" not in d
+    assert d["peak_reset_db"] == pytest.approx(20 * math.log10(low), abs=0.1)
+    # without the flag the same reset file fails: it never crosses unity
+    assert run(tmp_path).returncode != 0
+    # and the flag still needs the reset file
+    os.remove(tmp_path / "tian_rst.dat")
+    assert run(tmp_path, "--reset-peak").returncode != 0
 
 
 def test_never_crosses_unity(tmp_path):

@@ -13,14 +13,16 @@ xbias col iref vbn vbp 0 vdd colsink
 vcms vcms 0 dc 0.3
 rvcm vcms vcm 1k
 rvcmc vcms vcmc 1k
-vx1 vx1s 0 dc 0.3
+* x1 and VX at 0.5 V through 1 kohm each
+vx1 vx1s 0 dc 0.5
 rx1 vx1s x1 1k
+rvx vx1s vx 1k
 * y's level: 1 Gohm across Ci2, 1 Gohm from vset; y = 2 VCM - vset at DC, 0.4 ms
 vset vsets 0 dc 0.3
 rset vsets vg2 1g
 rdc vg2 y 1g
 * second integrator held in P1
-xi2 x1 vcm y vg2 vbp vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 integ2
+xi2 x1 vcm vx y vg2 vbp vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 integ2
 * strobe at 10 ns, 40 ns high, through clkgen's last two inverter sizes
 vck ck0 0 pulse(0 {vdd} 10n 1n 1n 39n 200n)
 xl1p ck1 ck0 vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -13,6 +13,8 @@ vcol colh 0 dc 0.3
 * references through 1 kohm
 vcm vcms 0 dc 0.3
 rcm vcms vcm 1k
+vx vxs 0 dc 0.5
+rx vxs vx 1k
 vrp vrps 0 dc {vrefp}
 rrp vrps vrefp 1k
 vrn vrns 0 dc {vrefn}
@@ -38,9 +40,9 @@ cq q 0 10f
 * clock generator, first integrator, its load the second, as column.sp
 xclk clk q p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b p2p p2p_b p2n p2n_b cmp cmp_b dclk dclk_b vdd 0
 + clkgen
-xi1 vin vrefp vrefn vcm x1 vg2 vbp p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b p2p p2p_b p2n p2n_b rst
+xi1 vin vrefp vrefn vcm vx x1 vg2 vbp p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b p2p p2p_b p2n p2n_b rst
 + vdd 0 integ1
-xi2 x1 vcm y vg2 vbp p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst vdd 0 integ2
+xi2 x1 vcm vx y vg2 vbp p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst vdd 0 integ2
 * comparator's input pin on y
 cy y 0 5f
 * the whole-column decks' setting (R3-1): steps within 0.1 mV of reltol 1e-5

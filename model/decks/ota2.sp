@@ -13,12 +13,13 @@ vcmi vcmis 0 dc 0.3 ac 1
 rcmi vcmis inp 1k
 vcm vcms 0 dc 0.3
 rcm vcms vcm 1k
-* x1 from VCM through 1 kohm, for ota1's output
-vx1 vx1s 0 dc 0.3
+* x1 and VX at 0.5 V through 1 kohm each, x1 for ota1's output
+vx1 vx1s 0 dc 0.5
 rx1 vx1s x1 1k
+rvx vx1s vx 1k
 * integrator held in P1, comparator in reset on y
 xota inp vg2 y vbp vdd 0 ota2
-xsc x1 vcm vg2 y vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 sc2
+xsc x1 vcm vx vg2 y vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 sc2
 xcmp y vcm 0 q qb vdd 0 comparator
 * DC servo (bench): vg2 = y + (VCM - point), 1 Mohm and 1 F
 ebuf ob 0 y 0 1

@@ -17,7 +17,7 @@ cancel. Target: 250 uV rms temporal noise at the column line at an oversampling 
                                                |
    VIN(=COL) --[sc1 + ota1]--x1--[sc2 + ota2]--y--[comparator]--q
                  ^ VREFP/VREFN by q    ^ Cf feedforward   ^ VCM  |
-                 |                                               v
+                 | VX: x1's centre     ^ VX                      v
                [clkgen] <-- CLK 5 MHz: P1 P1D P2 P2D P2P P2N CMP DCLK     [decimator RTL]
                                                  preload D_R, sub --> code = D_R - D_S
 ```

@@ -10,12 +10,12 @@ driver" is a 0-to-vdd source with 1 ns edges behind 200 ohm.
 
 | bench | what it simulates | the figures it prints |
 |---|---|---|
-| `dcms64` | The whole column on transistors at M = 64: the pixel, the 599 off pixels (`offpix.inc`, PD at 0.99 V), the column wire, colsink, both integrators, the comparator and clkgen; the decimator RTL, the row's timing controller and a one-word frame memory (`benches/colctl.sv`) in Icarus through d_cosim (`build/cosim/col64.vvp`, `make cosim`). The fixture `column_bench.inc`: VRST, VREFP, VREFN and VCM through 1 kohm each (no column-local decoupling), VCM twice (the switched line vcm, the comparator's own vcmc); CLK 5 MHz from a CMOS driver; the wire as 4 x (500 ohm, 0.5 pF) from the pixel's end to the column's input; bridges from DCLK and q, and to SEL, RST_N (to vrow) and RST with 1 ns edges and 200 ohm; 10 fF on q for the decimator's pin. Sequence: pixel reset; the reset conversion (preload 0, add) gives D_R; then three times a charge step on PD (photocurrent off) and a signal conversion preloaded with D_R, subtracting: code = D_R - D_S. The steps take the column line about 10, 75 and 140 mV below its reset level. Trapezoidal, reltol 1e-3, chgtol 1e-16 C, abstol 1e-15 A (doc/convergence.md). | `meas/dcms.py`, from the column-line samples at each P1 fall weighted by M+1-n: per level `dcolJ_mv`, `expJ` (expected code), `errJ_pct`; `inl_lsb` (two-point fit through the outer levels, the middle level's distance); `err_pct` (the 75 mV level); `x1_dev_mv`, `y_dev_mv` (largest settled abs(x1 - VCM), abs(y - VCM) at the P1 falls); `dec_wrong`, `dec_judged`, `y_late_mv` (decisions against sign(y - VCM) beyond 5 mV). Deck: `x1_peak_mv`, `y_peak_mv` (every instant from the first conversion on, P2's transients included). Log, from the decimator: `d_r`, `codeJ`, `d_sJ`, `satJ`. |
+| `dcms64` | The whole column on transistors at M = 64: the pixel, the 599 off pixels (`offpix.inc`, PD at 0.99 V), the column wire, colsink, both integrators, the comparator and clkgen; the decimator RTL, the row's timing controller and a one-word frame memory (`benches/colctl.sv`) in Icarus through d_cosim (`build/cosim/col64.vvp`, `make cosim`). The fixture `column_bench.inc`: VRST, VREFP, VREFN and VCM through 1 kohm each (no column-local decoupling), VCM twice (the switched line vcm, the comparator's own vcmc); CLK 5 MHz from a CMOS driver; the wire as 4 x (500 ohm, 0.5 pF) from the pixel's end to the column's input; bridges from DCLK and q, and to SEL, RST_N (to vrow) and RST with 1 ns edges and 200 ohm; 10 fF on q for the decimator's pin. Sequence: pixel reset; the reset conversion (preload 0, add) gives D_R; then three times a charge step on PD (photocurrent off) and a signal conversion preloaded with D_R, subtracting: code = D_R - D_S. The steps take the column line about 10, 75 and 140 mV below its reset level. Trapezoidal, reltol 1e-3, chgtol 1e-16 C, abstol 1e-15 A (doc/convergence.md). | `meas/dcms.py`, from the column-line samples at each P1 fall weighted by M+1-n: per level `dcolJ_mv`, `expJ` (expected code), `errJ_pct`; `inl_lsb` (two-point fit through the outer levels, the middle level's distance); `err_pct` (the 75 mV level); `x1_dev_mv`, `y_dev_mv` (largest settled abs(x1 - VX), abs(y - VCM) at the P1 falls); `dec_wrong`, `dec_judged`, `y_late_mv` (decisions against sign(y - VCM) beyond 5 mV). Deck: `x1_peak_mv`, `y_peak_mv` (every instant from the first conversion on, P2's transients included). Log, from the decimator: `d_r`, `codeJ`, `d_sJ`, `satJ`. |
 | `col255` | The whole column as in dcms64 at M = 255 (`build/cosim/col255.vvp`), one row with the photocurrent on. Pixel reset; the reset conversion (preload 0, add) gives D_R, kept in the memory; 258 cycles (51.6 us, at least one conversion) stand for the product's 66 ms; the signal conversion (preload D_R, subtract) gives D_R - D_S. The photocurrent (8 pA, about 80 mV on PD between the conversions) integrates throughout, scaled by the shortened delay (tscale = 66 ms over 102.6 us, the planned spacing of the conversions' starts; at tt they start 102.8 us apart), and so do the PD-node currents of the full 66 ms: dark 0.1 fA and 0.5 fA besides (the budget's), both times tscale. | Log: `d_r`, `code1` = D_R - D_S, `d_s1`, `sat1`. `meas/dcms.py --m 255`: `dcol1_mv` (decimator-weighted column-line difference), `exp1` (its code), `err_pct` (the code against it). Deck: `power_uw`, every bench supply (VDD, VRST, the references, VCM, the clock driver) as the time average of v*i from 107.2 to 158.6 us (at tt 50 us of the signal conversion, 106.2-157.2 us, and 1.4 us of the reset after it). |
-| `colfs` | colsink, both integrators, the comparator and clkgen on transistors, the wire and the fixture of dcms64, the decimator and controller through d_cosim (col64.vvp). No pixel: a bench source drives the column line through 200 ohm to the ends of the input range, which a pixel never reaches, 2 mV above the levels for the sink's 10 uA. Four conversions, each preloaded as the controller does (the first adds from 0, the others subtract from its code): 0, VIN at VCM (0.3 V); 1, 0.85 of full scale below VCM (0.0875 V); 2, 0.85 of full scale above (0.5125 V, DR1); 3, VIN at VREFN (DR2: code 0 but for the column's offset and the first decision, taken on the reset level). | `meas/dcms.py --absolute 0,1,2,3 --vcm 0.3 --swing 1,2`, on the column line itself: `x1_dev_mv`, `y_dev_mv` (largest settled abs(x1 - VCM), abs(y - VCM) in conversions 1 and 2 at the P1 falls; DR1 bounds them at 150 mV at 0.85 of full scale); `absJ_err_lsb`, `abs_err_lsb` (each code against the identity's signal term sum (M+1-n)(u_n - VREFN)/S; the column's offset is in each); `dec_wrong`, `dec_judged`, `y_late_mv`. Deck: `x1_peak_mv`, `y_peak_mv` over conversions 1 and 2, P2's transients included. Log: `d_r`, `d_sJ`, each conversion's own code. |
+| `colfs` | colsink, both integrators, the comparator and clkgen on transistors, the wire and the fixture of dcms64, the decimator and controller through d_cosim (col64.vvp). No pixel: a bench source drives the column line through 200 ohm to the ends of the input range, which a pixel never reaches, 2 mV above the levels for the sink's 10 uA. Four conversions, each preloaded as the controller does (the first adds from 0, the others subtract from its code): 0, VIN at VCM (0.3 V); 1, 0.85 of full scale below VCM (0.0875 V); 2, 0.85 of full scale above (0.5125 V, DR1); 3, VIN at VREFN (DR2: code 0 but for the column's offset and the first decision, taken on the reset level). | `meas/dcms.py --absolute 0,1,2,3 --vcm 0.3 --swing 1,2`, on the column line itself: `x1_dev_mv`, `y_dev_mv` (largest settled abs(x1 - VX), abs(y - VCM) in conversions 1 and 2 at the P1 falls; DR1 bounds them at 150 mV at 0.85 of full scale); `absJ_err_lsb`, `abs_err_lsb` (each code against the identity's signal term sum (M+1-n)(u_n - VREFN)/S; the column's offset is in each); `dec_wrong`, `dec_judged`, `y_late_mv`. Deck: `x1_peak_mv`, `y_peak_mv` over conversions 1 and 2, P2's transients included. Log: `d_r`, `d_sJ`, each conversion's own code. |
 | `ovl` | As colfs (no pixel, the column line from a source through 200 ohm), as a saturated pixel would take it below VREFN (DR7). Four conversions: 0, the column at 0.35 V after a clean start (power-up, RST), the reference code; 1, at 0.02 V, below VREFN, for the whole conversion (x1 and y rail); 2, back at 0.35 V, a reset conversion right after the overload, RST between as always; 3, 0.35 V again. | `meas/dcms.py --recover 0,2,3`: `recover_lsb`, the largest abs(code J - code 0) over J = 2, 3 (counts). Deck: `x1_ovl_mv`, the largest abs(x1 - VCM) in conversion 1. Log: `d_r`, `d_sJ`. |
-| `ota1pm` | Three copies of the first integrator (ota1 + sc1) held statically and solved together: in P1; in P2 (bottom plate on VREFN, q = 0; with VREFP, q = 1, it reads 0-2 deg more); in reset (P1 with rst high: Ci1 shorted, feedback factor 1, the lightest load on x1). Tian's two injections at ota1's output port, between ota1.out (xo) and sc1.vo (x1): a voltage source in series and a current source into xo; 1 Gohm across Ci1 for the operating point. x1 carries its real next stage sc2 (Cs2 = 60 fF samples x1 in P1); sc2's summing node and ota2's virtual ground vg2 go to VCM through 1 kohm, standing for ota2. vbp from colsink (column at 0.3 V); VCM, VREFP, VREFN and VIN (at VCM) through 1 kohm; each copy has its own sources, so the injections do not couple. Two AC runs: Tv = -v(xo)/v(x1), Ti = -(1 + i(vinj))/i(vinj); T = (Tv Ti - 1)/(Tv + Ti + 2), the return ratio, whose -1 point is instability. | `tian_p1.dat`, `tian_p2.dat`, `tian_rst.dat` (frequency, re, im); `meas/tian.py`: `pm_deg`, `ugf_mhz` (the worse of P1 and P2), `pm_reset_deg`, and per phase `pm_p1_deg`, `ugf_p1_mhz`, `pm_p2_deg`, `ugf_p2_mhz`, `ugf_reset_mhz`. |
-| `ota1dc` | One ota1 (one mismatch sample a run, signoff's `.option seed`) with sc1 attached as in the integrator (inn = vg, out = x1 = sc1.vo), held in P1; both inputs at VCM (0.3 V through 1 kohm). The output is held at 0.15, 0.20, ... 0.45 V by a DC servo: a unity buffer of the output, shifted by (VCM - point), fed back to vg through 1 Mohm with 1 F to ground (crossing A0 x 0.16 uHz; 1 Mohm, not 1 Gohm, so that the pair's gate leakage, tens of pA at 85 C, does not move the point by tens of mV). The gain is abs(v(out)/v(inp)) of an AC run at 10 Hz: far above the servo, far below the output pole (kHz). | `min_gain_db` (least over VCM +/- 0.15 V), `gain_vcm_db` (at 0.30 V), `ok` (1 if min_gain_db >= 40), `seed`, `idd_ua` (ota1's own supply, output at 0.45 V), `out_min_v`, `out_max_v` (the window reached). |
+| `ota1pm` | Three copies of the first integrator (ota1 + sc1) held statically and solved together: in P1; in P2 (bottom plate on VREFN, q = 0; with VREFP, q = 1, it reads 0-2 deg more); in reset (P1 with rst high: sc1's switches hold vg at VCM and x1 at VX, through 1 kohm each). Tian's two injections at ota1's output port, between ota1.out (xo) and sc1.vo (x1): a voltage source in series and a current source into xo; 1 Gohm from vg to VCM + (x1 - VX) for the operating point (x1 at VX). x1 carries its real next stage sc2 (Cs2 = 60 fF samples x1 in P1); sc2's summing node and ota2's virtual ground vg2 go to VCM through 1 kohm, standing for ota2. vbp from colsink (column at 0.3 V); VCM, VREFP, VREFN and VIN (at VCM) through 1 kohm; each copy has its own sources, so the injections do not couple. Two AC runs: Tv = -v(xo)/v(x1), Ti = -(1 + i(vinj))/i(vinj); T = (Tv Ti - 1)/(Tv + Ti + 2), the return ratio, whose -1 point is instability. | `tian_p1.dat`, `tian_p2.dat`, `tian_rst.dat` (frequency, re, im); `meas/tian.py --reset-peak`: `pm_deg`, `ugf_mhz` (the worse of P1 and P2), per phase `pm_p1_deg`, `ugf_p1_mhz`, `pm_p2_deg`, `ugf_p2_mhz`, and `peak_reset_db`, `peak_reset_mhz` (the reset loop's largest abs(T), which stays below unity: no margin to measure). |
+| `ota1dc` | One ota1 (one mismatch sample a run, signoff's `.option seed`) with sc1 attached as in the integrator (inn = vg, out = x1 = sc1.vo), held in P1; both inputs at VCM (0.3 V through 1 kohm). The output is held at 0.35, 0.40, ... 0.65 V (VX +/- 0.15 V) by a DC servo: a unity buffer of the output, shifted by (VCM - point), fed back to vg through 1 Mohm with 1 F to ground (crossing A0 x 0.16 uHz; 1 Mohm, not 1 Gohm, so that the pair's gate leakage, tens of pA at 85 C, does not move the point by tens of mV). The gain is abs(v(out)/v(inp)) of an AC run at 10 Hz: far above the servo, far below the output pole (kHz). | `min_gain_db` (least over VX +/- 0.15 V), `gain_vx_db` (at 0.50 V), `ok` (1 if min_gain_db >= 40), `seed`, `idd_ua` (ota1's own supply, output at 0.65 V), `out_min_v`, `out_max_v` (the window reached). |
 | `sw` | Two sc1 instances with static phases, one mismatch draw each a run (DR6). XN: P1 and P1D high, so the VIN switch (NMOS 3/0.13 um, the NMOS switch with the widest range of levels, 0.05-0.45 V) joins vin to the shared bottom plate bp. XT: P2P and P1 high, so the VREFP transmission gate joins vrefp to bp. Both ends of the switch sit at the node voltage V (vin or vrefp from a source, bp from a source on the inner net); an AC run at 10 Hz, where the capacitors are open, gives the switch's conductance, R = 1/abs(i). V from 0.05 to 0.45 V by 0.05 for the NMOS, 0.55 V (VREFP) for the gate. | `r_nmos_max_kohm` (largest over 0.05-0.45 V), `r_nmos_vcm_kohm` (at 0.30 V), `r_tg_vrefp_kohm` (at 0.55 V). |
 | `ota2pm` | Small-signal AC about the held second integrator's operating point: three copies of ota2 + sc2 solved together, held in P1 (p1, p1d high), in P2 (p2, p2d high) and in reset (P1 with rst high: Cs2 off the summing node, the lightest load and highest unity-gain frequency of the two reset cases). Each is broken at ota2's output port (between ota2.out and sc2.vo) by a voltage source in series and a current source into the load side; run 1 drives the voltage sources, run 2 the current sources: T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(out)/v(y), Ti = -i(drive)/i(load) (Middlebrook's combination of the two injections at one point, exact; checked on a one-pole loop of known gain); T > 0 at low frequency, -1 unstable. 1 Gohm across Ci2 for the operating point. Real loads: the comparator's input on y (clk low, its reset state); sc1, whose Cf dumps into vg2 in P2 (its bottom plate on VREFN: q = 0, P2N = P2D); sc2's vin and sc1's vo (x1) from VCM through 1 kohm, standing for ota1's output, sc1's vg likewise, sc1's vin (COL) from 0.3 V through 1 kohm. vbp from colsink (COL at 0.3 V); VCM, VREFP, VREFN through 1 kohm. | `tian_p1.dat`, `tian_p2.dat`, `tian_rst.dat` (frequency, real, imaginary); `meas/tian.py` as for ota1pm. Deck, for hand runs: `chk_pm_p1`, `chk_pm_p2`, `chk_pm_rst`, `chk_ugf_*`, `chk_a0_p1`. |
 | `ota2dc` | One ota2 with sc2 as in the second integrator (inn = vg2, out = y = sc2.vo), held in P1, the comparator's input on y (clk low), vbp from colsink. Both inputs at VCM (0.3 V through 1 kohm); y held at 0.18, 0.21, ... 0.42 V by a DC servo as in ota1dc (a unity buffer of y into vg2 through 1 Mohm, 1 F to ground). The gain is abs(v(y)/v(inp)) of an AC run at 10 Hz, far above the servo's crossing and far below the output pole. | `gain_vcm_db` (y at 0.30 V), `min_gain_db` (least over the loop's settled y range, VCM +/- 0.12 V), `idd_ua` (ota2's own supply, y at VCM), `y_min_v`, `y_max_v` (the range reached). |

@@ -9,8 +9,9 @@ which writes `crossings/pixel.toml`, `crossings/blocks.toml` and `crossings/mism
 `tools/crossings.py` from `signoff/mimcol.toml` and `signoff/mimcol.limits.toml` (the rows of
 these benches, their corner restrictions and `at` dropped; rows judged at typical alone left
 out), then runs `signoff run crossings/GROUP.toml -j 3`. Reports land in
-`build/crossings/GROUP/` (`spec/table.md`, `spec/values.csv`). All figures below are schematic
-(kit transistors, computed junction areas, estimated wire loads); nothing is extracted.
+`build/crossings/GROUP/` (`spec/table.md`, `spec/values.csv`). The pixel section's figures
+are schematic (kit transistors, computed junction areas, estimated wire loads); the other blocks'
+runs take ota1 and sc1 extracted from their layout, as signoff/mimcol.toml does.
 
 | crossing | process | vdd (V) | temp (C) | res/cap/hbt | vrow (V) |
 |---|---|---|---|---|---|
@@ -63,19 +64,20 @@ Off pixels (R3-5): `tools/offpix_check.sh tt` ran pixcol at tt with `benches/off
 
 ## Other blocks (`make crossings CROSS="blocks mismatch"`)
 
-Tree: the blocks' cells and benches of commit 65a2d76 (the run began from the uncommitted tree 30 s
-before that commit; the cell netlists signoff copied and the benches equal 65a2d76's). Verdicts:
-`SIGNOFF FAIL blocks` (16 of 20 rows met), `SIGNOFF FAIL mismatch` (3 of 4). ota2dc is in; sw has
-only mismatch rows and runs in the mismatch group; clk_current (typical only) is left out.
+Tree: the cells and benches of the commit that redesigned ota1 for x1 about VX (R4-2; the runs
+began from its uncommitted tree, whose cells, benches and configurations it commits unchanged).
+ota1 and sc1 are extracted from their drawn layout (capacitance), the other cells schematic.
+Verdicts: `SIGNOFF PASS blocks` (20 of 20 rows), `SIGNOFF PASS mismatch` (5 of 5). ota2dc is in;
+sw has only mismatch rows and runs in the mismatch group; clk_current (typical only) is left out.
 
 | row | limit | worst (crossing) | crossings outside the limit |
 |---|---|---|---|
-| ota1_pm | >= 60 deg | 61.0 (ff_cold) | none |
-| ota1_pm_reset | >= 45 deg | 57.2 (ff_cold) | none |
-| ota1_gain_vcm | >= 50 dB | 55.1 (ff_wcs) | none |
-| ota1_gain_window | >= 40 dB | 38.46 (ff_wcs) | ff_hot_lowv 38.77, ff_wcs 38.46, fs_hot 39.81 |
-| ota1_current | <= 12 uA | 12.26 (ff_wcs) | ff_wcs 12.26 |
-| ota2_pm, ota2_pm_reset | >= 60, >= 45 deg | 66.0, 64.8 (ff_cold) | none |
+| ota1_pm | >= 60 deg | 65.3 (ff_cold) | none |
+| ota1_reset_loop | <= -6 dB | -24.1 (ss_bcs) | none |
+| ota1_gain_vx | >= 50 dB | 64.8 (ff_hot_lowv) | none |
+| ota1_gain_window | >= 40 dB | 61.3 (ss_hot) | none |
+| ota1_current | <= 12 uA | 11.67 (ff_wcs) | none |
+| ota2_pm, ota2_pm_reset | >= 60, >= 45 deg | 66.2, 64.9 (ff_cold) | none |
 | ota2_gain | >= 40 dB | 47.2 (ff_hot_lowv) | none |
 | ota2_gain_swing (stretch) | >= 40 dB | 33.46 (ff_wcs) | ss_hot, ff_hot_lowv, ff_wcs, sf_hot, fs_hot (33.5-33.9) |
 | cmp_decision | <= 20 ns | 7.55 (ss_bcs) | none |
@@ -85,19 +87,16 @@ only mismatch rows and runs in the mismatch group; clk_current (typical only) is
 | clk_delayed_fall | >= 1 ns | 4.35 (ff_cold) | none |
 | clk_p2pn_exclusive | 0 | 0 | none |
 | clk_strobe_delay | 5-10 ns | 5.38 (ff_cold) | none |
-| clk_strobe_end | >= 0 ns | 0.118 (ff_cold) | none |
-| int1_gain | +/-0.2 % | -0.2125 (ff_hot_lowv) | ff_hot_lowv |
-| int1_level_gain | +/-0.2 % | -0.121 (ss_bcs) | none |
-| int1_charge_residue | <= 120 uV | 375 (sf_cold) | all eleven (163-375) |
-| ota1_yield (30 samples) | >= 0.933 | 0 (ff_hot_lowv, ff_wcs) | ff_hot_lowv 0/30, ff_wcs 0/30, fs_hot 10/30 |
-| sc1_sw_vrefp (30, 3 sigma) | <= 15 kohm | 7.35 (ss_bcs) | none |
-| sc1_sw_nmos (30, 3 sigma) | <= 10 kohm | 5.01 (ss_bcs) | none |
+| clk_strobe_end | >= 0 ns | 0.123 (ff_cold) | none |
+| int1_gain | +/-0.2 % | 0.127 (ff_cold) | none |
+| int1_level_gain | +/-0.2 % | -0.060 (tt_bcs) | none |
+| int1_charge_residue | <= 120 uV | 101.5 (tt_bcs) | none |
+| ota1_yield (30 samples) | >= 0.933 | 30 of 30 at every crossing | none |
+| sc1_sw_vrefp (30, 3 sigma) | <= 15 kohm | 14.45 (ss_bcs) | none |
+| sc1_sw_nmos (30, 3 sigma) | <= 10 kohm | 4.87 (ss_bcs) | none |
 | cmp_offset (30, sigma; sf and fs only) | <= 10 mV | 2.26 (sf_hot) | none |
 
-What the crossings add: ota1's window gain and yield fail hot on fast NMOS at 1.08 V and with wcs
-passives (ff_hot_lowv, ff_wcs, fs_hot), and its current exceeds 12 uA at ff_wcs. The crossing that
-`at` reaches became the row ota1_gain_window_lowv (ff, vdd 1.08 V), pending with
-ota1_gain_window's cause and attempts; ff_wcs and fs_hot, which no `at` reaches (passives and the
-fs process), stand in signoff/pending as crossing_ff_wcs and crossing_fs_hot. int1_gain at
-ff_hot_lowv is the row int1_gain_hot_lowv. These runs are on the schematic: the drawn ota1 and sc1
-were not run at the crossings.
+Every row but the stretch row ota2_gain_swing holds at every crossing, ota1's window gain, current
+and yield at ff_wcs and fs_hot among them. ota1's phase margin at each supply and temperature of
+the lock's corners, which the crossings reach only in part, is the row ota1_pm_crossings of
+signoff/mimcol.toml (CI).

@@ -25,9 +25,10 @@ decimator is `rtl/decimator.sv`.
 | `vdd`, `vss` | all | supply | 1.08-1.32 V |
 | `vrefp`, `vrefn` | column | reference | 0.55 V, 0.05 V (S = 0.5 V), each through 1 kohm on the bench |
 | `vcm`, `vcmc` | column | reference | 0.3 V: the switched line, and the comparator's own unswitched line |
+| `vx` | column | reference | 0.5 V, the centre of the first integrator's output x1 (through 1 kohm on the bench); its error is an offset that DCMS removes |
 | `iref` | column | bias in | 1 uA (a PMOS mirror's output) |
 | `clk` | column | in | 5 MHz clock |
-| `rst` | column | in | integrator reset, high between conversions |
+| `rst` | column | in | integrator reset, high between conversions: Ci1 charged to VX - VCM, Ci2 shorted |
 | `q` | column | out | comparator decision, one a clock |
 | `dclk` | column | out | decimator clock (CLK inverted: its rise starts P2) |
 | `pd`, `vrst`, `rst_n`, `sel` | pixel | analog, in | photodiode node, reset level 1.0 V, reset (low active, high at the row driver's VROW), row select |
@@ -44,10 +45,10 @@ sc1 are also drawn (`layout/integ1.py`). `netlist/` joins them into the integrat
 |---|---|---|
 | `pixel` | 3T pixel: reset switch, source follower, select; the photodiode (junction, photocurrent, dark current) is the bench's | PD holds its charge for 66 ms (DR5): each size is set by PD-node leakage first; the follower is 1.2/0.13 um, the narrowest at L = 0.13 um that holds its 1/f to the 100 uV line, and its gate overlaps set the noise at ff (doc/sf-width.md) |
 | `colsink` | column current sink (the pixel's source-follower bias) and the column's bias voltages vbn, vbp | IREF (1 uA) flows through R1 into the diode M1; iref, one cascode VGS above vbn, biases the vbp branch's cascode M2C, so M2's drain sits near vbn as M1's does and the 1 uA copy holds with vbp 0.5 V higher. Equal 10 um fingers everywhere (narrow-width effect), ratio by finger count; L = 2 um on the mirror (gm/ID tables in `gmid/tables`, ngspice sweeps of the mirror) |
-| `ota1` | first-integrator OTA: current-mirror OTA with starved mirrors and a slew booster; out = -A (inn - inp), inn the summing node vg, inp at VCM | A0 ~ gm1/(I3 g'), g' the output stack's gds per ampere: MK1/MK2 bleed about 3.0 of each side's 3.5 bias units, so the mirrors carry little current while gm1 keeps the whole branch. The booster's rectifiers compare 1/8 copies of the diode currents with a 2x dead zone: off at rest (gain, phase and noise untouched); in a large step they add to the tail and drive the output past the cascodes |
-| `sc1` | first integrator's capacitors and switches: x1 += a1 (VIN - VREF) in P2, a1 = Cs1/Ci1 = 0.25; Cf = kf Ci2 (45 fF) shares Cs1's bottom plate bp and dumps into ota2's summing node vg2 in P2 (DR1) | the one node bp takes VIN and VREF, so the ADC's gain rests on VREFP - VREFN alone; top plates on the summing-node side; the bottom-plate switches (P1D, P2P, P2N) open after the top-plate ones (P1, P2): no signal charge |
+| `ota1` | first-integrator OTA: current-mirror OTA with bleeds; out = -A (inn - inp), inn the summing node vg, inp at VCM, x1 about VX | A0 ~ gm1/I3 times the output stack's gm/gds: MK1/MK2 bleed 2.6 of each side's 3.8 uA, so the diodes carry 1.2 uA and the output branch 0.8 uA (B = 2/3, 3.4 uA of slew) while gm1 keeps the whole branch; with x1 about VX = 0.5 V the NMOS output stack keeps 0.35 V at the window's low edge (R4-2). The bleeds, the NMOS cascodes and the PMOS cascode are biased each from its own leg, and there is no booster: no node carries one cycle's step into the next. Input pair 50/1 um in 8 fingers, bulk on vdd |
+| `sc1` | first integrator's capacitors and switches: x1 += a1 (VIN - VREF) in P2, a1 = Cs1/Ci1 = 0.25; Cf = kf Ci2 (45 fF) shares Cs1's bottom plate bp and dumps into ota2's summing node vg2 in P2 (DR1); in reset vg goes to VCM and x1 to VX, so Ci1 starts at VX - VCM and x1 swings about VX (R4-2) | the one node bp takes VIN and VREF, so the ADC's gain rests on VREFP - VREFN alone; top plates on the summing-node side; the bottom-plate switches (P1D, P2P, P2N) open after the top-plate ones (P1, P2): no signal charge; switches on x1 (reset to VX, CX1) are transmission gates, rst's complement made in the cell |
 | `ota2` | second-integrator OTA: current-mirror OTA, PMOS input pair, B = 1/2 | every NMOS leg is a self-cascode, bottom 1/2 um under an 8/0.5 um cascode, gates on the diode node: in weak inversion the aspect ratio (32x) holds the bottom VDS at n UT ln 33, PTAT as its saturation needs, with no bias branch |
-| `sc2` | second integrator's capacitors and switches: y += a2 (x1 - vcm) in P2, a2 = Cs2/Ci2 = 3/20 (non-inverting, DR1); sc1's Cf also dumps into vg in P2 | cap_cmim units of 20 fF, top plates on the summing-node side; NMOS switches only (levels 0.18-0.42 V); the top-plate switches open before the bottom-plate ones |
+| `sc2` | second integrator's capacitors and switches: y += a2 (x1 - VX) in P2, a2 = Cs2/Ci2 = 3/20 (non-inverting, DR1); sc1's Cf also dumps into vg in P2 | cap_cmim units of 20 fF, top plates on the summing-node side; the bottom plate takes x1 in P1D and VX in P2D through transmission gates (0.35-0.65 V), the top plate and reset NMOS at VCM; the top-plate switches open before the bottom-plate ones |
 | `comparator` | PMOS-input StrongARM behind two sampling switches, NAND SR latch; q = 1 when inp > inn | the switches track while clk is low and open ~0.5 ns before the tail turns on, so the latch's kick lands on the isolated gp/gn as common mode, not on y; every NMOS that stands off against the supply in reset is at L = 0.13 um and every such PMOS at L >= 0.5 um: this kit's lv NMOS leaks more off at longer L, its lv PMOS less (idle current) |
 | `clkgen` | two-phase non-overlapping clock, static CMOS: P1, P2, the delayed P1D, P2D, P2P and P2N (P2D steered by q), the strobe CMP and DCLK, each with its complement | each branch is NOR -> INV -> P1 (or P2) and a delay line -> P1D (P2D); each NOR waits for the other branch's delayed phase to fall. CMP = CLK and P1 delayed through an rppd/cap_cmim RC, which tracks over corners better than gates. Unit inverter N 0.5/0.13, P 1/0.13 um; phase drivers N 1/0.13, P 2/0.13 um for 20-40 fF of switch gates |
 
@@ -80,7 +81,12 @@ CLK    _/~\_/~\_/~\ ... 5 MHz: P1 (sample, strobe a few ns in) and P2 (integrate
 ```
 
 The reset conversion of a row and its signal conversion are 66 ms apart (600 rows), N_r = 1289
-conversion windows at M = 255. RST is released inside a P1, before that P1's strobe.
+conversion windows at M = 255. **RST must fall after P2 falls and before P1D rises** (the gap
+before a P1 and its first few ns): reset holds vg on the VCM line and x1 on VX, and once P1D has
+risen the bottom plate's jump to VIN has kicked the VCM line, so Ci1 would keep a VIN- and
+decision-dependent charge (about 10 mV at tt, 12 mV at ff/-20 C when released after P1D; under
+0.1 mV before it). The bench's controller changes RST on DCLK's fall, which is CLK's rise: inside
+that window at every corner.
 
 ## Results
 

@@ -164,6 +164,86 @@ names a `signoff sim` run; "now" figures are `signoff sim signoff/mimcol.toml BE
   first integrator's gain error at ss went to +0.58 % and its charge residue at ff to 1065 uV,
   bench int1tr, extracted). Kept at 0.71; listed in signoff/pending.
 
+## ota1 for x1 about VX (R4-2)
+Schematic figures from `signoff sim signoff/mimcol.toml ota1dc|ota1pm|int1tr --schematic` at tt,
+ss and ff, with x1 centred at VX = 0.5 V (sc1's reset charges Ci1 to VX - VCM).
+- **The old ota1 at VX met every gain and margin row but not the residue: 198 / 323 / 168 uV**
+  (tt / ss / ff; 120 asked); window gain 62 / 65 / 54 dB, margin 62.4 deg at ff/-20 C. Cause: the
+  booster's rectifiers and the node shared by the bleeds and the cascodes carry one cycle's
+  step into the next. Fix below: no booster, each bias on its own node.
+- **The plan's split on the old bias node (bleed 2.0, diodes 1.5 uA, B = 0.67, no booster):** gain
+  58.5 / 60.2 / 56.9 dB at VX. Cause: the bleed gate less the cascodes' gate left the output
+  mirror 0.11 V of VDS (triode). Dropped.
+- **Cascode gate from a diode stacked on the bleed replica:** s5 at 0.33 V, the window's bottom
+  38.4 dB at ss. Dropped.
+- **One bias node for bleeds and cascodes, 8 um bleeds in strong inversion:** gain 65.5 / 66.8 /
+  63.7 dB, margin 67.4 / 71.0 / 65.1 deg, residue 84 / 88 / 103 uV, but 12.08 uA at ff. Dropped.
+- **Bleed 2.5, diodes 1.0 uA on that shared node:** 70 dB, but residue 223 / 325 / 156 uV: the
+  800 fF of bleed gates took about 170 ns to recover from a large step while MK2 sat in deep
+  triode (an ideal bleed-gate source: 92 -> 54 uV at tt). Fix: the bleeds on their own node, L 2 um.
+- **B = 0.5:** 1.5 deg more margin, but slew 2.25 uA and residue 127 / 612 / 149 uV (at ss the step
+  does not finish within P2). Dropped.
+- **M6C narrower than M5C (+2.4 deg):** residue 897 / 1362 / 613 uV: a kick on the shared cascode
+  gate becomes an output error, and the narrow device limits the sourcing slew. Fix: M6C = M5C.
+- **A quarter-unit bleed-bias leg with 4-8 um bleeds:** residue 80-105 uV at ss (the node too
+  slow). Works with 2 um bleeds.
+- **Bleed 2.9, diodes 0.9 uA:** +2 dB, 1/f -11 %, but margin 63.9 / 63.6 deg at ff and ff/-20 C.
+  Dropped.
+- **Quieter mirrors (PMOS L 1-2 um, NMOS L 1.3-2 um):** 1/f -10 to -25 %, margin -2 to -9 deg.
+  Kept 2/0.7 um PMOS as the compromise.
+- **Half- and quarter-unit bias legs:** every row met at the three corners, but 12.23 uA at the
+  crossing ff with wcs passives. Fix: legs of 0.29 / 0.14 / 0.22 uA: 11.60 uA there.
+- That cell (bleed 2.6 of 3.8 uA a side, diodes 1.2 uA, B = 2/3, no booster, bleed bias, NMOS
+  cascode bias and PMOS cascode bias each on its own leg) met every row on the schematic, but the
+  schematic's input pair was one 50 um finger (next note).
+- **Part of the residue is sc1's, not ota1's:** with a 100 dB transconductor in ota1's place
+  int1tr gives 43 / 3 / 76 uV; sc1's charge error moves with VIN.
+- **ota1's redesign, tuned on the schematic, broke on its extracted layout at ff: unity gain at
+  6 MHz (18 on the schematic), int1tr's residue 5.0 mV, int1_gain -2.8 %.** Cause: the schematic
+  wrote the input pair as one 50 um finger, the layout as 8 fingers of 6.25 um, and the kit's PSP
+  does not scale to a single PMOS finger that wide: Vth 0.54 V against 0.35 V in fingers (tt; the
+  current of a 50 um single finger at a fixed VGS is 0.7-4 % of the fingered one's; single PMOS
+  fingers above about 12 um fall off, and an NMOS finger's current per um grows with its width,
+  1.2-2.5x from 2 to 50 um). With the true pair the tail sits at 0.575 V at ff/85 C and the input
+  cascode (gate on vss) leaves the pair 48 mV of VSD: triode. LVS merges parallel fingers, so it
+  cannot see this. Fix: every schematic device carries the drawing's finger count (ota1's pair
+  ng=8, its PMOS mirror ng=2, sc1's VREFP gate ng=4); ota1 redesigned on it (below).
+- **The pair written as drawn (8 fingers), bulk and input cascodes' bulk on tail, 2 um cascodes:**
+  out of triode (20 MHz at ff), but pair and cascode at the edge of saturation at ss/85 C and
+  64.5 deg at ff/-20 C. With 4 um cascodes every schematic row was met, but 63.5 deg at ff and
+  ff/-20 C and 177 uV of residue at ff with the old layout's wiring. Dropped for the pair's bulk
+  on vdd: its body effect lifts the tail 0.05-0.1 V, the pair keeps 0.175-0.19 V of VSD.
+- **Pair 72/0.7 um (8 fingers of 9 um):** unity gain +10 %, margin -2 deg (the pair's drain current
+  lags 9 deg at 20 MHz, cdg/gm at a fixed W*L). Dropped.
+- **B = 0.5 (M3 of 4 fingers):** margin 73-77 deg and 81 uV at ff on the schematic, but slew 2.55 uA:
+  with the layout's wiring the large steps ran out of P2 (365 uV at tt). Dropped.
+- **B = 1, or a 6-unit tail with 6 bleed fingers:** residue no lower (87-92 uV, sc1's floor),
+  margin -6 deg, gain -3.6 dB. Dropped.
+- **100 fF on vcp, vcn or vbk:** no margin gained, and the slow bias nodes carry each cycle's kick
+  into the next: 0.7-15 mV of residue at ss. Dropped.
+- **M3-M6 at L = 0.5 um:** 1 deg more margin than at 0.7 um, but 1/f +12 % and gain -1.5 dB.
+  Dropped.
+- Kept: the pair 50/1 um in 8 fingers with its bulk on vdd, input cascodes 4/0.25 um (gate on vss,
+  bulk on vdd), M3-M6 at L = 0.7 um, cascodes M5C/M6C at 0.5 um, PMOS mirror 2/0.5 um in 2 fingers;
+  the rest as above. Schematic: window gain 65.6 / 67.9 / 62.5 dB (62.6 at ff/1.08 V), margin
+  72.4 / 75.5 / 71.0 deg (71.0 at ff/-20 C), residue 60 / 49 / 88 uV, 9.9 / 9.2 / 11.0 uA; yield
+  30 of 30 at ss, -20 and 85 C and at the ff_wcs and fs_hot crossings. Over 30 mismatch samples
+  at ff_wcs the current is 11.65 uA mean, 0.43 uA sigma, 6 samples over 12 uA (the old cell
+  alike: the bias mirror), not a row.
+- **The old ota1's margin was under 60 deg on fast and typical silicon at low supply and cold,
+  extracted: 55.7 deg at ff/-20 C/1.08 V, 59.4 deg at tt/-20 C/1.2 V**, cases that no row ran
+  (ota1pm at the three corners only, `make crossings` on schematics and at ff cold at 1.32 V only).
+  Cause: the starved output branch (R4-2), its d1 and d6 poles near 50-60 MHz. Fix: the cell above
+  (diodes 1.2 uA, output branch 0.8 uA) and the row ota1_pm_crossings at each supply 1.08, 1.2,
+  1.32 V and temperature -20, 27, 85 C of every corner: least 65.0 deg (ff/85 C/1.32 V), extracted.
+- **The reset-phase margin (45 deg asked) can't be measured on this cell: its loop never reaches
+  unity.** Cause: reset holds vg at VCM and x1 at VX from switches, so Ci1 closes no loop with gain.
+  Fix: the row ota1_reset_loop holds the loop's largest |T| at -6 dB or less (-23.0 dB at ss).
+- **The layout's narrow fingers (0.2 um: the diodes and mirrors, ratio by finger count) failed
+  DRC (Gat.b, M1.b, M1.d).** Cause: the PCell's gate poly starts 0.05 um above the row's poly bar
+  and its M1 strips stop 0.02 um short of the active at that width. Fix: layout/integ1.py meets
+  the PCell's own poly and M1 extents.
+
 ## colsink
 - **The vbp branch carried 1.55 uA instead of 1 uA.** Cause: DIBL at L = 1 um, with the branch at
   VDS 0.7 V against the diode's 0.18 V. Fix: an rhigh resistor (about 180 kohm) from iref to the diode
