@@ -246,7 +246,7 @@ cw{c}3 cw{c}3 0 0.5p
 rw{c}4 cw{c}3 col{c} 500
 cw{c}4 col{c} 0 0.5p
 xoff{c} pdoff vrst seloff colfar{c} 0 offpix
-xir{c} iref{c} vdd irefsrc
+xir{c} iref{c} vdd irefmir
 xsk{c} col{c} iref{c} vbn{c} vbp{c} 0 vdd colsink
 """
 
@@ -316,9 +316,9 @@ INT_DECK = """noise_int: first integrator (ota1 + sc1) held in P1 and in P2: .no
 .include {netlist}
 .include {root}/benches/iref.inc
 .subckt intcopy vdd p1 p1b p1d p1db p2 p2b p2d p2db p2p p2pb p2n p2nb rst vnin
-* bias: colsink fed by IREF, its column held at 0.3 V
+* bias: colsink fed by IREF through the mirror, its column held at 0.3 V
 XCS colh iref vbn vbp 0 vdd colsink
-Xiref iref vdd irefsrc
+Xiref iref vdd irefmir
 Vcol colh 0 dc 0.3
 * references through 1 kohm; VIN's own noise is the column's
 Vcm vcms 0 dc 0.3

@@ -217,3 +217,8 @@ and the other cells schematic; doc/results.md holds that run's whole table.
      - lesser
      - Row decimator_gl_checks: flow.gl_checks at least 57, the RTL bench's count.
      - flow bench: gl_checks 57.
+   * - R4-6
+     - The noise figures took IREF as noiseless; no document named the IREF they need.
+     - serious
+     - Datasheet asks an 8/8 um PMOS mirror; the noise bench feeds colsink from it.
+     - noise: 229.6 / 153.6 / 422.8 uV (model).

@@ -26,7 +26,7 @@ decimator is `rtl/decimator.sv`.
 | `vrefp`, `vrefn` | column | reference | 0.55 V, 0.05 V (S = 0.5 V), each through 1 kohm on the bench |
 | `vcm`, `vcmc` | column | reference | 0.3 V: the switched line, and the comparator's own unswitched line |
 | `vx` | column | reference | 0.5 V, the centre of the first integrator's output x1 (through 1 kohm on the bench); its error is an offset that DCMS removes |
-| `iref` | column | bias in | 1 uA (a PMOS mirror's output) |
+| `iref` | column | bias in | 1 uA from a PMOS mirror of 8/8 um devices (input and output), or a source no noisier at any frequency: the noise figures count that mirror's 1/f and thermal noise (the noise bench's `irefmir`, benches/iref.inc) |
 | `clk` | column | in | 5 MHz clock |
 | `rst` | column | in | integrator reset, high between conversions: Ci1 charged to VX - VCM, Ci2 shorted |
 | `q` | column | out | comparator decision, one a clock |
@@ -101,8 +101,8 @@ which ota1 and sc1 are extracted (the other cells schematic), "sch." a bench of 
 | D_R - D_S error at the 75 mV level, ratio 64 (2 % asked) | 0.545 % | 0.398 % | 0.115 % | dcms64, ext. |
 | D_R - D_S against weighted column samples, ratio 255 (2 %) | 0.446 % | - | - | col255, ext. |
 | column power, 5 MHz, ratio 255 (80 uW) | 37.3 uW | - | - | col255, ext. |
-| noise at COL, DCMS, ratio 255, 66 ms, 27 C (250 uV)* | 223.1 uV | 144.1 uV | **418.3 uV** | noise, model (.noise) |
-| the model's time-domain noise run, 400 rows (against the estimate)* | 228.4 uV (2.3 %) | - | - | noise, model |
+| noise at COL, DCMS, ratio 255, 66 ms, 27 C (250 uV)* | 229.6 uV | 153.6 uV | **422.8 uV** | noise, model (.noise) |
+| the model's time-domain noise run, 400 rows (against the estimate)* | 236.4 uV (3.0 %) | - | - | noise, model |
 | model against transistors, D_R - D_S, three levels, ratio 64 (2 LSB) | 1 LSB | 0 LSB | 1 LSB | agree, model and ext. |
 | column gain spread, 75 mV, ratio 255, 30 samples (0.3 %) | - | 0.227 % (-20 C), 0.198 % (85 C) | - | spread, model |
 | ota1 yield, 40 dB over the swing, 30 samples (28 of 30) | - | 30 of 30 at -20 and 85 C | - | ota1dc, ext. |
@@ -126,15 +126,17 @@ which ota1 and sc1 are extracted (the other cells schematic), "sch." a bench of 
 A "-" is a figure that the run did not take at that corner; bold marks a figure that misses its
 row (each is in `signoff/pending` with its attempts). Rows marked * are from `signoff sim
 signoff/mimcol.toml noise --corner C` (27 C, ota1 and sc1 extracted) with the PD node's tunnelling
-paths counted as 2qI coth(qV/2kT) (R4-1); their terms at tt / ss / ff (uV): dark shot 53.0 / 45.1
-/ 49.0, PD-node shot 19.5 / 23.6 / 27.3, PD-node tunnelling 184.5 / 78.3 / 398.1, buffer 1/f
-93.9 / 91.6 / 95.4, ota1 54.3 / 53.9 / 58.2, kT/C 20.7 / 19.7 / 21.7, buffer thermal 17.7 / 17.5 /
-17.8 (the column wire's resistors 7.8 of it), quantisation 7.1 / 7.6 / 10.6. `make budget` prints
-the same terms at tt with the cells as schematics, in uV and electrons (doc/dcms-noise.md).
+paths counted as 2qI coth(qV/2kT) (R4-1) and IREF fed from the 8/8 um PMOS mirror of the ports
+table, whose noise they count; their terms at tt / ss / ff (uV): dark shot 53.4 / 45.5 / 49.5,
+PD-node shot 19.6 / 23.7 / 26.8, PD-node tunnelling 185.6 / 78.8 / 400.4, buffer 1/f (SF, sink
+and IREF) 96.9 / 94.9 / 98.0, ota1 67.9 / 69.0 / 66.9, kT/C 20.6 / 19.7 / 21.7, buffer thermal
+23.8 / 23.6 / 23.9 (the column wire's resistors 8.0 of it), quantisation 7.5 / 7.3 / 11.6. `make
+budget` prints the same terms at tt with the cells as schematics, in uV and electrons
+(doc/dcms-noise.md).
 
 **The headline noise, 250 uV rms, is met at tt and ss and not at ff.** At ff the unselected
 source follower's gate overlaps conduct 86 fA/V, and their Johnson noise held on PD for 66 ms is
-398 uV at COL; no width of an sg13_lv follower brings the ff total under 295 uV (doc/sf-width.md).
+400 uV at COL; no width of an sg13_lv follower brings the ff total under 295 uV (doc/sf-width.md).
 
 ## Pixel
 
@@ -189,7 +191,7 @@ Each stays in `signoff/pending` (CI prints it) with its attempts in `doc/failure
 
 | row | best figure | asked |
 |---|---|---|
-| noise (ff, 27 C) | 418.3 uV as built; 296 uV at the follower's noise optimum, which breaks other rows (model) | 250 uV |
+| noise (ff, 27 C) | 422.8 uV as built; 296 uV at the follower's noise optimum, which breaks other rows (model) | 250 uV |
 | ota1_gain_window (ff, 85 C, 1.32 V) | 37.47 dB, extracted | 40 dB |
 | ota1_gain_window_lowv (ff, 85 C, 1.08 V) | 39.33 dB, extracted | 40 dB |
 | ota1_pm_cold (ff, -20 C, 1.32 V) | 57.4 deg, extracted | 60 deg |

@@ -113,7 +113,7 @@ their 1 kohm, the SF's 1/f under switched bias (taken as stationary).
 
 | name | unit | what |
 |---|---|---|
-| buf_nf | V^2 | N_f of the buffer at the ADC input (SF, select, sink, bias), 1-20 kHz |
+| buf_nf | V^2 | N_f of the buffer at the ADC input (SF, select, sink, bias and IREF's mirror), 1-20 kHz |
 | buf_white | V^2/Hz | white level there, 1-20 kHz, PD-node sources out |
 | buf_enbw | Hz | its noise bandwidth: integrated white / buf_white |
 | buf_fhi | Hz | where f S of the buffer's 1/f falls to half |
@@ -134,28 +134,32 @@ their 1 kohm, the SF's 1/f under switched bias (taken as stationary).
 ## Results
 
 `signoff sim signoff/mimcol.toml noise --corner C` for C = tt, ss, ff (27 C; ota1 and sc1
-extracted (capacitance), pixel and colsink schematic), on the tree of the commit that brings the
-tunnelling term; `make budget` prints the same terms at tt with every cell schematic, with
-electrons beside them. uV rms at COL (model: a `.noise` estimate).
+extracted (capacitance), pixel and colsink schematic), on the tree of the commit that feeds
+colsink from IREF's mirror; `make budget` prints the same terms at tt with every cell schematic,
+with electrons beside them. uV rms at COL (model: a `.noise` estimate).
+
+IREF reaches colsink from a PMOS mirror of 8/8 um devices (`irefmir` in benches/iref.inc: 1 uA,
+noiseless, into the diode), so the mirror's 1/f and thermal noise are in buf_1f and buf_thermal:
+the datasheet asks IREF to be no noisier. The block benches keep `irefsrc` (1 uA with 10 Mohm).
 
 | term | tt | ss | ff |
 |---|---|---|---|
-| dark_shot | 53.0 | 45.1 | 49.0 |
-| pd_leak | 19.5 | 23.6 | 27.3 |
-| pd_tunnel | 184.5 | 78.3 | 398.1 |
-| buf_1f | 93.9 | 91.6 | 95.4 |
-| ota1 | 54.3 | 53.9 | 58.2 |
-| ktc | 20.7 | 19.7 | 21.7 |
-| buf_thermal (wire) | 17.7 (7.8) | 17.5 (7.8) | 17.8 (7.8) |
-| quant | 7.1 | 7.6 | 10.6 |
-| **total** (limit 250, stretch 150) | **223.1** | **144.1** | **418.3** |
-| conversion gain (uV/e-) | 8.64 | 7.10 | 9.46 |
-| G (fA/V), 2kTG/q (fA) | 17.5, 0.90 | 4.2, 0.22 | 86.5, 4.47 |
+| dark_shot | 53.4 | 45.5 | 49.5 |
+| pd_leak | 19.6 | 23.7 | 26.8 |
+| pd_tunnel | 185.6 | 78.8 | 400.4 |
+| buf_1f | 96.9 | 94.9 | 98.0 |
+| ota1 | 67.9 | 69.0 | 66.9 |
+| ktc | 20.6 | 19.7 | 21.7 |
+| buf_thermal (wire) | 23.8 (8.0) | 23.6 (8.0) | 23.9 (8.0) |
+| quant | 7.5 | 7.3 | 11.6 |
+| **total** (limit 250, stretch 150) | **229.6** | **153.6** | **422.8** |
+| conversion gain (uV/e-) | 8.71 | 7.16 | 9.53 |
+| G (fA/V), 2kTG/q (fA) | 17.3, 0.90 | 4.1, 0.21 | 86.0, 4.45 |
 
 The model's seeded time-domain run (400 rows at tt, the same noise.txt and that corner's block
-runs; PD as a node relaxing through G from its reset kT/C) gave 228.4 uV, 2.3 % from the
+runs; PD as a node relaxing through G from its reset kT/C) gave 236.4 uV, 3.0 % from the
 estimate (row noise_model_check, 10 % asked).
 
-The row misses at ff, where pd_tunnel alone is 398 uV: doc/sf-width.md has the analysis that
+The row misses at ff, where pd_tunnel alone is 400 uV: doc/sf-width.md has the analysis that
 puts the row out of reach at ff with an sg13_lv follower, and doc/failures.md ("pixel") the three
 attempts.
