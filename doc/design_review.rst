@@ -222,3 +222,8 @@ and the other cells schematic; doc/results.md holds that run's whole table.
      - serious
      - Datasheet asks an 8/8 um PMOS mirror; the noise bench feeds colsink from it.
      - noise: 229.6 / 153.6 / 422.8 uV (model).
+   * - R4-7
+     - The drawn integ1 held ota1 and sc1 unwired and unlabelled; no check saw its interconnect.
+     - serious
+     - Joins and port labels drawn; integ1 judged as a cell.
+     - signoff/integ1.toml: LVS, DRC pass; integ1pm 66.8 / 69.9 / 66.0 deg.

@@ -73,6 +73,21 @@ SC1_ROWS = [
     ("vss", ["SVIN", "SRN", "SRPn", "IRN"]),
     ("vss", ["STV", "STG", "SFV", "SFG", "SX1n", "SRG", "SRXn"]),   # top plates next to the array
 ]
+
+# ---- top cell integ1 (netlist/integ1.sp): sc1 above ota1 ----
+INTEG1_PORTS = ["vin", "vrefp", "vrefn", "vcm", "vx", "x1", "vg2", "vbp", "p1", "p1_b", "p1d", "p1d_b", "p2",
+                "p2_b", "p2d", "p2d_b", "p2p", "p2p_b", "p2n", "p2n_b", "rst", "vdd", "vss"]
+SC1_ABOVE = 11.0  # sc1's origin above ota1's rows: the join levels between them
+# joins: integ1 net, sc1 net, ota1 net, M5 track down through sc1 (None: on sc1's bus). Each goes
+# down on M5 to its M4 level in the gap, then to ota1's bus, lengthened up on M4; levels rise in
+# this order, so that no level crosses a column still rising. Tracks right of CX1's plate.
+JOINS = [
+    ("vss", "vss", "vss", None),
+    ("x1",  "vo",  "out", 11.2),
+    ("vdd", "vdd", "vdd", 12.2),
+    ("vg",  "vg",  "inn", 19.25),     # right of vss: no phase stub under the summing node
+    ("vcm", "vcm", "inp", 13.0),
+]
 UNIT = 5.72       # cap_cmim unit, 50 fF
 CF = 5.42         # Cf, 45 fF
 CX = 8.1          # CX1, 100 fF
@@ -184,6 +199,21 @@ class Block:
     def place(self, sub, x, y):
         self.cell.add(self.g.Reference(sub, (snap(x), snap(y))))
 
+    def label(self, net, x, y, layer="m4"):
+        """A port's name on its metal (texttype 25)."""
+        self.cell.add(self.g.Label(net, (snap(x), snap(y)), layer=LY[layer][0], texttype=25))
+
+    def via4(self, x, y):
+        """Metal4 to Metal5, 0.4 pads."""
+        self.square(LY["v4"], x, y, 0.19)
+        self.square(LY["m4"], x, y, 0.4)
+        self.square(LY["m5"], x, y, 0.4)
+
+    def path(self, layer, pts, w=0.3):
+        """Manhattan wire through pts, square ends."""
+        for (x0, y0), (x1, y1) in zip(pts, pts[1:]):
+            self.rect(LY[layer], min(x0, x1) - w / 2, min(y0, y1) - w / 2, max(x0, x1) + w / 2, max(y0, y1) + w / 2)
+
     def rows(self, table, rows, y0):
         """Place the rows upwards from y0; return the top of the last."""
         count = defaultdict(int)
@@ -287,7 +317,7 @@ class Block:
             plan[net] = (x, y0, y1)
             self.rect(LY["m4"], x - 0.15, y0, x + 0.15, y1)
             if net in ports:
-                self.cell.add(self.g.Label(net, (snap(x), snap((y0 + y1) / 2)), layer=50, texttype=25))
+                self.label(net, x, (y0 + y1) / 2)
         for net, bars in self.bars.items():
             for x0, x1, y in bars:
                 if net in plan:
@@ -300,15 +330,14 @@ class Block:
                     x1 = x0 + 0.6
                 self.rect(LY["m2"], x0 - 0.145, y - 0.145, x1 + 0.145, y + 0.145)
                 if net in ports and net not in plan:
-                    self.cell.add(self.g.Label(net, (snap(x0), snap(y)), layer=10, texttype=25))
+                    self.label(net, x0, y, "m2")
         return plan
 
 
 def draw_ota1(kit):
     b = Block(kit, "ota1")
     top = b.rows(OTA1, OTA1_ROWS, 2.0)
-    b.buses(OTA1_PORTS, WIDTH)
-    return b.cell, top
+    return b.cell, top, b.buses(OTA1_PORTS, WIDTH)
 
 
 def array_plan():
@@ -543,15 +572,50 @@ def draw_sc1(kit):
     # the vss bus passes the CX1 plate at the array's x: join it with an M4 spur
     b.rect(LY["m4"], min(xs, cx["vss"][0]) - 0.15, cx["vss"][1] - 0.15, max(xs, cx["vss"][0]) + 0.15,
            cx["vss"][1] + 0.15)
-    b.buses(SC1_PORTS, WIDTH)
-    return b.cell, atop
+    return b.cell, atop, b.buses(SC1_PORTS, WIDTH)
+
+
+def draw_integ1(kit, ota, ota_top, ota_plan, sc, sc_plan):
+    """sc1 above ota1, the joins between them, and every port labelled on the top cell's metal."""
+    b = Block(kit, "integ1")
+    (_, _), (_, otop) = ota.bounding_box()
+    ysc = snap(ota_top + SC1_ABOVE)
+    b.place(ota, 0, 0)
+    b.place(sc, 0, ysc)
+    joined = set()
+    for k, (net, snet, onet, xt) in enumerate(JOINS):
+        xs, ys0, _ = sc_plan[snet]
+        xo, _, yo1 = ota_plan[onet]
+        ys, yl = ys0 + ysc + 0.25, otop + 0.95 + LEVEL * k
+        xt = xs if xt is None else xt
+        b.via4(xs, ys)
+        b.path("m5", [(xs, ys), (xt, ys), (xt, yl)])
+        b.via4(xt, yl)
+        b.path("m4", [(xt, yl), (xo, yl), (xo, yo1 - 0.3)])
+        if net in INTEG1_PORTS:
+            b.label(net, (xt + xo) / 2, yl)
+        joined.add(net)
+    # the other ports: on their leaf cell's bus, drawn again in the top cell
+    for net in INTEG1_PORTS:
+        if net in joined:
+            continue
+        if net in sc_plan:
+            x, y0, y1 = sc_plan[net]
+            y0, y1 = y0 + ysc, y1 + ysc
+        elif net in ota_plan:
+            x, y0, y1 = ota_plan[net]
+        else:
+            die(f"integ1's port {net} is on no bus of ota1 or sc1")
+        b.rect(LY["m4"], x - 0.15, y0, x + 0.15, y1)
+        b.label(net, x, (y0 + y1) / 2)
+    return b.cell
 
 
 def png(cells, path):
-    """ota1 and sc1 side by side (layout/picture.py)."""
+    """The cells side by side (layout/picture.py)."""
     sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
     import picture
-    picture.draw([(c, c.name) for c in cells], path, "integ1: ota1 and sc1 as drawn",
+    picture.draw([(c, c.name) for c in cells], path, "integ1: ota1 and sc1 as drawn, joined in integ1",
                  "generated by layout/integ1.py (make layout) from its own GDS")
 
 
@@ -568,23 +632,21 @@ def main():
     except ImportError:
         die("gdstk is not installed (python3 -m pip install gdstk)")
     kit = Kit(args.pdk)
-    ota, ota_top = draw_ota1(kit)
-    sc, sc_top = draw_sc1(kit)
-    top = gdstk.Cell("integ1")
-    top.add(gdstk.Reference(sc, (0, snap(ota_top + 3.0 + 8.0))))
-    top.add(gdstk.Reference(ota, (0, 0)))
+    ota, ota_top, ota_plan = draw_ota1(kit)
+    sc, _, sc_plan = draw_sc1(kit)
+    top = draw_integ1(kit, ota, ota_top, ota_plan, sc, sc_plan)
     os.makedirs(args.out, exist_ok=True)
     for cell in (ota, sc, top):
         lib = gdstk.Library(unit=1e-6, precision=1e-9)
         lib.add(cell, *cell.dependencies(True))
         lib.write_gds(os.path.join(args.out, cell.name + ".gds"))
-    for cell in (ota, sc):
+    for cell in (ota, sc, top):
         (x0, y0), (x1, y1) = cell.bounding_box()
         print(f"{cell.name}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
         if x1 - x0 > WIDTH:
             die(f"{cell.name} is {x1 - x0:.2f} um wide, over the {WIDTH} um column pitch")
     if args.png:
-        png((ota, sc), args.png)
+        png((ota, sc, top), args.png)
 
 
 if __name__ == "__main__":

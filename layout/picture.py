@@ -56,7 +56,7 @@ def draw(cells, path, title, note, width_in=7.5, height_in=10.0):
         ax.text(x0 + dx + (x1 - x0) / 2, y1 + 2.0, f"{caption}\n{x1 - x0:.1f} x {y1 - y0:.1f} um",
                 ha="center", va="bottom", fontsize=8)
         labels = {}
-        for lab in cell.get_labels():
+        for lab in cell.get_labels(depth=0):         # ports: the cell's own labels
             labels.setdefault(lab.text, (lab.origin[0] + dx, lab.origin[1]))
         names = sorted(labels, key=lambda n: labels[n][1])
         step = (y1 - y0) / max(len(names), 1)

@@ -14,8 +14,8 @@ sys.path.insert(0, os.path.join(ROOT, "layout"))
 import integ1  # noqa: E402
 
 
-def ports(cell):
-    text = open(os.path.join(ROOT, "cells", f"{cell}.sp")).read().replace("\n+", " ")
+def ports(cell, folder="cells"):
+    text = open(os.path.join(ROOT, folder, f"{cell}.sp")).read().replace("\n+", " ")
     return re.search(rf"^\.subckt {cell} (.*)$", text, re.M | re.I).group(1).split()
 
 
@@ -36,7 +36,7 @@ def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("gds")
     run = subprocess.run([sys.executable, SCRIPT, "--out", str(out)], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
-    return {name: gdstk.read_gds(str(out / f"{name}.gds")) for name in ("ota1", "sc1")}
+    return {name: gdstk.read_gds(str(out / f"{name}.gds")) for name in ("ota1", "sc1", "integ1")}
 
 
 def flat(lib, name):
@@ -130,6 +130,36 @@ def test_ports_labelled_and_width(built, cell):
     assert set(ports(cell)) <= labels
     (x0, _), (x1, _) = whole.bounding_box()
     assert x1 - x0 <= integ1.WIDTH
+
+
+def test_integ1_ports_are_the_netlists():
+    assert integ1.INTEG1_PORTS == ports("integ1", "netlist")
+
+
+def test_integ1_ports_labelled_on_top_metal(built):
+    """Each port of netlist/integ1.sp once, on a shape of its metal drawn in the top cell itself."""
+    top = [c for c in built["integ1"].cells if c.name == "integ1"][0]
+    labels = top.get_labels(depth=0)
+    names = [label.text for label in labels]
+    assert sorted(names) == sorted(ports("integ1", "netlist"))
+    for label in labels:
+        own = [p for p in top.get_polygons(depth=0) if (p.layer, p.datatype) == (label.layer, 0)]
+        assert label.texttype == 25, label.text
+        assert any(p.contain(label.origin) for p in own), (label.text, label.origin)
+
+
+def test_integ1_holds_the_leaf_cells_and_width(built):
+    top = [c for c in built["integ1"].cells if c.name == "integ1"][0]
+    refs = {r.cell.name: r.origin for r in top.references}
+    assert set(refs) == {"ota1", "sc1"}
+    assert refs["sc1"][1] > refs["ota1"][1]                  # sc1 above ota1
+    (x0, _), (x1, _) = top.bounding_box()
+    assert x1 - x0 <= integ1.WIDTH
+    # the leaf cells inside integ1 are the ones written alone
+    for name in ("ota1", "sc1"):
+        inner = [c for c in built["integ1"].cells if c.name == name][0]
+        alone = [c for c in built[name].cells if c.name == name][0]
+        assert sorted(p.bounding_box() for p in inner.polygons) == sorted(p.bounding_box() for p in alone.polygons)
 
 
 def test_missing_kit_fails_clearly(tmp_path):

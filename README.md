@@ -72,8 +72,9 @@ The tests (what CI runs, `.ci/run`):
 
 `make test` runs the Python tests (`tests/`), draws the first integrator (`make layout`) and then
 runs `signoff run` on every configuration in `signoff/`: `mimcol.toml` (every row, the whole column
-with ota1 and sc1 extracted) and `integ1.toml` (the drawn first integrator: DRC, LVS, extraction,
-its phase margin). The project needs the sign-off command `signoff` on the PATH (`signoff help`
+with ota1 and sc1 extracted as leaf cells, joined by netlist) and `integ1.toml` (the drawn first
+integrator: DRC, LVS and extraction of ota1, sc1 and the top cell integ1 that wires them, and
+ota1's phase margin on the leaf cells and on the whole extracted integ1, interconnect included). The project needs the sign-off command `signoff` on the PATH (`signoff help`
 describes it), ngspice 45 with XSPICE's d_cosim, Icarus Verilog, KLayout's Python module and gdstk,
 OpenROAD-flow-scripts with the ihp-sg13g2 platform, Magic, Netgen and the IHP SG13G2 kit under
 $PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
@@ -93,7 +94,7 @@ against halved tolerances, outside CI; doc/convergence.md), `make pytest`, `make
 | path | what |
 |---|---|
 | `cells/`, `netlist/` | the circuits (the comparator's reference is the column's own line `vcmc`) |
-| `layout/integ1.py` | the first integrator drawn (gdstk with IHP's PCells) |
+| `layout/integ1.py` | the first integrator drawn: ota1, sc1 and the top cell integ1 that wires them (gdstk with IHP's PCells) |
 | `rtl/decimator.sv` | the decimator |
 | `benches/` | ngspice decks of each bench, `iref.inc` (the one bias fixture), `colctl.sv` (the bench's timing controller and one-word frame memory around the decimator, run through d_cosim), `dec/` (the decimator's self-checking bench) |
 | `model/` | the real-number model (`column.sv`, with the decimator RTL; `bench.sv`, its sequences), the block runs that feed it (`decks/`, `blocks.py`), the DCMS noise transfer (`noise.py`) and the model's benches (`run.py`: agree, spread) |

@@ -32,6 +32,15 @@ driver" is a 0-to-vdd source with 1 ns edges behind 200 ohm.
 | `dec` | `benches/dec/run.sh`: `rtl/decimator.sv` with its self-checking bench `benches/dec/tb_decimator.sv` in Icarus. The bench's reference is written apart from the RTL: it takes a conversion's whole bit record and evaluates code = preload +/- sum_{n=1..M} (M+1-n) b[n] in 32-bit integers, with the saturation rules (sat on a ones count of 0 or M; on a signal conversion whose preload is below dr_min, sat and code = +M(M+1)/2), and compares code (17-bit two's complement), done and sat. Logic: no analog corner. | `checks`, `failures`, `unknown_after_reset` (outputs not known two clock edges into reset). |
 | `flow` | `flow/run.sh`: the decimator through the kit's stock OpenROAD flow (`flow/config.mk`), sign-off timing of the routed result over the slow and fast corners (5 % derate, routed parasitics), the routed outline (`flow/area.tcl`) and a zero-delay gate-level run of `6_final.v` against the RTL's own bench (`flow/gl_sim.sh`); doc/decimator.md. | `route_violations`, `setup_slack_ns`, `hold_slack_ns`, `width_um`, `height_um`, `area_um2`, `core_width_um`, `core_height_um`, `cell_area_um2`, `gl_clock_depth` (every flop's clock-buffer depth, equal or the script stops), `gl_checks`, `gl_failures`, `gl_unknown_after_reset`. |
 
+## signoff/integ1.toml
+
+The drawn first integrator: `ota1pm` as above on ota1 and sc1 extracted, and `integ1pm` on the
+extracted top cell integ1.
+
+| bench | what it simulates | the figures it prints |
+|---|---|---|
+| `integ1pm` | `benches/integ1pm.py`: in integ1's flat extracted netlist x1 is one net, so the script splits it: the drains of ota1's two output cascodes (M5C, M8C, found by their other terminal on xota_s5 and xota_s8; exactly those two, or it stops) go to xo, all else (wiring, Ci1, switches) stays on x1. vg and CX1's top plate are brought out as ports. `benches/integ1pm.sp` is ota1pm.sp with this `integ1_xo` in place of ota1 and sc1 (tests/test_integ1pm.py holds the rest equal): the same copies, loads, sources and Tian probe. On the leaf cells' extracted netlists joined as in netlist/integ1.sp it gives 65.886 deg at tt against ota1pm's 65.908 (schematic: 72.563 both). | `meas/tian.py --reset-peak` as for ota1pm; `vg_wire_ff`, `x1_wire_ff`: the wiring capacitance on the two nets. |
+
 ## The model's sequences
 
 `model/bench.sv` runs these on the real-number model (`model/column.sv`, with the decimator RTL

@@ -9,7 +9,9 @@ preloaded with D_R and subtracting, so the column outputs D_R - D_S. One column 
 the first integrator's core is drawn 31.96 um wide, the routed decimator 31.68 um.
 
 Each figure names the run that made it and says where it comes from: **extracted** (ota1 and sc1
-from their drawn layout, capacitance only, the other cells schematic), **schematic** (kit
+from their drawn layout, capacitance only, as leaf cells joined by netlist without integ1's
+interconnect, the other cells schematic; the one figure on the whole drawn integ1, interconnect
+included, is integ1pm's phase margin in `signoff/integ1.toml`), **schematic** (kit
 transistors with computed junction areas and estimated wire loads), or **model** (the
 real-number model fed by transistor block runs at the same corner, or the `.noise` estimate
 carried through the DCMS transfer; ngspice has no periodic noise analysis).
@@ -39,7 +41,9 @@ decimator is `rtl/decimator.sv`.
 ## Cells
 
 The leaf cells are SPICE subcircuits in `cells/`, each device's sizing reason beside it; ota1 and
-sc1 are also drawn (`layout/integ1.py`). `netlist/` joins them into the integrators and the column.
+sc1 are also drawn (`layout/integ1.py`), and joined in its top cell integ1 (sc1 above ota1, 32 um
+wide) as `netlist/integ1.sp` joins them; `signoff/integ1.toml` judges all three.
+`netlist/` joins the cells into the integrators and the column.
 
 | cell | what it is | design choices |
 |---|---|---|

@@ -438,6 +438,18 @@ ss and ff, with x1 centred at VX = 0.5 V (sc1's reset charges Ci1 to VX - VCM).
   shortened (ts-vss 30 -> 18 fF), (3) bp down the ring (bp-vo 7.5 fF, dropped: ts-bp). Each is
   worth a few hundredths of a percent at ss; about 0.5 % would need ota1 faster at ss/-20 C.
 
+- **integ1 as a drawn cell failed LVS and extraction** (`signoff run signoff/integ1.toml` with
+  integ1 listed: "integ1 can't be extracted: the port vin has no label on a drawn shape of the top
+  cell; ... vrefp ...; ... vrefn ..."). Cause: the top cell held the references to ota1 and sc1
+  only: nothing joined inn to vg, out to vo, vcm, vdd, vss, and no port had a label, so the
+  block's interconnect was checked by nothing and its wiring on vg and x1 was in no figure. Fix:
+  five joins, M5 tracks down through sc1 right of CX1's plate and M4 levels in the gap, ota1's
+  buses lengthened up on M4, every port labelled on the top cell's own M4. vg's track runs right
+  of vss, away from the phase stubs under sc1 (vg-p2d_b 0.009 fF, vg-bp +0.09 fF). Extracted:
+  vg 55.4 fF of wiring (46.2 in the leaf cells), x1 60.2 (50.9); integ1pm 66.78 / 69.92 / 65.98
+  deg at tt / ss / ff (ota1pm on the leaf cells 65.91 / 69.27 / 65.03): the extra load on vg
+  lowers the crossing (14.7 against 15.3 MHz at tt).
+
 ## block runs of the model (model/decks, model/blocks.py)
 - **inj's steps moved by up to 0.22 mV of x1 with the block benches' setting (gear, reltol 1e-4)**
   against gear at reltol 1e-5 (hand runs of inj's first form, 9 steps, tt, ota1 and sc1
