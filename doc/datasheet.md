@@ -36,7 +36,7 @@ decimator is `rtl/decimator.sv`.
 | `pd`, `vrst`, `rst_n`, `sel` | pixel | analog, in | photodiode node, reset level 1.0 V, reset (low active, high at the row driver's VROW), row select |
 | `clk`, `rst_n`, `osr_255`, `start`, `sub`, `bit_in` | decimator | in | DCLK, asynchronous reset, ratio 255 (else 64), start of a conversion, subtract (signal conversion), the comparator's q |
 | `preload[16:0]`, `dr_min[16:0]` | decimator | in | D_R from the frame memory; the black-sun threshold |
-| `code[16:0]`, `done`, `sat` | decimator | out | 17-bit two's complement D_R - D_S after exactly M captures; overload or black sun |
+| `code[16:0]`, `done`, `sat` | decimator | out | 17-bit two's complement D_R - D_S after exactly M captures; overload below VREFN, or black sun |
 
 ## Cells
 

@@ -107,4 +107,4 @@ DCMS preload.
 | case | cause | `code` |
 |---|---|---|
 | a signal conversion whose preload (D_R) is below `dr_min` | the pixel discharged during its reset conversion (black sun) | forced to full scale, the brightest reading |
-| a conversion whose ones count is 0 or M | the modulator was overloaded (DR7) | as accumulated |
+| a conversion whose ones count is 0 or M | the modulator was overloaded (DR7); its first decision is taken on the reset state (y at VCM), the same whatever the input, so the count reaches only one of 0 and M: at nominal that decision is 0, so an input below VREFN is flagged and one above VREFP is not | as accumulated |
