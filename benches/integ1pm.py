@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""integ1pm: ota1's phase margin in the drawn integ1, on its extracted netlist (Tian, DR3).
-
-In the flat netlist x1 is one net, so Tian's break can't be placed by instance as in
-benches/ota1pm.sp. This script splits x1: the drains of ota1's two output cascodes (found by their
-other terminal on ota1's inner nets s5 and s8) go to a new net xo, everything else stays on x1.
-It brings out the summing node vg and CX1's top plate (the bench's DC path and hold), writes the
-result as .subckt integ1_xo, and runs benches/integ1pm.sp (ota1pm.sp's deck with integ1_xo in
-place of ota1 and sc1) under the corner's header. meas/tian.py --reset-peak gives the figures.
-
-Without options it runs as a signoff command bench: $SIGNOFF_NETLIST, $SIGNOFF_HEADER and
-$SIGNOFF_DIR. A hierarchical integ1 (netlist/integ1.sp with the leaf cells' netlists, given as
-several --netlist files) is flattened first, with x1/n named x1_n as in the extraction.
-"""
+"""integ1pm: ota1's phase margin in the drawn integ1, on its extracted netlist (Tian, DR3)."""
 import argparse
 import os
 import re

@@ -206,7 +206,7 @@ and the other cells schematic; doc/results.md holds that run's whole table.
      - ota1's margin fell under 60 deg at low supply and cold on ff and tt, extracted (55.7 deg at ff/-20 C/1.08 V), unjudged.
      - serious
      - Output branch fed, x1 about VX; row ota1_pm_crossings.
-     - ota1pm, extracted: least 65.0 deg.
+     - ota1pm, extracted, CI of bbe7c9d: least 65.0 deg.
    * - R4-4
      - PD relaxes toward VRST through the same conductance, so it integrates a photocurrent over 66 ms to (1 - exp(-x))/x of the ideal, x = G 66 ms / C_PD: 0.80 at ff/27 C at the dark level, 0.59 at ff/85 C, 0.53 at ff/27 C at the bottom of the swing (0.85 V), where the gate-drain overlap conducts 268 fA/V.
      - serious
@@ -221,9 +221,9 @@ and the other cells schematic; doc/results.md holds that run's whole table.
      - The noise figures took IREF as noiseless; no document named the IREF they need.
      - serious
      - Datasheet asks an 8/8 um PMOS mirror; the noise bench feeds colsink from it.
-     - noise: 229.6 / 153.6 / 422.8 uV (model).
+     - noise, CI of bbe7c9d: 229.6 / 153.6 / 422.8 uV (model).
    * - R4-7
      - The drawn integ1 held ota1 and sc1 unwired and unlabelled; no check saw its interconnect.
      - serious
      - Joins and port labels drawn; integ1 judged as a cell.
-     - signoff/integ1.toml: LVS, DRC pass; integ1pm 66.8 / 69.9 / 66.0 deg.
+     - integ1.toml, CI of bbe7c9d: PASS; integ1pm 66.8 / 69.9 / 66.0 deg.

@@ -13,8 +13,8 @@ Writes, each a generated file (this script says so in its title line):
                      and each code's error against its expected code (INL in the legend)
   noise_terms.png    noise bench at each corner: the terms and the total (model: .noise estimate)
   gain_spread.png    spread bench, ss at -20 and 85 C: histogram of the gain of each sample (model)
-  ota1_margin.png    ota1pm's worst phase at every corner, and at the crossings where
-                     `make crossings` left its runs in build/crossings/blocks
+  ota1_margin.png    ota1pm's worst phase at each supply and temperature of every corner, and
+                     at the crossings where `make crossings` left its runs in build/crossings/blocks
   power_blocks.png   supply current by block at tt (pixcol, ota1dc, ota2dc, clk) beside col255's total
 Exits non-zero, naming the file, when a run folder or file is missing.
 """
@@ -189,27 +189,41 @@ def gain_spread(runs, out):
 
 
 def ota1_margin(runs, out):
-    """ota1pm's worst phase at every corner of the run, and at the crossings where their run exists
-    (build/crossings/blocks/spec, `make crossings`)."""
-    points = []
-    for base, kind in ((runs, "corner"), ("build/crossings/blocks/spec", "crossing (schematic)")):
-        for post in sorted(glob.glob(os.path.join(base, "ota1pm", "*", "post.log"))):
-            v = values(post)
-            if "pm_deg" in v:
-                points.append((os.path.basename(os.path.dirname(post)), v["pm_deg"], kind))
-    if not points:
-        sys.exit("plots: no ota1pm run")
-    fig, ax = plt.subplots(figsize=(7, 3.6))
-    for kind, colour in (("corner", "C0"), ("crossing (schematic)", "C1")):
-        mine = [(n, p) for n, p, k in points if k == kind]
-        ax.barh([f"{n} ({'c' if kind == 'corner' else 'x'})" for n, _ in mine], [p for _, p in mine], color=colour,
-                label=kind + (", ota1 and sc1 extracted" if kind == "corner" else ""))
-    ax.axvline(60, color="k", lw=0.8)
-    ax.set_xlim(40, 80)
-    ax.set_xlabel("ota1 phase margin, worse of P1 and P2 (deg); 60 asked")
-    ax.tick_params(axis="y", labelsize=7)
-    ax.legend(fontsize=7)
-    ax.set_title("First OTA in integrator feedback (ota1pm, Tian)\n" + NOTE, fontsize=9)
+    """ota1pm's worst phase at each supply and temperature of every corner of the run (row
+    ota1_pm_crossings), and at the crossings where their run exists (build/crossings/blocks/spec,
+    `make crossings`)."""
+    grid, cross = {}, []
+    for post in sorted(glob.glob(os.path.join(runs, "ota1pm", "*", "post.log"))):
+        m = re.match(r"(tt|ss|ff)_temp_(-?[\d.]+)_vdd_([\d.]+)$", os.path.basename(os.path.dirname(post)))
+        v = values(post)
+        if m and "pm_deg" in v:
+            grid[(m.group(1), float(m.group(2)), float(m.group(3)))] = v["pm_deg"]
+    for post in sorted(glob.glob(os.path.join("build/crossings/blocks/spec", "ota1pm", "*", "post.log"))):
+        v = values(post)
+        if "pm_deg" in v:
+            cross.append((os.path.basename(os.path.dirname(post)), v["pm_deg"]))
+    if not grid:
+        sys.exit("plots: no ota1pm run at the supply and temperature combinations")
+    combos = sorted({(t, vdd) for _, t, vdd in grid})
+    fig, (ax, bx) = plt.subplots(1, 2, figsize=(8, 3.6), gridspec_kw={"width_ratios": [3, 1.3]},
+                                 sharey=True)
+    for proc, marker in (("tt", "o"), ("ss", "s"), ("ff", "^")):
+        xs = [k for k, c in enumerate(combos) if (proc,) + c in grid]
+        ax.plot(xs, [grid[(proc,) + combos[k]] for k in xs], marker=marker, label=proc)
+    ax.set_xticks(range(len(combos)))
+    ax.set_xticklabels([f"{t:g} C\n{vdd:g} V" for t, vdd in combos], fontsize=7)
+    ax.axhline(60, color="k", lw=0.8)
+    ax.set_ylim(55, 75)
+    ax.set_ylabel("phase margin, worse of P1 and P2 (deg)")
+    ax.legend(fontsize=7, title="corner", title_fontsize=7)
+    ax.set_title("each supply and temperature (CI)", fontsize=8)
+    if cross:
+        bx.plot(range(len(cross)), [p for _, p in cross], "D", color="C3")
+        bx.set_xticks(range(len(cross)))
+        bx.set_xticklabels([n for n, _ in cross], rotation=90, fontsize=7)
+    bx.axhline(60, color="k", lw=0.8)
+    bx.set_title("crossings (make crossings)", fontsize=8)
+    fig.suptitle("First OTA in integrator feedback (ota1pm, Tian; 60 deg asked)\n" + NOTE, fontsize=9)
     fig.tight_layout()
     fig.savefig(os.path.join(out, "ota1_margin.png"), dpi=80)
 

@@ -30,30 +30,33 @@ flow). Its `code` is 17-bit two's complement; full scale is the positive value M
 
 ## Results
 
-From `signoff run signoff/mimcol.toml` in the clean-clone CI run of commit 6160cb3 (2026-12-22):
-ota1 and sc1 extracted from their layout (capacitance), the other cells schematic; noise, gain
-spread and model agreement from the model's benches (the real-number model fed by transistor block
-runs at the same corner and seed, and `.noise` through the DCMS transfer). The worst corner is
-named; the whole table, every project row included, is in `doc/results.md`, the datasheet is
-`doc/datasheet.md`. Rows not met are in `signoff/pending` with their reasons. In the same run
-`signoff run signoff/integ1.toml` (the drawn first integrator) ended SIGNOFF PASS, and mimcol
-SIGNOFF OPEN: 58 of 62 specification items met, every miss pending; faults 3 of 3 caught.
+From `signoff run signoff/mimcol.toml` in the clean-clone CI run (`bash .ci/run`, empty HOME) of
+commit bbe7c9d (2026-12-23): ota1 and sc1 extracted from their layout (capacitance) as leaf cells
+joined by netlist, without the top cell integ1's interconnect; the other cells schematic; noise,
+gain spread and model agreement from the model's benches (the real-number model fed by
+transistor block runs at the same corner and seed, and `.noise` through the DCMS transfer, with
+IREF from the PMOS mirror the datasheet asks for). The worst corner is named; the whole table,
+every project row included, is in `doc/results.md`, the datasheet is `doc/datasheet.md`. Rows not
+met are in `signoff/pending` with their reasons. In the same run `signoff run
+signoff/integ1.toml` (the drawn first integrator: ota1, sc1 and integ1 with its interconnect,
+each extracted) ended SIGNOFF PASS, and mimcol SIGNOFF OPEN: 65 of 66 specification items met,
+the one miss (noise at ff) pending; faults 3 of 3 caught.
 
 | row (specification) | limit | figure (worst) | where | status |
 |---|---|---|---|---|
-| DCMS INL, ratio 64, three levels, one shared reset conversion | <= 2 LSB | 0.60 LSB (tt); 0.56 ss, 0.12 ff | dcms64 | met |
-| D_R - D_S error at the 75 mV level, ratio 64 (function, every corner) | <= 2 % | 0.55 % (tt); 0.40 ss, 0.12 ff | dcms64 | met |
-| D_R - D_S against decimator-weighted column samples, ratio 255 (function at tt) | <= 2 % | 0.45 % | col255, tt | met |
-| column power at tt, 1.2 V, 27 C, 5 MHz | <= 80 uW | 37.3 uW | col255, tt | met |
+| DCMS INL, ratio 64, three levels, one shared reset conversion | <= 2 LSB | 0.58 LSB (tt); 0.58 ss, 0.19 ff | dcms64 | met |
+| D_R - D_S error at the 75 mV level, ratio 64 (function, every corner) | <= 2 % | 0.50 % (tt); 0.35 ss, 0.39 ff | dcms64 | met |
+| D_R - D_S against decimator-weighted column samples, ratio 255 (function at tt) | <= 2 % | 0.18 % | col255, tt | met |
+| column power at tt, 1.2 V, 27 C, 5 MHz | <= 80 uW | 35.9 uW | col255, tt | met |
 | first OTA yield, 40 dB over the swing, ss at -20 and 85 C | >= 28 of 30 | 30 of 30 at both | ota1dc, 30 samples | met |
-| first OTA phase margin in integrator feedback, extracted | >= 60 deg | 60.7 deg (tt) | ota1pm | met |
+| first OTA phase margin in integrator feedback, ota1 and sc1 extracted | >= 60 deg | 65.0 deg (ff); 65.9 tt, 69.3 ss; 65.0 least over every supply and temperature of each corner | ota1pm | met |
 | second OTA phase margin | >= 60 deg | 66.6 deg (ff) | ota2pm | met |
-| noise with DCMS at ratio 255, 66 ms, 27 C (model) | <= 250 uV | 248.4 uV (ff); 166.4 tt, 135.4 ss | noise | met |
-| column gain spread, 30 samples, ss at -20 and 85 C (model) | <= 0.3 % | 0.227 % (-20 C) | spread | met |
-| model against transistors, D_R - D_S, three levels, ratio 64 | <= 2 LSB | 1 LSB (tt, ff); 0 ss | agree | met |
+| noise with DCMS at ratio 255, 66 ms, 27 C (model) | <= 250 uV | 422.8 uV (ff); 229.6 tt, 153.6 ss | noise | not met at ff (pending) |
+| column gain spread, 30 samples, ss at -20 and 85 C (model) | <= 0.3 % | 0.190 % (85 C) | spread | met |
+| model against transistors, D_R - D_S, three levels, ratio 64 | <= 2 LSB | 1 LSB (ss, ff); 0 tt | agree | met |
 | decimator bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | dec, Icarus | met |
 | decimator routing violations / setup / hold slack (slow and fast, 5 % derate) | 0 / >= 0 / >= 0 | 0 / 156.2 ns / 0.22 ns | flow, OpenROAD | met |
-| stretch: noise | <= 150 uV | 248.4 uV (ff); met at ss only | noise | printed |
+| stretch: noise | <= 150 uV | 422.8 uV (ff); missed at every corner | noise | printed |
 | stretch: first OTA yield | 30 of 30 | 30 of 30 | ota1dc | met |
 
 ## Two commands on a fresh machine

@@ -64,8 +64,9 @@ Off pixels (R3-5): `tools/offpix_check.sh tt` ran pixcol at tt with `benches/off
 
 ## Other blocks (`make crossings CROSS="blocks mismatch"`)
 
-Tree: the cells and benches of the commit that redesigned ota1 for x1 about VX (R4-2; the runs
-began from its uncommitted tree, whose cells, benches and configurations it commits unchanged).
+Tree: the cells and benches of commit d646b21, which redesigned ota1 for x1 about VX (R4-2; the
+runs began from its uncommitted tree, whose cells, benches and configurations it commits
+unchanged).
 ota1 and sc1 are extracted from their drawn layout (capacitance), the other cells schematic.
 Verdicts: `SIGNOFF PASS blocks` (20 of 20 rows), `SIGNOFF PASS mismatch` (5 of 5). ota2dc is in;
 sw has only mismatch rows and runs in the mismatch group; clk_current (typical only) is left out.

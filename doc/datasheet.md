@@ -95,41 +95,47 @@ that window at every corner.
 ## Results
 
 From `signoff run signoff/mimcol.toml` in the clean-clone CI run (`bash .ci/run`, empty HOME) of
-commit 6160cb3 on 2026-12-22; `doc/results.md` has every row of that run. "ext." marks a bench in
-which ota1 and sc1 are extracted (the other cells schematic), "sch." a bench of schematics only,
-"model" the model's benches (block runs on the extracted and schematic cells of that corner).
+commit bbe7c9d on 2026-12-23; `doc/results.md` has every row of that run. "ext." marks a bench in
+which ota1 and sc1 are extracted as leaf cells (the other cells schematic), "sch." a bench of
+schematics only, "model" the model's benches (block runs on the extracted and schematic cells of
+that corner), "integ1 ext." `signoff run signoff/integ1.toml` in the same run, on the whole drawn
+integ1 with its interconnect.
 
 | figure | tt (1.2 V, 27 C) | ss (1.08 V, -20 C) | ff (1.32 V, 85 C) | bench, source |
 |---|---|---|---|---|
-| DCMS INL, ratio 64, three levels, one shared reset (2 LSB asked) | 0.599 LSB | 0.563 LSB | 0.116 LSB | dcms64, ext. |
-| D_R - D_S error at the 75 mV level, ratio 64 (2 % asked) | 0.545 % | 0.398 % | 0.115 % | dcms64, ext. |
-| D_R - D_S against weighted column samples, ratio 255 (2 %) | 0.446 % | - | - | col255, ext. |
-| column power, 5 MHz, ratio 255 (80 uW) | 37.3 uW | - | - | col255, ext. |
+| DCMS INL, ratio 64, three levels, one shared reset (2 LSB asked) | 0.585 LSB | 0.575 LSB | 0.187 LSB | dcms64, ext. |
+| D_R - D_S error at the 75 mV level, ratio 64 (2 % asked) | 0.502 % | 0.348 % | 0.392 % | dcms64, ext. |
+| D_R - D_S against weighted column samples, ratio 255 (2 %) | 0.181 % | - | - | col255, ext. |
+| column power, 5 MHz, ratio 255 (80 uW) | 35.9 uW | - | - | col255, ext. |
 | noise at COL, DCMS, ratio 255, 66 ms, 27 C (250 uV)* | 229.6 uV | 153.6 uV | **422.8 uV** | noise, model (.noise) |
 | the model's time-domain noise run, 400 rows (against the estimate)* | 236.4 uV (3.0 %) | - | - | noise, model |
-| model against transistors, D_R - D_S, three levels, ratio 64 (2 LSB) | 1 LSB | 0 LSB | 1 LSB | agree, model and ext. |
-| column gain spread, 75 mV, ratio 255, 30 samples (0.3 %) | - | 0.227 % (-20 C), 0.198 % (85 C) | - | spread, model |
+| model against transistors, D_R - D_S, three levels, ratio 64 (2 LSB) | 0 LSB | 1 LSB | 1 LSB | agree, model and ext. |
+| column gain spread, 75 mV, ratio 255, 30 samples (0.3 %) | - | 0.182 % (-20 C), 0.190 % (85 C) | - | spread, model |
 | ota1 yield, 40 dB over the swing, 30 samples (28 of 30) | - | 30 of 30 at -20 and 85 C | - | ota1dc, ext. |
-| ota1 phase margin, worse of P1 and P2 / in reset (60 deg) | 60.7 / 56.5 deg | 63.4 / 59.4 deg | 70.2 / 66.7 deg; **57.4 deg at -20 C** | ota1pm, ext. |
-| ota1 DC gain at VCM / least over VCM +/- 0.15 V (40 dB) | 59.9 / 49.1 dB | 62.4 / 57.0 dB | 52.2 / **37.5 dB**; **39.3 dB** at 1.08 V | ota1dc, ext. |
-| ota1 supply current (12 uA) | 10.4 uA | 9.54 uA | 11.9 uA | ota1dc, ext. |
-| first integrator gain error / charge residue (0.2 %, 120 uV) | -0.129 % / **545 uV** | -0.0065 % / **551 uV** | -0.050 % / **424 uV** | int1tr, ext. |
-| ota2 phase margin, worst phase / reset | 68.3 / 67.2 deg | 69.6 / 68.5 deg | 66.6 / 65.4 deg | ota2pm, sch. |
+| ota1 phase margin, worse of P1 and P2 (60 deg) | 65.9 deg | 69.3 deg | 65.0 deg | ota1pm, ext. |
+| ota1 phase margin, least over 1.08 / 1.2 / 1.32 V and -20 / 27 / 85 C (60 deg) | 65.6 deg (85 C, 1.32 V) | 66.2 deg (85 C, 1.32 V) | 65.0 deg (85 C, 1.32 V) | ota1pm, ext. |
+| ota1 phase margin, whole drawn integ1, interconnect included (60 deg) | 66.8 deg | 69.9 deg | 66.0 deg | integ1pm, integ1 ext. |
+| ota1 loop in reset, largest abs(T) (-6 dB): both ends of Ci1 held, no crossing | -36.7 dB | -23.0 dB | -41.4 dB | ota1pm, ext. |
+| ota1 DC gain at VX / least over VX +/- 0.15 V (50 / 40 dB) | 67.0 / 65.6 dB | 69.0 / 67.9 dB | 64.9 / 62.4 dB; 62.6 dB at 1.08 V | ota1dc, ext. |
+| ota1 supply current, output at 0.65 V (12 uA) | 9.92 uA | 9.18 uA | 11.0 uA | ota1dc, ext. |
+| first integrator gain error / charge residue (0.2 %, 120 uV) | 0.063 % / 94.0 uV | 0.094 % / 69.4 uV | 0.093 % / 75.3 uV | int1tr, ext. |
+| ota2 phase margin, worst phase / reset | 68.3 / 67.2 deg | 69.6 / 68.5 deg | 66.6 / 65.4 deg | ota2pm, ext. (sc1) |
 | ota2 DC gain at VCM / least over y's swing (stretch 40 dB) | 49.0 / 40.8 dB | 50.1 / 46.8 dB | 47.5 / 33.8 dB | ota2dc, sch. |
 | comparator decision at 1 mV / kick / offset sigma (30 samples) | 4.32 ns / 1.27 mV / 2.28 mV | 7.02 ns / 0.95 mV / 1.89 mV (2.06 at 85 C) | 3.38 ns / 1.72 mV / 3.02 mV | cmp, cmpofs, sch. |
 | decisions against sign(y - VCM) beyond 5 mV, dcms64 / colfs | 0 / 0 | 0 / 0 | 0 / 0 | dcms64, colfs, ext. |
-| largest settled abs(x1 - VCM) / abs(y - VCM), 0.85 of full scale | 122.7 / 131.9 mV | 119.4 / 123.3 mV | 117.4 / 142.6 mV | colfs, ext. |
+| largest settled abs(x1 - VX) / abs(y - VCM), 0.85 of full scale | 114.5 / 126.4 mV | 113.9 / 120.3 mV | 112.9 / 133.8 mV | colfs, ext. |
 | reset conversion after an overload, against a clean start (1 LSB) | 0 LSB | 0 LSB | 0 LSB | ovl, ext. |
 | column line after pixel reset (0.25-0.45 V) / settled to 0.1 mV (400 ns) | 0.328 V / 358 ns | 0.255 V / 359 ns | 0.398 V / 358 ns | pixcol, sch. |
 | PD-node current besides dark, 66 ms average (0.5 fA) | 0.213 fA | 0.230 fA | 0.299 fA (27 C) | pixleak, sch. |
 | dark-level drift over 66 ms at 85 C (10 %) | - | 2.06 % | 6.23 %; 8.15 % at 1.08 V | pixleak, sch. |
-| non-overlap gap / CMP delay after P1 / clock generator current | 4.13 ns / 6.85 ns / 4.69 uA | 4.63 ns / 9.38 ns | 4.21 ns / 5.45 ns; gap 2.95 ns at -20 C | clk, sch. |
-| VREFP gate / VIN switch, mean + 3 sigma, ss -20 C (15 / 10 kohm) | - | 13.8 / 4.99 kohm | - | sw, ext. |
+| non-overlap gap / CMP delay after P1 / clock generator current | 4.13 ns / 6.85 ns / 4.75 uA | 4.63 ns / 9.38 ns | 4.21 ns / 5.45 ns; gap 2.95 ns at -20 C | clk, ext. (sc1) |
+| VREFP gate / VIN switch, mean + 3 sigma, ss -20 C (15 / 10 kohm) | - | 14.4 / 4.87 kohm | - | sw, ext. |
 | decimator: routing violations, setup / hold slack (slow and fast, 5 % derate), gate-level failures | 0, 156.2 ns / 0.221 ns, 0 | | | flow, routed |
 
 A "-" is a figure that the run did not take at that corner; bold marks a figure that misses its
-row (each is in `signoff/pending` with its attempts). Rows marked * are from `signoff sim
-signoff/mimcol.toml noise --corner C` (27 C, ota1 and sc1 extracted) with the PD node's tunnelling
+row (each is in `signoff/pending` with its attempts). Rows marked * are from the noise bench of
+that run (`signoff sim signoff/mimcol.toml noise --corner C` gives the same; 27 C, ota1 and sc1
+extracted) with the PD node's tunnelling
 paths counted as 2qI coth(qV/2kT) (R4-1) and IREF fed from the 8/8 um PMOS mirror of the ports
 table, whose noise they count; their terms at tt / ss / ff (uV): dark shot 53.4 / 45.5 / 49.5,
 PD-node shot 19.6 / 23.7 / 26.8, PD-node tunnelling 185.6 / 78.8 / 400.4, buffer 1/f (SF, sink
@@ -152,7 +158,7 @@ ideal, x = G 66 ms / C_PD.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| conversion gain at COL, dark level, 27 C (at least 8.6 uV/e- at tt) | 8.64 uV/e- | 7.10 uV/e- | 9.46 uV/e- |
+| conversion gain at COL, dark level, 27 C (at least 8.6 uV/e- at tt) | 8.71 uV/e- | 7.16 uV/e- | 9.53 uV/e- |
 | PD capacitance, unselected | 12.38 fF | 12.51 fF | 12.31 fF |
 | G at the dark level (0.99 V), 27 C / 85 C | 17.2 / 77.4 fA/V | 4.2 / 52.4 fA/V | 86.2 / 221 fA/V |
 | G at the swing's bottom (0.85 V), 27 C / 85 C | 56.4 / 124 fA/V | 12.8 / 41.1 fA/V | 268 / 540 fA/V |
@@ -195,13 +201,9 @@ Each stays in `signoff/pending` (CI prints it) with its attempts in `doc/failure
 
 | row | best figure | asked |
 |---|---|---|
-| noise (ff, 27 C) | 422.8 uV as built; 296 uV at the follower's noise optimum, which breaks other rows (model) | 250 uV |
-| ota1_gain_window (ff, 85 C, 1.32 V) | 37.47 dB, extracted | 40 dB |
-| ota1_gain_window_lowv (ff, 85 C, 1.08 V) | 39.33 dB, extracted | 40 dB |
-| ota1_pm_cold (ff, -20 C, 1.32 V) | 57.4 deg, extracted | 60 deg |
-| int1_charge_residue (every corner) | 424-551 uV, extracted | 120 uV |
+| noise (ff, 27 C) | 422.8 uV as built (model); 296 uV at the follower's noise optimum, which breaks other rows (model, doc/sf-width.md, with the ota1 and IREF of its day) | 250 uV |
 | ota2_gain_swing (stretch, ff) | 33.8 dB | 40 dB |
-| crossings ff with wcs passives, fs at 85 C (ota1 window gain) | 38.46 dB, 39.81 dB, schematic (doc/crossings.md) | 40 dB |
 
-The noise row misses at ff (above), and the column reset level at ss is met by 5 mV (M-1 in
+Every phase-margin row of ota1 is met at every corner and at each supply and temperature of each
+corner (least 65.0 deg, extracted). The column reset level at ss is met by 5 mV (M-1 in
 doc/design_review.rst).

@@ -133,10 +133,10 @@ their 1 kohm, the SF's 1/f under switched bias (taken as stationary).
 
 ## Results
 
-`signoff sim signoff/mimcol.toml noise --corner C` for C = tt, ss, ff (27 C; ota1 and sc1
-extracted (capacitance), pixel and colsink schematic), on the tree of the commit that feeds
-colsink from IREF's mirror; `make budget` prints the same terms at tt with every cell schematic,
-with electrons beside them. uV rms at COL (model: a `.noise` estimate).
+The noise bench of `signoff run signoff/mimcol.toml` in the clean-clone CI run of commit bbe7c9d
+(27 C at tt, ss and ff; ota1 and sc1 extracted (capacitance), pixel and colsink schematic; `signoff
+sim signoff/mimcol.toml noise --corner C` gives the same); `make budget` prints the same terms at
+tt with every cell schematic, with electrons beside them. uV rms at COL (model: a `.noise` estimate).
 
 IREF reaches colsink from a PMOS mirror of 8/8 um devices (`irefmir` in benches/iref.inc: 1 uA,
 noiseless, into the diode), so the mirror's 1/f and thermal noise are in buf_1f and buf_thermal:
