@@ -203,10 +203,10 @@ and the other cells schematic; doc/results.md holds that run's whole table.
      - The noise bench counts each gate and junction path on PD as 2qI coth(qV/2kT) (currents and biases from the kit's PSP at the operating point), sweeps PD for its conductance G and holds the charge with PD's relaxation (C/G) and the reset level's kT/C that relaxes away; the model's noise run carries PD as a relaxing node. The pixel was redesigned three times for the row (doc/failures.md, pixel): the row is out of reach at ff with an sg13_lv follower (least total 296 uV at any width, with the 1/f line and the column's level and settling broken; doc/sf-width.md); 1.2/0.13 um kept. Rows conv_gain (8.6 uV/e- at tt) and noise_buf_1f (the 100 uV 1/f line) hold the redesign's limits.
      - `signoff sim signoff/mimcol.toml noise --corner C` (model, ota1 and sc1 extracted): 223.1 / 144.1 / 418.3 uV at tt / ss / ff (250 asked; pending at ff), pd_tunnel 184.5 / 78.3 / 398.1 uV, G 17.5 / 4.2 / 86.5 fA/V, conversion gain 8.64 uV/e- at tt; model 228.4 uV at tt (2.3 %); `tools/sf_width.py` for the width sweep; tests/test_noise.py (both held forms, coth's two limits, a factor of 2, a garbled sweep).
    * - R4-2
-     - ota1's margin fell under 60 deg at low supply and cold on ff and tt, extracted (55.7 deg at ff/-20 C/1.08 V), unjudged.
+     - ota1's margin fell under 60 deg at low supply and cold, extracted (55.7 deg at ff/-20 C/1.08 V, issue 19); unjudged.
      - serious
-     - Output branch fed, x1 about VX; row ota1_pm_crossings.
-     - ota1pm, extracted, CI of bbe7c9d: least 65.0 deg.
+     - Output branch fed (x1 about VX); row ota1_pm_crossings.
+     - ota1pm, CI of bbe7c9d: least 65.0 deg.
    * - R4-4
      - PD relaxes toward VRST through the same conductance, so it integrates a photocurrent over 66 ms to (1 - exp(-x))/x of the ideal, x = G 66 ms / C_PD: 0.80 at ff/27 C at the dark level, 0.59 at ff/85 C, 0.53 at ff/27 C at the bottom of the swing (0.85 V), where the gate-drain overlap conducts 268 fA/V.
      - serious

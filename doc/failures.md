@@ -231,9 +231,10 @@ ss and ff, with x1 centred at VX = 0.5 V (sc1's reset charges Ci1 to VX - VCM).
   at ff_wcs the current is 11.65 uA mean, 0.43 uA sigma, 6 samples over 12 uA (the old cell
   alike: the bias mirror), not a row.
 - **The old ota1's margin was under 60 deg on fast and typical silicon at low supply and cold,
-  extracted: 55.7 deg at ff/-20 C/1.08 V, 59.4 deg at tt/-20 C/1.2 V**, cases that no row ran
+  extracted: 55.7 deg at ff/-20 C/1.08 V, 59.4 deg at tt/-20 C/1.2 V** (issue 19's double-injection
+  run at ota1's output pin, which gave 57.1 deg where ota1pm gave 57.4), cases that no row ran
   (ota1pm at the three corners only, `make crossings` on schematics and at ff cold at 1.32 V only).
-  Cause: the starved output branch (R4-2), its d1 and d6 poles near 50-60 MHz. Fix: the cell above
+  Cause: the starved output branch (R4-2), its d1 pole near 50-60 MHz (the review's estimate). Fix: the cell above
   (diodes 1.2 uA, output branch 0.8 uA) and the row ota1_pm_crossings at each supply 1.08, 1.2,
   1.32 V and temperature -20, 27, 85 C of every corner: least 65.0 deg (ff/85 C/1.32 V), extracted.
 - **The reset-phase margin (45 deg asked) can't be measured on this cell: its loop never reaches
